@@ -1,0 +1,1 @@
+"""ADAMOD measurement code: post scripts and figures computed from simulation output."""
