@@ -53,7 +53,8 @@ XDUT V2P V2N REFP REFN CLKC Q QB vddc 0 comparator
 * QB: wire only (estimate).
 CQ Q 0 15f
 CQB QB 0 5f
-.options method=gear
+* Tight tolerances: a 10 uV decision is below the default reltol's numerical noise.
+.options method=gear reltol=1e-5 vntol=1e-9 abstol=1e-15 chgtol=1e-18
 .tran 0.05n 4800n
 .save v(CLK) v(PHI1) v(PHI1D) v(PHI2) v(PHI2D) v(CLKC) v(Q) v(QB) i(VDDC) i(VDDK)
 * Cycle 4 (CLK high from 20 ns + 4 T) has the + sign... cycle n has sign (-1)^(n+1).

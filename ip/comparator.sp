@@ -14,8 +14,9 @@ XM1 X1 INP  TAIL VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps
 XM3 X1 REFN TAIL VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM2 X2 INN  TAIL VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM4 X2 REFP TAIL VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* Tail switch: short and wide enough that the pairs, not the switch, set the current.
-XMT TAIL CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Tail switch, narrow and long: it limits the current so that X1, X2 fall over a few ns
+* and the pairs integrate a usable difference before the latch regenerates.
+XMT TAIL CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * Cross-coupled latch: small (node caps set the energy, <= 1 uW), l = 0.3 for matching.
 XMN1 ON OP X1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN2 OP ON X2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58

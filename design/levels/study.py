@@ -21,7 +21,8 @@ sndr          SNDR of a -3 dBFS tone with the same noise and offsets and with ev
               differential DAC weighing (C_Pi + C_Ni) / sum.  Worst of ten draws and two bins.
 peak_v2k      largest |V2/k| of those -3 dBFS records (OTA2's swing allows 1.2).
 
-Usage: python3 design/levels/study.py [A:N ...]     (default: the candidates below)
+Usage: python3 design/levels/study.py [--seed-base S] [A:N ...]
+       (default: the candidates below, seeds 0..9; --seed-base S draws seeds S..S+9)
 Prints the table (markdown) that docs/levels.md holds.  Runs at most 3 model processes.
 """
 
@@ -113,6 +114,15 @@ def figures(records, results, levels):
     return out
 
 
+def least_gain(uniform_noise, drawn_noise):
+    """Gain in dB of each (uniform, drawn) pair of in-band noises, and where the least is."""
+    u, d = np.asarray(uniform_noise, float), np.asarray(drawn_noise, float)
+    if u.shape != d.shape or u.size == 0 or not (np.all(u > 0) and np.all(d > 0)):
+        raise ValueError("least_gain: need two equal, non-empty lists of positive noise powers")
+    gain = 10 * np.log10(u / d)
+    return gain, int(np.argmin(gain))
+
+
 def study(candidates):
     uni = uniform_table()
     tabs = [table.make(a, n) for a, n in candidates]
@@ -133,9 +143,8 @@ def study(candidates):
     rows = []
     for c, tab in enumerate(tabs):
         q, dr, sn = figs[1 + 3 * c], figs[2 + 3 * c], figs[3 + 3 * c]
-        gain = 10 * np.log10(uni_noise / np.array([f["noise"] for f in q]))
+        gain, worst = least_gain(uni_noise, [f["noise"] for f in q])
         per_seed = gain.reshape(len(SEEDS), -1).min(axis=1)
-        worst = int(np.argmin(gain))
         s_w, rest = divmod(worst, len(BINS) * len(AMPS_DB))
         b_w, a_w = divmod(rest, len(AMPS_DB))
         rows.append({
@@ -176,6 +185,11 @@ def markdown(rows):
 
 
 def main(argv):
+    global SEEDS
+    if argv[:1] == ["--seed-base"]:
+        # another set of ten draws, to see how far the least gain moves with the draws
+        SEEDS = [int(argv[1]) + s for s in range(10)]
+        argv = argv[2:]
     cands = [(float(x.split(":")[0]), int(x.split(":")[1])) for x in argv] or CANDIDATES
     rows, count, elapsed = study(cands)
     print(markdown(rows))
