@@ -11,6 +11,12 @@ ADAMOD loop: the whole modulator on transistors, 200 cycles from a supply ramp, 
 .param t0=2u
 .param ncyc=200
 .param tstop={t0+ncyc*tclk}
+* The same values for the .control section.
+.csparam tstop={tstop}
+.csparam t0={t0}
+.csparam tclk={tclk}
+.csparam vin={vin}
+.csparam ncyc={ncyc}
 .param vrefp=1.4 vrefn=0.4 vcm=0.9 fs=1.0
 
 * Supplies and references from outside, each through a real source impedance, ramped from 0.
@@ -78,6 +84,8 @@ let loop_tclk = $&tclk
 let loop_vin = $&vin
 let loop_ncyc = $&ncyc
 print loop_t0 loop_tclk loop_vin loop_ncyc
+set wr_singlescale
+set wr_vecnames
 wrdata loop_y.txt ya8 ya7 ya6 ya5 ya4 ya3 ya2 ya1 ya0
 .endc
 .end
