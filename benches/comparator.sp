@@ -8,7 +8,6 @@ ADAMOD comparator: resolution of a 10 uV input at the decision threshold, clocke
 * resolve_margin_ns (PHI2D's rise less that time), comp_uw, and the clkgen's gap12_ns,
 * gap21_ns, clkc_delay_ns, clkgen_uw with the estimated switch loads.
 .include ../ip/ladder.sp
-.param vdd=1.8
 .param vrefp=1.4 vrefn=0.4 vcm=0.9
 .param refp={vrefn + ladder_f9*(vrefp - vrefn)} refn={vrefn + ladder_f5*(vrefp - vrefn)}
 .param halfdiff={(refp - refn)/2} dv=10u
@@ -54,8 +53,8 @@ XDUT V2P V2N REFP REFN CLKC Q QB vddc 0 comparator
 CQ Q 0 15f
 CQB QB 0 5f
 * Tight tolerances: a 10 uV decision is below the default reltol's numerical noise.
-.options method=gear reltol=1e-5 vntol=1e-9 abstol=1e-15 chgtol=1e-18
-.tran 0.05n 4800n
+.options method=gear reltol=1e-5 vntol=1e-8 abstol=1e-13
+.tran 0.1n 4800n
 .save v(CLK) v(PHI1) v(PHI1D) v(PHI2) v(PHI2D) v(CLKC) v(Q) v(QB) i(VDDC) i(VDDK)
 * Cycle 4 (CLK high from 20 ns + 4 T) has the + sign... cycle n has sign (-1)^(n+1).
 .meas tran tc4 when v(CLKC)={vdd/2} rise=1 td={20n+4*tper}

@@ -11,7 +11,9 @@
 .subckt bias VDDA VSS VBN VBP VBNC VBPC
 * ---- Core: MN2 is K = 4 units of MN1, so I0 R = VGS1 - VGS2 sets gm1 ~ 1/R -------------
 * L = 1 everywhere in the mirrors so that every OTA current source is a multiple of a unit.
-XMN1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN1 VBN VBN NC1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0 V current monitor in the core's diode branch (carries I0; read by the start-up bench).
+VICORE NC1 VSS 0
 XMN2 VBP VBN NR VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * R: 66 um of 1 um wide high_po (325 Ohm/sq body plus heads), about 22 kOhm.
 XR1 NR VSS VSS sky130_fd_pr__res_high_po w=1 l=100
@@ -23,7 +25,9 @@ XMP2 VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=1
 XMS3 SU VSS SUM VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS4 SUM VSS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS2 SU VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS1 VBP SU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS1 VBP SU NS1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0 V current monitor in the start-up branch (read by the start-up bench: off after start-up).
+VISU NS1 VSS 0
 * ---- Cascode gates -----------------------------------------------------------------------
 * VBNC: I0 from a PMOS unit (W/L 4/1 at VBP, as in the OTAs) into a stacked diode: XMNC at
 * the OTA cascodes' density (0.5/0.5), over XMND (gate also VBNC), pushed into triode, whose
