@@ -11,7 +11,12 @@ ADAMOD loop: the whole modulator on transistors, 200 cycles from a supply ramp, 
 .param t0=2u
 .param ncyc=200
 .param tstop={t0+ncyc*tclk}
+* Cycle 21 starts at t21 (power is averaged from there); tc20 is mid-PHI2 of cycle 20.
+.param t21={t0+20*tclk}
+.param tc20={t0+19.75*tclk}
 * The same values for the .control section.
+.csparam t21={t21}
+.csparam tc20={tc20}
 .csparam tstop={tstop}
 .csparam t0={t0}
 .csparam tclk={tclk}
@@ -62,20 +67,22 @@ RY2 ya2 0 1meg
 RY1 ya1 0 1meg
 RY0 ya0 0 1meg
 
+* KLU: the sparse solver that suits a netlist of about a thousand devices (about twice
+* as fast here as the default).  Maximum step 25 ns between edges: the clock's and the
+* comparators' edges set their own breakpoints and truncation-error steps.
+.options klu
 .control
 save vdda vddd vrefp vrefn vcm vinp vinn i(VDDA) i(VDDD) i(VRP) i(VRN) i(VCMS) i(VIP) i(VIN)
 save xdut.v1p xdut.v1n xdut.v2p xdut.v2n ya8 ya7 ya6 ya5 ya4 ya3 ya2 ya1 ya0
-tran 2n $&tstop 0 10n
+tran 2n $&tstop 0 25n
 * Power into every supply, reference and input pin, at the pin.
 let pin = -(v(vdda)*i(VDDA) + v(vddd)*i(VDDD) + v(vrefp)*i(VRP) + v(vrefn)*i(VRN) + v(vcm)*i(VCMS))
-let t21 = $&t0 + 20*$&tclk
 meas tran pavg avg pin from=$&t21 to=$&tstop
 let power_uw = pavg*1e6
 print power_uw
 * Each OTA's output common mode, mid-PHI2 of cycle 20.
 let v1cm = (v(xdut.v1p) + v(xdut.v1n))/2
 let v2cm = (v(xdut.v2p) + v(xdut.v2n))/2
-let tc20 = $&t0 + 19.75*$&tclk
 meas tran ota1_cm_c20 find v1cm at=$&tc20
 meas tran ota2_cm_c20 find v2cm at=$&tc20
 * What the post script needs: the run's own timing and input, then the decoded output.

@@ -1,0 +1,37 @@
+# Design failures met, with cause and fix
+
+Each entry names what was seen, in which run, the cause found and the fix made.
+
+## Loop overload from the comparators' kickback
+- Seen: the whole-loop deck at tt, +0.4 FS, first 15 cycles (schematic, a shortened copy of
+  benches/loop.sp without the decoder): V2 grew to about 1.1 V differential and stayed
+  there, while comparator 14 (threshold k t_15 FS = 0.40 V) gave 0 in most cycles. V2 fell
+  by up to 0.7 V on one side within a few ns of CLKC's rise and came back in about 70 ns.
+- Cause: the 15 StrongARM latches sat straight on V2P/V2N. When CLKC turns their tails on,
+  the input devices that conduct draw channel charge from their gates (about 57 fF per
+  device, 15 devices per side); V2 is held only by OTA2 through Ci2, so the decision was
+  taken on a V2 kicked by hundreds of mV, unequally on the two sides. Far from balance the
+  wrong codes kept V2 beyond the ladder's range. With ideal unity buffers between V2 and the
+  comparators (a debug copy), the same deck settled within |V2| < 0.3 V in four cycles.
+- Fix: a static preamp per comparator (ip/preamp.sp: the four-input pair of the old latch,
+  a 2.5 uA tail, 158 kOhm poly loads, gain near 3); the latch decides the preamp's outputs
+  with its own reference pair held off. The kick seen on V2 at the decision fell to 1-2 mV
+  and the loop settled within |V2| < 0.3 V in the same 15-cycle run.
+
+## The loop deck's .control could not compute the cycle times
+- Seen: `let t21 = $&t0 + 20*$&tclk` in the loop deck's .control section failed, so the
+  power average and the cycle-20 common modes had no window.
+- Cause: a .param is not a vector in .control; the expression read undefined names.
+- Fix: the times are .params of the netlist (t21, tc20) and reach .control by .csparam.
+
+## The loop run was too slow for CI
+- Seen: 15 cycles took 3 min 42 s (about 13 s a cycle; 200 cycles would take 43 min).
+- Cause: the default sparse solver on a netlist of about a thousand devices, a 10 ns
+  maximum step, and many saved nodes.
+- Fix: `.options klu`, a 25 ns maximum step (the clock and comparator edges set their own
+  breakpoints), and only the vectors that the figures need saved: about 5 s a cycle.
+
+## CI stopped at the pending list
+- Seen: the CI run stopped after 4 s: `cat signoff/pending: No such file or directory`.
+- Cause: the pending list was written but not committed.
+- Fix: signoff/pending is committed; .ci/run prints it as it stands.
