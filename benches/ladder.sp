@@ -2,24 +2,36 @@ ADAMOD ladder bench: the 15 taps against the level table, the string's current, 
 * TAP(i) = VCM + k t_(i+1) FS / 2 = VREFN + f_i (VREFP - VREFN), with f_i the .param
 * ladder_f0..ladder_f14 that the ladder's generator writes from the level table.
 * References at 1.4 V and 0.4 V (every corner), each through 5 Ohm.
-* Case 1 (operating point, string alone but for the comparators' gates):
+* Case 1 (operating point, string alone but for the comparators' gates); run under
+* mismatch too, where it carries the string's unit mismatch:
 *   tap_err_mv   largest |TAP(i) - table| over the 15 taps, mV
 *   thr_err_mv   largest |(TAP(i) - TAP(14-i)) - k t_(i+1) FS| over the 15 comparators'
-*                differential thresholds, mV (what the quantizer decides against)
+*                differential thresholds, mV
 *   ladder_ua    current drawn from VREFP;  ladder_uw  power in the string (I (VREFP - VREFN))
+* Both single-ended and differential errors count: the preamp's zero crossing is exact only
+* when its reference pair and V2 share a common mode, and a common-mode shift of the two
+* taps moves a large threshold by up to twice that shift (a DC sweep of one preamp at tt:
+* +2 mV on the taps' common mode moved a 0.403 V threshold by +4.0 mV, a 36 mV one by +1.4 mV).
 * Case 2 (transient, the quantizer as the ladder's load): the 15 comparators of the
-* quantizer clocked at 1.28 MHz, V2 stepping through eight values across the codes (one a
-* cycle, 20 ns into the reset), so every comparator's kickback lands on the taps.  Each
-* tap is read 1 ns before each CLKC rise of cycles 3..9 (the decision instant):
-*   tap_kick_mv  largest |TAP(i) - its operating-point value| at those instants, mV
+* quantizer (each a static preamp on V2 and two taps, then a StrongARM latch) clocked at
+* 1.28 MHz, V2 stepping through eight values across the codes (one a cycle, 20 ns into
+* the reset), so every comparator's kickback and every V2 step coupled through the
+* preamps land on the taps.  Each tap is read 1 ns before each CLKC rise of cycles 3..9
+* (the decision instant):
+*   tap_kick_mv     largest |TAP(i) - its operating-point value| at those instants, mV
 *   tap_dec_err_mv  largest |TAP(i) - table| at those instants, mV
+*   thr_dec_err_mv  largest differential threshold error at those instants, mV
+* Case 2 runs in the nominal run only (MC_MM_SWITCH = 0, which the kit's header sets): the
+* kick is systematic, and under mismatch the operating point alone is judged.
 .include ../ip/ladder.sp
 .include ../ip/quant.sp
+* The preamps' tail bias VBN comes from the bias block, as in the modulator.
 .param vrefp=1.4 vrefn=0.4 vcm=0.9 fs=1.0 kq=0.5
 .param tper=781.25n
 .csparam vrefp={vrefp}
 .csparam vrefn={vrefn}
 .csparam tper={tper}
+.csparam mmsw={MC_MM_SWITCH}
 .csparam lf0={ladder_f0}
 .csparam lf1={ladder_f1}
 .csparam lf2={ladder_f2}
@@ -43,6 +55,9 @@ VRN vrefn_s 0 {vrefn}
 RRN vrefn_s vrefn 5
 VDDD vddd_s 0 {vdd}
 RDDD vddd_s vddd 0.5
+VDDA vdda_s 0 {vdd}
+RDDA vdda_s vdda 0.5
+XB vdda 0 vbn vbp vbnc vbpc bias
 * Comparator clock: high in the first half of each cycle less 5 ns, 2 ns edges, through
 * 100 Ohm into the CLKC tree (its estimated wire load sits in quant).
 VCK clkc_s 0 PULSE(0 {vdd} 20n 2n 2n {tper/2-7n} {tper})
@@ -76,7 +91,8 @@ CV2P v2p 0 1p
 CV2N v2n 0 1p
 
 * The quantizer holds the ladder (XDUT.XL) and its 15 comparators.
-XDUT v2p v2n vrefp vrefn clkc t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vddd 0 quant
+XDUT v2p v2n vrefp vrefn clkc t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vbn vdda vddd 0
++ quant
 * T outputs: the DAC switch drivers, about 4 sky130_fd_sc_hd gate inputs and wire (estimate).
 CT0 t0 0 15f
 CT1 t1 0 15f
@@ -124,6 +140,10 @@ let ladder_ua = -i(vrp) * 1e6
 let ladder_uw = ladder_ua * (v(vrefp) - v(vrefn))
 print vop vtab
 print tap_err_mv thr_err_mv ladder_ua ladder_uw
+* Under mismatch, the operating point alone.
+if mmsw > 0
+  quit
+end
 * Keep the operating point's taps where the transient's plot sees them.
 setplot const
 let vopc = op1.vop

@@ -8,7 +8,7 @@ ADAMOD start-up: bias, both OTAs on their integrators and the clock generator fr
 *   i_core   current of the bias core's diode branch (I0), by its 0 V monitor VICORE
 *   i_su     current of the start-up branch (XMS1), by its 0 V monitor VISU
 *   v1cm     OTA1's output common mode, v2cm OTA2's
-* and prints startup_tramp_fast, startup_tramp_slow, startup_tclk for the post script
+* and prints startup_tramp_fast, startup_tramp_slow, startup_tafter, startup_tclk for the post script
 * (measure/settle.py), which prints bias_settle_us and the per-ramp figures.
 .include ../ip/tgate.sp
 

@@ -90,27 +90,29 @@ def window_mean(time, values, start):
     if np.count_nonzero(keep) < 2:
         raise SettleError("fewer than two samples in the last clock period")
     t, v = time[keep], values[keep]
-    return float(np.trapz(v, t) / (t[-1] - t[0]))
+    area = np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2  # np.trapz is gone from numpy 2
+    return float(area / (t[-1] - t[0]))
 
 
 def settle_time(time, current, i_end, t_ramp):
-    """Last time after t_ramp at which |current - i_end| > BAND * |i_end|, less t_ramp."""
+    """Last time after t_ramp at which |current - i_end| > BAND * |i_end|, less t_ramp.
+
+    The last sample outside the band may lie before t_ramp while the line to the next
+    sample leaves the band only after it: the crossing, not the sample, counts."""
     limit = BAND * abs(i_end)
-    after = np.nonzero(time >= t_ramp)[0]
-    if after.size == 0:
+    if time[-1] < t_ramp:
         raise SettleError("the record ends before the ramp does")
-    out = np.abs(current - i_end) > limit
-    late = after[out[after]]
-    if late.size == 0:
+    out = np.nonzero(np.abs(current - i_end) > limit)[0]
+    if out.size == 0:
         return 0.0
-    k = late[-1]
+    k = out[-1]
     if k == len(time) - 1:
-        return float(time[k] - t_ramp)
+        return max(0.0, float(time[k] - t_ramp))
     # Where the segment k..k+1 enters the band: |i - i_end| falls to the limit.
     d0, d1 = current[k] - i_end, current[k + 1] - i_end
     edge = limit if d0 > 0 else -limit
     share = (d0 - edge) / (d0 - d1)
-    return float(time[k] + share * (time[k + 1] - time[k]) - t_ramp)
+    return max(0.0, float(time[k] + share * (time[k + 1] - time[k]) - t_ramp))
 
 
 def ramp_figures(record, t_ramp, t_after, t_clk):

@@ -29,17 +29,30 @@ OUT = ROOT / "ip" / "ladder.sp"
 K = Fraction(1, 2)          # V2 scale: the quantizer decides on V2 / k (architecture, Signal flow)
 MAX_UNITS = 2000            # a string longer than this is not sensible; then change the unit plan
 
-# Unit resistor: res_high_po at the kit's 2.85 um width (one of its drawn widths), l = 0.5 um.
-# Typical: head 345.8 / (2.85 + 0.156) = 115 ohm, body 325 * (0.5 + 0.247) / 2.85 = 85 ohm,
+# Unit resistor: res_high_po at the kit's 5.73 um width (its widest drawn width), l = 2.25 um.
+# Typical: head 345.8 / (5.73 + 0.156) = 59 ohm, body 325 * (2.25 + 0.247) / 5.73 = 142 ohm,
 # so about 200 ohm per unit; 4N = 556 units give about 111 kohm, 9 uA from 1.0 V (<= 20 uA).
-UNIT_W = 2.85
-UNIT_L = 0.5
+# Matching sets the size: the kit's mismatch is 6.3 % / sqrt(w) on the contact heads and
+# 2.06 % / sqrt(w l) on the body, so the unit's sigma is about 0.8 % here (2.2 % at
+# w = 2.85, l = 0.5, where the heads dominate).  A tap at the fraction f of M units moves by
+# sigma sqrt(f (1 - f) / M) of FS: at 2.85 x 0.5, 30 mismatch draws at tt gave a largest
+# tap error (of the 15) of mean + 3 sigma = 1.8 mV, over the 1 mV tap budget (architecture,
+# Blocks and ports); 6 x 2.4 gave 0.63 mV, 10 x 4.86 gave 0.32 mV (operating point, the
+# ladder under its comparators).
+UNIT_W = 5.73
+UNIT_L = 2.25
 UNIT_OHM_TT = 345.8312 / (UNIT_W - 0.001 + 0.1558) + 325.0 * (UNIT_L + 0.247) / (UNIT_W - 0.001)
 
 # Tap decoupling: one cap_mim_m3_1 of 30 x 30 um per tap, 2.0 fF/um2 * 30.15^2 = 1.82 pF.
-# With the string's Thevenin resistance (<= 28 kohm at mid-string) its time constant is
-# <= 51 ns, so a comparator's kickback (tens of fC) decays over 7 time constants before
-# the next decision, 780 ns later.
+# A kick on one tap alone decays with that tap's Thevenin resistance (<= 28 kohm) in
+# <= 51 ns.  A kick common to all taps (the preamps' tails follow V2's step, and their
+# gates couple it to every tap) decays only through the two end segments, 2 x 166 units
+# in parallel, about 16.6 kohm on 15 x 1.84 pF: near 0.46 us, so part of it is still there
+# at the next decision (the ladder bench reads about 1.7 mV at tt).  Smaller decoupling
+# settles sooner but takes a larger kick at the decision itself (10 x 10 um, run with a
+# 2.85 x 0.5 unit of the same resistance: 0.6 mV before the decision, twice the kick just
+# after CLKC rises); the choice rests with the
+# quantizer's threshold bench.
 DECAP_W = 30.0
 
 # Estimated wire load per tap (not extracted): the tap's run to its two comparators.

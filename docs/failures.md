@@ -35,3 +35,40 @@ Each entry names what was seen, in which run, the cause found and the fix made.
 - Seen: the CI run stopped after 4 s: `cat signoff/pending: No such file or directory`.
 - Cause: the pending list was written but not committed.
 - Fix: signoff/pending is committed; .ci/run prints it as it stands.
+
+## The start-up post script crashed under numpy 2
+- Seen: `python3 -m measure.settle startup` stopped with an AttributeError at tt.
+- Cause: `np.trapz` no longer exists in numpy 2.
+- Fix: the script computes its trapezoid mean itself.
+
+## A settling time read 0 when the last crossing fell just after the ramp's end
+- Seen: a hand-written case in tests/cases whose current left the 5 % band before the
+  ramp's end and re-entered it after gave 0 us.
+- Cause: only samples after the ramp's end were searched for the last crossing.
+- Fix: the last band crossing over the whole record, less the ramp's end, floored at 0.
+
+## The ladder's unit resistor was sized for current only
+- Seen: ladder bench at tt, 30 mismatch draws: the worst tap error reached 1.8 mV
+  (mean + 3 sigma) against the 1 mV tap budget of the architecture (Blocks and ports).
+- Cause: the kit's head mismatch of res_high_po dominates a short, narrow unit (2.85 x 0.5 um).
+- Fix: a 5.73 x 2.25 um unit of the same 200 Ohm: 0.48 mV (design/levels/gen_ladder.py).
+
+## The taps move 1.7 mV at each decision (open)
+- Seen: ladder bench, the quantizer on the ladder with V2 stepping: the taps sit 1.7 mV
+  off just before each decision at all three corners (row ladder_tap_err, pending).
+- Cause: each step of V2 couples through the preamps' tails onto all the taps at once; the
+  common shift drains only through the two end segments (about 0.46 us), so it has not died
+  out by the next decision.
+- Fix: not made yet; the tap decoupling and the preamp's tail are to be chosen together.
+
+## The dac1 bench never used {vdd}
+- Seen: signoff refused the dac1 bench at ss_cold and ff_hot.
+- Cause: the deck drove the array from ideal sources only.
+- Fix: each element through its real switch block and the top-plate switches, from {vdd}.
+
+## The dac1 bench measured through the switches at 100 kHz
+- Seen: an element-dependent loss of up to 1.4e-3 % at ss_cold with no mismatch,
+  growing as f^2 (0.14 % at 1 MHz).
+- Cause: the switch resistance in series with the rest of the array divides the current
+  differently for each element.
+- Fix: the AC runs use 1 kHz.
