@@ -68,9 +68,12 @@ RY1 ya1 0 1meg
 RY0 ya0 0 1meg
 
 * KLU: the sparse solver that suits a netlist of about a thousand devices (about twice
-* as fast here as the default).  Maximum step 25 ns between edges: the clock's and the
-* comparators' edges set their own breakpoints and truncation-error steps.
-.options klu
+* as fast here as the default).  xtrtol = 7: with XSPICE instances in a deck (the bridges
+* and d_cosim) ngspice tightens trtol from 7 to xtrtol, 1 by default; that tripled the
+* time points here, all in the analog part.  7 keeps the analog part's own default.
+* Maximum step 25 ns between edges: the clock's and the comparators' edges set their own
+* breakpoints and truncation-error steps.
+.options klu xtrtol=7
 .control
 save vdda vddd vrefp vrefn vcm vinp vinn i(VDDA) i(VDDD) i(VRP) i(VRN) i(VCMS) i(VIP) i(VIN)
 save xdut.v1p xdut.v1n xdut.v2p xdut.v2n ya8 ya7 ya6 ya5 ya4 ya3 ya2 ya1 ya0

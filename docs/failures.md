@@ -29,7 +29,18 @@ Each entry names what was seen, in which run, the cause found and the fix made.
 - Cause: the default sparse solver on a netlist of about a thousand devices, a 10 ns
   maximum step, and many saved nodes.
 - Fix: `.options klu`, a 25 ns maximum step (the clock and comparator edges set their own
-  breakpoints), and only the vectors that the figures need saved: about 5 s a cycle.
+  breakpoints), and only the vectors that the figures need saved: about 5 s a cycle in a
+  copy without the decoder.
+
+## The decoder's bridges tripled the loop's time points
+- Seen: the loop deck with the decoder (d_cosim and its bridges) took 40 minutes at tt and
+  was stopped by signoff's time-out; 8 cycles gave 3955 accepted time points against 1421
+  without the XSPICE part, all the extra ones near the clock edges. A deck with one
+  adc_bridge on the (static) reset alone was as slow.
+- Cause: with any XSPICE instance in a deck, ngspice tightens the truncation-error
+  tolerance trtol from 7 to `xtrtol`, 1 by default.
+- Fix: `.options xtrtol=7` in the loop deck (the analog part's own default): 1450 time
+  points for the same 8 cycles, and the decoder's output unchanged in form.
 
 ## CI stopped at the pending list
 - Seen: the CI run stopped after 4 s: `cat signoff/pending: No such file or directory`.
@@ -72,3 +83,27 @@ Each entry names what was seen, in which run, the cause found and the fix made.
 - Cause: the switch resistance in series with the rest of the array divides the current
   differently for each element.
 - Fix: the AC runs use 1 kHz.
+
+## The first integrator's transfer does not settle at ss_cold (open)
+- Seen: int1_step bench at ss_cold (schematic): level error 2.14 % FS, offset 7.1 mV; a
+  19 mV step still left 0.7 % of itself at PHI2's end, decaying with 75-100 ns. The same
+  deck with a four times longer clock period gave 0.008 % FS, so the miss is settling.
+- Cause: the transmission gates whose nodes sit near VCM are nearly off at ss, 1.71 V,
+  0 C: the 4/8 top-plate gate measures 18.4 kOhm there (0.4 kOhm was assumed, true only
+  near the rails), about 73 ns against the 4 pF array; the 1/2 input-sampling gates
+  91 kOhm, about 71 ns on the largest element.
+- Fix: not made yet (low-threshold or wider gates on the mid-rail nodes).
+
+## The comparator bench assumed that the threshold equals the table's tap difference
+- Seen: with the latch straight on V2, no decision toggled at +/-10 uV or +/-200 uV at tt
+  and ss_cold, so every resolve figure was void.
+- Cause: the kickback lands on V2 and on the taps, whose source impedances differ, and
+  shifts the threshold.
+- Fix: the bench finds the slice's own threshold by bisection in the same run, then
+  decides +/-10 uV about it (with the preamp the shift is 13.7 uV).
+
+## A B-source expression lost its brackets
+- Seen: the comparator bench's first search step was 2 mV instead of 1 mV.
+- Cause: ngspice puts a `{}` value into a B-source expression without brackets:
+  `time - {tsrch-200n}` became `time - tsrch - 200n`.
+- Fix: composite values go through single `.param`s.
