@@ -14,6 +14,6 @@ items are on the pending list (signoff/pending) where they gate a row.
 | R5 | comparators fired at PHI1's fall leave no time before PHI2D | CLKC rises a few ns into PHI1 (ip/clkgen.sp), SR latches hold T through PHI2, complements by inverters in the DAC switch drivers; the comparator bench at ss_cold with a 10 uV input (row comparator_resolve) | comparator row in the README's table |
 | R6 | CI time | time of every bench and the CI wall time in the README; KLU and a 25 ns maximum step in the loop deck; the planted fault aimed at the short ota1 bench; the model's bisection is for the model, not built yet | measured (README); the model part open |
 | R7 | the noise budget did not add up | the model's dr row with each noise term printed | open: the model is not built yet (pending: adamod:spec:dr) |
-| R8 | a = 0.9 fails qnoise_gain on its own statistic | design/levels/study.py chooses a and N on the row's statistic (dense grid, two bins, 2^16 records, ten seeded draws); a = 0.96, N = 139 in design/levels/levels.json | the study's table is listed as not yet remade in docs (pending: levels_doc); the qnoise_gain row needs the model (pending) |
+| R8 | a = 0.9 fails qnoise_gain on its own statistic | design/levels/study.py chooses a and N on the row's statistic (dense grid, two bins, 2^16 records, ten seeded draws); a = 0.96, N = 139 in design/levels/levels.json | the study's table and margins in docs/levels.md (ideal model: qnoise_gain 3.50 dB at its least point); the qnoise_gain row needs the model with block figures (pending) |
 | R9 | the start-up figure passes a dead bias | measure/settle.py: last time outside 5 %, no value outside the current window or with the start-up branch on; fast and slow ramps; tests/test_settle.py (dead bias, late settling, garbled input) | startup_bias in the README's table |
 | 2-1 | phase margin taken only in the integrating phase | ota1 and ota2 benches: loop gains in PHI1 and PHI2, each with that phase's switch states and loads, differential and common mode; the row takes the lower | run at every corner by signoff |
