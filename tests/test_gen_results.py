@@ -1,0 +1,59 @@
+"""docs/gen_results.py: the README's results table from a signoff run's values."""
+
+import importlib.util
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "results_run"
+spec = importlib.util.spec_from_file_location("gen_results", ROOT / "docs" / "gen_results.py")
+gen = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(gen)
+CONFIGS = [ROOT / "signoff" / "adamod.limits.toml", ROOT / "signoff" / "adamod.toml"]
+
+
+def table_line(text, name):
+    return next(line for line in text.splitlines() if line.startswith(f"| {name} |"))
+
+
+def test_known_table():
+    text = gen.section(CASE, CONFIGS, "", "a test run")
+    assert "verdict: SIGNOFF OPEN" in text
+    gain = table_line(text, "ota1_gain").split(" | ")
+    assert gain[1] == ">= 50 dB" and gain[2] == "67.2" and gain[3] == "51.5" and gain[4] == ""
+    # loop_dc_typical has a max: the larger of its two points, with the point named
+    assert "0.04 (vin=0.004)" in table_line(text, "loop_dc_typical")
+
+
+@pytest.mark.parametrize("order", [(0.04, 0.008), (0.008, 0.04)])
+def test_worst_of_max_row_in_both_orders(order):
+    points = [(value, "tt", "schematic") for value in order]
+    assert gen.worst(points, {"name": "x", "max": 0.5})[0] == 0.04
+    assert gen.worst(points, {"name": "x", "min": 0.0})[0] == 0.008
+
+
+def test_pending_row_is_marked():
+    text = gen.section(CASE, CONFIGS, "adamod:spec:ota1_gain   a reason\n", "a test run")
+    assert table_line(text, "ota1_gain").endswith("| pending |")
+
+
+def test_garbled_value_fails(tmp_path):
+    shutil.copytree(CASE, tmp_path / "run")
+    path = tmp_path / "run" / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("67.2", "sixty"))
+    with pytest.raises(gen.ResultsError):
+        gen.section(tmp_path / "run", CONFIGS, "", "a test run")
+
+
+def test_missing_values_fail(tmp_path):
+    shutil.copytree(CASE, tmp_path / "run")
+    (tmp_path / "run" / "spec" / "values.csv").unlink()
+    with pytest.raises(gen.ResultsError):
+        gen.section(tmp_path / "run", CONFIGS, "", "a test run")
+
+
+def test_markers_needed():
+    with pytest.raises(gen.ResultsError):
+        gen.replace_section("no markers here", "x")
