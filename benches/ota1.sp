@@ -11,6 +11,21 @@ ADAMOD ota1 bench: OTA1 closed as in INT1, open-loop gain and loop gains in both
 * combined as T = (Tv Ti - 1) / (Tv + Ti + 2)): the differential loop is broken between
 * each summing node and OTA1's input pin (driven with opposite signs on the two sides),
 * the common-mode feedback loop between CMO and CMI (the two ports the parent ties).
+* The top-plate switch that joins DAC1 to the summing node (XTSP/XTSN, a 4/8 um standard-
+* threshold gate as in the int1 cell) sits at VCM, where both of its devices have little gate
+* drive (0.81 V and 0.9 V at ss_cold, against thresholds raised by body effect); tsw_kohm is
+* its resistance R_sw at the PHI2 operating point. Above 1/(2 pi R_sw C_DAC1) DAC1 no longer
+* loads the summing node, so the PHI2 loop gain and open-loop transfer level off near gm R_sw,
+* their phase turning back toward 0 deg, until the output and gate capacitances roll them off.
+* Read with this switch: at tt (R_sw 1.9 kOhm, gm R_sw ~0.8) the PHI2 crossover falls on that
+* shelf, loop-gain phase -56 deg, margin 124 deg; at ss_cold (18 kOhm) the shelf lies some
+* 17 dB above 0 dB, DAC1 is cut off at the crossover, and ugb_mhz (199) and fc_phi2_mhz (133)
+* are those of the light load; at ff_hot (0.6 kOhm) the PHI2 figures are close to those of the
+* full load. The probe and the 0 dB measures read the circuit as drawn: a copy of this deck with
+* 12/24 um low-threshold gates there (0.12 to 0.46 kOhm) read a PHI2 margin of 92 to 99 deg
+* and ugb_mhz of 21.1 to 21.6 at the three corners. Cs2's bottom-plate switch (1/2 um,
+* XS1P/XS1N) does the same to OTA1's PHI1 load: 4/8 um low-threshold gates there moved
+* fc_phi1_mhz from 110-133 to 55-70 and pm_phi1_deg from 67-96 to 85-94.
 * DC paths (design review R4): the summing nodes and CMO see only capacitors in the AC
 * phases. Each gets a bench-only 1 GOhm path to a source whose value is what a clocked
 * transient of this deck (16 cycles, ideal phases) settles to at the end of that phase.
@@ -19,18 +34,25 @@ ADAMOD ota1 bench: OTA1 closed as in INT1, open-loop gain and loop gains in both
 * Figures:
 *   gain_db, ugb_mhz  OTA1's open-loop transfer (output pins over input pins,
 *                     differential) with the PHI2 load: gain at 10 Hz, 0 dB frequency
+*                     (the first falling crossing, the lowest)
 *   pm_phi1_deg, pm_phi2_deg, cm_pm_phi1_deg, cm_pm_phi2_deg, and fc_*_mhz crossovers
+*                     (each margin the worse of the loop gain's first and last 0 dB
+*                     crossings; fc the first)
 *   pm_deg = min of the differential ones, cm_pm_deg = min of the common-mode ones
+*   tsw_kohm          resistance of DAC1's top-plate switch (XTSP) at the PHI2 operating
+*                     point (real part at 100 kHz, the path's current read on RDBP)
 *   out_cm_v, cmfb_v  output common mode and CMI at the PHI2 operating point
 *   out_cm_phi1_v, cmfb_phi1_v  the same in PHI1; sum_cm_v summing-node level (PHI2)
 *   ota_ua            OTA1's supply current (PHI2 operating point)
 *   dcpath_shift_deg, dcpath_shift_db  largest |change| of the four margins and of
 *                     gain_db when every DC path is made 10 GOhm
 .include ../ip/tgate.sp
-.param vdd=1.8
 .param vcm=0.9 vrefp=1.4 vrefn=0.4
 .csparam vdd={vdd}
 .csparam vcm={vcm}
+* rdb: the DAC1 bottom plates' path (below); .csparam for tsw_kohm
+.param rdb=130
+.csparam rdb={rdb}
 * Supplies: the OTA on its own pin, the bias and the switches on others.
 VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
@@ -76,12 +98,13 @@ ICMP 0 cmi dc 0 ac 0
 XCIP v1p sumn sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 mult=1
 XCIN v1n sump sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 mult=1
 * DAC1 as one 4.0 pF MIM per side (2.0 fF/um2 * 44.72^2 um2); its bottom plates reach the
-* references (PHI2) or the input (PHI1) through 15 element switches of about 2 kOhm in
-* parallel: 130 Ohm to a source at VCM (the plates' DC level does not enter the AC).
+* references (PHI2) through 15 element switches of about 2 kOhm in parallel: 130 Ohm to a
+* source at VCM (the plates' DC level does not enter the AC). At the input, near VCM, in PHI1
+* the switches are far weaker, but then the top plates are off the summing node.
 XDP topp dbp sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 mult=1
 XDN topn dbn sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 mult=1
-RDBP dbp vcm 130
-RDBN dbn vcm 130
+RDBP dbp vcm {rdb}
+RDBN dbn vcm {rdb}
 XTVP topp vcm PHI1 PHI1B vddd 0 tgate wn=4 wp=8
 XTVN topn vcm PHI1 PHI1B vddd 0 tgate wn=4 wp=8
 XTSP topp sumn PHI2 PHI2B vddd 0 tgate wn=4 wp=8
@@ -121,7 +144,7 @@ VDCM vcmo vcmx dc 0
 
 .control
 set num_threads=1
-save v(sump) v(sumn) v(xinp) v(xinn) v(v1p) v(v1n) v(cmo) v(cmi) v(vbn) i(vdmp) i(vdmn) i(vcmp) i(vdda)
+save v(sump) v(sumn) v(xinp) v(xinn) v(v1p) v(v1n) v(cmo) v(cmi) v(vbn) i(vdmp) i(vdmn) i(vcmp) i(vdda) v(topp) v(dbp)
 * ---- A clocked transient of 16 cycles from the operating point ----------------------------
 tran 0.5n 12.6u
 * Ends of the last PHI1 (485 ns into cycle 15) and of the last PHI2 (95 ns into cycle 16).
@@ -155,6 +178,7 @@ setplot new
 set rp = $curplot
 let res = vector(24)
 let opv = vector(8)
+let tsw = vector(2)
 foreach pass 0 1
   * pass 0: 1 GOhm paths; pass 1: 10 GOhm paths
   foreach ph 1 2
@@ -203,6 +227,13 @@ foreach pass 0 1
     let adm_db = db((v(v1p) - v(v1n))/(v(xinp) - v(xinn)))
     meas ac x_gain find adm_db at=10
     meas ac x_ugb when adm_db=0 fall=1
+    if $ph = 2
+      * the DAC path's current is read on RDBP: no probe element, which would break the
+      * symmetry that holds the differential operating point
+      let tswr = real(rdb*(v(sumn) - v(topp))/v(dbp))
+      meas ac x_tsw find tswr at=1e5
+      let {$rp}.tsw[$pass] = x_tsw
+    end
     let {$rp}.res[12*$pass + 6*($ph - 1) + 2] = x_gain
     let {$rp}.res[12*$pass + 6*($ph - 1) + 5] = x_ugb
     alter volp ac = 0
@@ -231,7 +262,12 @@ foreach pass 0 1
     let tdm_ph = 180/pi*cph(tdm)
     meas ac x_fdm when tdm_db=0 fall=1
     meas ac x_pdm find tdm_ph when tdm_db=0 fall=1
-    let {$rp}.res[12*$pass + 6*($ph - 1)] = 180 + x_pdm
+    meas ac x_pdml find tdm_ph when tdm_db=0 fall=last
+    let pmx = 180 + x_pdm
+    if x_pdml < x_pdm
+      let pmx = 180 + x_pdml
+    end
+    let {$rp}.res[12*$pass + 6*($ph - 1)] = pmx
     let {$rp}.res[12*$pass + 6*($ph - 1) + 3] = x_fdm
     alter idmp ac = 0
     alter idmn ac = 0
@@ -252,7 +288,12 @@ foreach pass 0 1
     let tcm_ph = 180/pi*cph(tcm)
     meas ac x_fcm when tcm_db=0 fall=1
     meas ac x_pcm find tcm_ph when tcm_db=0 fall=1
-    let {$rp}.res[12*$pass + 6*($ph - 1) + 1] = 180 + x_pcm
+    meas ac x_pcml find tcm_ph when tcm_db=0 fall=last
+    let pmx = 180 + x_pcm
+    if x_pcml < x_pcm
+      let pmx = 180 + x_pcml
+    end
+    let {$rp}.res[12*$pass + 6*($ph - 1) + 1] = pmx
     let {$rp}.res[12*$pass + 6*($ph - 1) + 4] = x_fcm
     alter icmp ac = 0
     * res[12 pass + 6 (ph - 1) + k]: k = 0 differential margin, 1 common-mode margin,
@@ -305,9 +346,11 @@ if d3 > dcpath_shift_deg
   let dcpath_shift_deg = d3
 end
 let dcpath_shift_db = abs(res[20] - res[8])
+let tsw_kohm = tsw[0]/1e3
 print gain_db ugb_mhz pm_phi1_deg pm_phi2_deg cm_pm_phi1_deg cm_pm_phi2_deg pm_deg cm_pm_deg
 print fc_phi1_mhz fc_phi2_mhz fc_cm_phi1_mhz fc_cm_phi2_mhz
 print out_cm_v cmfb_v out_cm_phi1_v cmfb_phi1_v sum_cm_v ota_ua
 print dcpath_shift_deg dcpath_shift_db
+print tsw_kohm
 .endc
 .end

@@ -14,6 +14,20 @@ ADAMOD ota2 bench: OTA2 closed as in INT2 and loaded by the quantizer, loop gain
 * combined as T = (Tv Ti - 1) / (Tv + Ti + 2)): the differential loop is broken between
 * each summing node and OTA2's input pin (driven with opposite signs on the two sides),
 * the common-mode feedback loop between CMO and CMI (the two ports the parent ties).
+* The top-plate switch that joins DAC2 and Cs2 to the summing node (XTSP/XTSN, a 1/2 um
+* standard-threshold gate as in the int2 cell) sits at VCM, where both of its devices have
+* little gate drive (0.81 V and 0.9 V at ss_cold, against thresholds raised by body effect);
+* tsw_kohm is its resistance R_sw at the PHI2 operating point. Cs2's bottom-plate switch to
+* VCM (XS2P/XS2N, the same gate) is in series with Cs2. Above 1/(2 pi R_sw C) DAC2 and Cs2 no
+* longer load the summing node, so the PHI2 loop gain and open-loop transfer level off near
+* gm R_sw, their phase turning back toward 0 deg, until the output and gate capacitances roll
+* them off. Read with these switches: at tt (R_sw 10 kOhm, gm R_sw ~2) the PHI2 crossover
+* falls where that shelf rolls off, loop-gain phase -58 deg, margin 122 deg; at ss_cold
+* (91 kOhm) DAC2 and Cs2 are cut off at the crossover, and ugb_mhz (61) and fc_phi2_mhz (49)
+* are those of the light load; at ff_hot (2.8 kOhm) the margin is 98 deg. The probe and the
+* 0 dB measures read the circuit as drawn: a copy of this deck with 4/8 um low-threshold
+* gates for int2's eight switches (0.36 to 1.5 kOhm at VCM) read a PHI2 margin of 90 to 95 deg
+* and ugb_mhz of 34.8 to 35.6 at the three corners.
 * DC paths (design review R4): the summing nodes and CMO see only capacitors in the AC
 * phases. Each gets a bench-only 1 GOhm path. The summing nodes' source takes the level
 * that a clocked transient of this deck (16 cycles, ideal phases) settles to at the end of
@@ -24,18 +38,26 @@ ADAMOD ota2 bench: OTA2 closed as in INT2 and loaded by the quantizer, loop gain
 * Figures:
 *   gain_db, ugb_mhz  OTA2's open-loop transfer (output pins over input pins,
 *                     differential) with the PHI2 load: gain at 10 Hz, 0 dB frequency
+*                     (the first falling crossing, the lowest)
 *   pm_phi1_deg, pm_phi2_deg, cm_pm_phi1_deg, cm_pm_phi2_deg, and fc_*_mhz crossovers
+*                     (each margin the worse of the loop gain's first and last 0 dB
+*                     crossings; fc the first)
 *   pm_deg = min of the differential ones, cm_pm_deg = min of the common-mode ones
+*   tsw_kohm          resistance of the top-plate switch of DAC2 and Cs2 (XTSP) at the PHI2
+*                     operating point (real part at 100 kHz; the current read on RDBP, and
+*                     Cs2's share from the ratio of the two equal MIMs' voltages)
 *   out_cm_v, cmfb_v  output common mode and CMI at the PHI2 operating point
 *   out_cm_phi1_v, cmfb_phi1_v  the same in PHI1; sum_cm_v summing-node level (PHI2)
 *   ota_ua            OTA2's supply current (PHI2 operating point)
 *   dcpath_shift_deg, dcpath_shift_db  largest |change| of the four margins and of
 *                     gain_db when every DC path is made 10 GOhm
 .include ../ip/tgate.sp
-.param vdd=1.8
 .param vcm=0.9 vrefp=1.4 vrefn=0.4
 .csparam vdd={vdd}
 .csparam vcm={vcm}
+* rdb: the DAC2 bottom plates' path (below); .csparam for tsw_kohm
+.param rdb=330
+.csparam rdb={rdb}
 * Supplies: the OTA on its own pin, the bias, the switches and comparators on others.
 VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
@@ -87,8 +109,8 @@ XCIN v2n sump sky130_fd_pr__cap_mim_m3_1 w=15.77 l=15.77 mult=1
 * 330 Ohm to a source at VCM (the plates' DC level does not enter the AC).
 XDP topp dbp sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82 mult=1
 XDN topn dbn sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82 mult=1
-RDBP dbp vcm 330
-RDBN dbn vcm 330
+RDBP dbp vcm {rdb}
+RDBN dbn vcm {rdb}
 * Cs2, 0.51 pF per side, on the same top plates: bottom plate to V1 in PHI1D (OTA1's
 * output, a source at VCM here), to VCM in PHI2D.
 XCSP topp csbp sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82 mult=1
@@ -133,7 +155,7 @@ VDCM vcmo vcmx dc 0
 
 .control
 set num_threads=1
-save v(sump) v(sumn) v(xinp) v(xinn) v(v2p) v(v2n) v(cmo) v(cmi) v(vbn) i(vdmp) i(vdmn) i(vcmp) i(vdda)
+save v(sump) v(sumn) v(xinp) v(xinn) v(v2p) v(v2n) v(cmo) v(cmi) v(vbn) i(vdmp) i(vdmn) i(vcmp) i(vdda) v(topp) v(dbp) v(csbp)
 * ---- A clocked transient of 16 cycles from the operating point ----------------------------
 tran 0.5n 12.6u
 * Ends of the last PHI1 (485 ns into cycle 15) and of the last PHI2 (95 ns into cycle 16).
@@ -167,6 +189,7 @@ setplot new
 set rp = $curplot
 let res = vector(24)
 let opv = vector(8)
+let tsw = vector(2)
 foreach pass 0 1
   * pass 0: 1 GOhm paths; pass 1: 10 GOhm paths
   foreach ph 1 2
@@ -217,6 +240,14 @@ foreach pass 0 1
     let adm_db = db((v(v2p) - v(v2n))/(v(xinp) - v(xinn)))
     meas ac x_gain find adm_db at=10
     meas ac x_ugb when adm_db=0 fall=1
+    if $ph = 2
+      * the paths' current is read on RDBP (DAC2) and scaled by Cs2's voltage (XCSP = XDP):
+      * no probe element, which would break the symmetry that holds the differential
+      * operating point
+      let tswr = real(rdb*(v(sumn) - v(topp))/(v(dbp)*(1 + (v(topp) - v(csbp))/(v(topp) - v(dbp)))))
+      meas ac x_tsw find tswr at=1e5
+      let {$rp}.tsw[$pass] = x_tsw
+    end
     let {$rp}.res[12*$pass + 6*($ph - 1) + 2] = x_gain
     let {$rp}.res[12*$pass + 6*($ph - 1) + 5] = x_ugb
     alter volp ac = 0
@@ -245,7 +276,12 @@ foreach pass 0 1
     let tdm_ph = 180/pi*cph(tdm)
     meas ac x_fdm when tdm_db=0 fall=1
     meas ac x_pdm find tdm_ph when tdm_db=0 fall=1
-    let {$rp}.res[12*$pass + 6*($ph - 1)] = 180 + x_pdm
+    meas ac x_pdml find tdm_ph when tdm_db=0 fall=last
+    let pmx = 180 + x_pdm
+    if x_pdml < x_pdm
+      let pmx = 180 + x_pdml
+    end
+    let {$rp}.res[12*$pass + 6*($ph - 1)] = pmx
     let {$rp}.res[12*$pass + 6*($ph - 1) + 3] = x_fdm
     alter idmp ac = 0
     alter idmn ac = 0
@@ -266,7 +302,12 @@ foreach pass 0 1
     let tcm_ph = 180/pi*cph(tcm)
     meas ac x_fcm when tcm_db=0 fall=1
     meas ac x_pcm find tcm_ph when tcm_db=0 fall=1
-    let {$rp}.res[12*$pass + 6*($ph - 1) + 1] = 180 + x_pcm
+    meas ac x_pcml find tcm_ph when tcm_db=0 fall=last
+    let pmx = 180 + x_pcm
+    if x_pcml < x_pcm
+      let pmx = 180 + x_pcml
+    end
+    let {$rp}.res[12*$pass + 6*($ph - 1) + 1] = pmx
     let {$rp}.res[12*$pass + 6*($ph - 1) + 4] = x_fcm
     alter icmp ac = 0
     * res[12 pass + 6 (ph - 1) + k]: k = 0 differential margin, 1 common-mode margin,
@@ -319,9 +360,11 @@ if d3 > dcpath_shift_deg
   let dcpath_shift_deg = d3
 end
 let dcpath_shift_db = abs(res[20] - res[8])
+let tsw_kohm = tsw[0]/1e3
 print gain_db ugb_mhz pm_phi1_deg pm_phi2_deg cm_pm_phi1_deg cm_pm_phi2_deg pm_deg cm_pm_deg
 print fc_phi1_mhz fc_phi2_mhz fc_cm_phi1_mhz fc_cm_phi2_mhz
 print out_cm_v cmfb_v out_cm_phi1_v cmfb_phi1_v sum_cm_v ota_ua
 print dcpath_shift_deg dcpath_shift_db
+print tsw_kohm
 .endc
 .end

@@ -107,3 +107,19 @@ Each entry names what was seen, in which run, the cause found and the fix made.
 - Cause: ngspice puts a `{}` value into a B-source expression without brackets:
   `time - {tsrch-200n}` became `time - tsrch - 200n`.
 - Fix: composite values go through single `.param`s.
+
+## The OTA benches ran every corner at 1.8 V
+- Seen: ss_cold and ff_hot runs of the ota1 and ota2 benches printed a 1.8 V supply.
+- Cause: each deck set `.param vdd=1.8` after the corner's own value in signoff's header.
+- Fix: the decks take vdd from the corner.
+
+## The OTA benches read a light-load crossover in the integrating phase
+- Seen: ota1's unity-gain frequency 199 MHz at ss_cold against 30 MHz at tt, and a PHI2
+  margin of 124 deg at tt (ota1 and ota2 benches, schematic).
+- Cause: the standard-threshold transmission gates at VCM (4/8 um on INT1's top plates,
+  1/2 um in INT2) measure 18 kOhm and 91 kOhm at ss_cold (1.87 and 10 kOhm at tt); above
+  1/(2 pi R C) the DAC no longer loads the summing node, so the loop gain levels off near
+  gm R and the crossover falls on that shelf.
+- Fix: the benches print the switch resistance (tsw_kohm) and take each margin as the worse
+  of the first and last crossings; the switches themselves are resized in the integrators
+  (low-threshold gates).
