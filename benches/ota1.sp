@@ -105,10 +105,10 @@ XDP topp dbp sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 mult=1
 XDN topn dbn sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 mult=1
 RDBP dbp vcm {rdb}
 RDBN dbn vcm {rdb}
-XTVP topp vcm PHI1 PHI1B vddd 0 tgate wn=4 wp=8
-XTVN topn vcm PHI1 PHI1B vddd 0 tgate wn=4 wp=8
-XTSP topp sumn PHI2 PHI2B vddd 0 tgate wn=4 wp=8
-XTSN topn sump PHI2 PHI2B vddd 0 tgate wn=4 wp=8
+XTVP topp vcm PHI1 PHI1B vddd 0 tgate_lvt wn=8 wp=16
+XTVN topn vcm PHI1 PHI1B vddd 0 tgate_lvt wn=8 wp=16
+XTSP topp sumn PHI2 PHI2B vddd 0 tgate_lvt wn=8 wp=16
+XTSN topn sump PHI2 PHI2B vddd 0 tgate_lvt wn=8 wp=16
 * INT1's estimated wire loads (not extracted).
 CWSP sump 0 10f
 CWSN sumn 0 10f
@@ -120,14 +120,14 @@ CWVN v1n 0 30f
 * PHI1 and to OTA2's summing node (a virtual ground at VCM here) in PHI2.
 XC2P c2tp c2bp sky130_fd_pr__cap_mim_m3_1 w=15.77 l=15.77 mult=1
 XC2N c2tn c2bn sky130_fd_pr__cap_mim_m3_1 w=15.77 l=15.77 mult=1
-XS1P c2bp v1p PHI1D PHI1DB vddd 0 tgate wn=1 wp=2
-XS1N c2bn v1n PHI1D PHI1DB vddd 0 tgate wn=1 wp=2
-XS2P c2bp vcm PHI2D PHI2DB vddd 0 tgate wn=1 wp=2
-XS2N c2bn vcm PHI2D PHI2DB vddd 0 tgate wn=1 wp=2
-XT2VP c2tp vcm PHI1 PHI1B vddd 0 tgate wn=1 wp=2
-XT2VN c2tn vcm PHI1 PHI1B vddd 0 tgate wn=1 wp=2
-XT2SP c2tp vcm PHI2 PHI2B vddd 0 tgate wn=1 wp=2
-XT2SN c2tn vcm PHI2 PHI2B vddd 0 tgate wn=1 wp=2
+XS1P c2bp v1p PHI1D PHI1DB vddd 0 tgate_lvt wn=2 wp=4
+XS1N c2bn v1n PHI1D PHI1DB vddd 0 tgate_lvt wn=2 wp=4
+XS2P c2bp vcm PHI2D PHI2DB vddd 0 tgate_lvt wn=2 wp=4
+XS2N c2bn vcm PHI2D PHI2DB vddd 0 tgate_lvt wn=2 wp=4
+XT2VP c2tp vcm PHI1 PHI1B vddd 0 tgate_lvt wn=4 wp=8
+XT2VN c2tn vcm PHI1 PHI1B vddd 0 tgate_lvt wn=4 wp=8
+XT2SP c2tp vcm PHI2 PHI2B vddd 0 tgate_lvt wn=4 wp=8
+XT2SN c2tn vcm PHI2 PHI2B vddd 0 tgate_lvt wn=4 wp=8
 
 * ---- Bench-only DC paths (R4) -------------------------------------------------------
 RDSP sump vsum 1G

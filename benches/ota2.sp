@@ -115,15 +115,15 @@ RDBN dbn vcm {rdb}
 * output, a source at VCM here), to VCM in PHI2D.
 XCSP topp csbp sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82 mult=1
 XCSN topn csbn sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82 mult=1
-XS1P csbp vcm PHI1D PHI1DB vddd 0 tgate wn=1 wp=2
-XS1N csbn vcm PHI1D PHI1DB vddd 0 tgate wn=1 wp=2
-XS2P csbp vcm PHI2D PHI2DB vddd 0 tgate wn=1 wp=2
-XS2N csbn vcm PHI2D PHI2DB vddd 0 tgate wn=1 wp=2
+XS1P csbp vcm PHI1D PHI1DB vddd 0 tgate_lvt wn=2 wp=4
+XS1N csbn vcm PHI1D PHI1DB vddd 0 tgate_lvt wn=2 wp=4
+XS2P csbp vcm PHI2D PHI2DB vddd 0 tgate_lvt wn=2 wp=4
+XS2N csbn vcm PHI2D PHI2DB vddd 0 tgate_lvt wn=2 wp=4
 * Top plates of DAC2 and Cs2: VCM in PHI1, summing nodes in PHI2.
-XTVP topp vcm PHI1 PHI1B vddd 0 tgate wn=1 wp=2
-XTVN topn vcm PHI1 PHI1B vddd 0 tgate wn=1 wp=2
-XTSP topp sumn PHI2 PHI2B vddd 0 tgate wn=1 wp=2
-XTSN topn sump PHI2 PHI2B vddd 0 tgate wn=1 wp=2
+XTVP topp vcm PHI1 PHI1B vddd 0 tgate_lvt wn=4 wp=8
+XTVN topn vcm PHI1 PHI1B vddd 0 tgate_lvt wn=4 wp=8
+XTSP topp sumn PHI2 PHI2B vddd 0 tgate_lvt wn=4 wp=8
+XTSN topn sump PHI2 PHI2B vddd 0 tgate_lvt wn=4 wp=8
 * INT2's and the quantizer's estimated wire loads (not extracted): summing nodes 10 fF,
 * V2 50 fF (int2) plus 30 fF (quant) per side.
 CWSP sump 0 10f
@@ -131,14 +131,10 @@ CWSN sumn 0 10f
 CWVP v2p 0 80f
 CWVN v2n 0 80f
 
-* ---- The 15 comparators' input stages (replica of ip/comparator.sp, m = 15) -----------
-XQ1 qx1 v2p qt 0 sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=15
-XQ3 qx1 vcm qt 0 sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=15
-XQ2 qx2 v2n qt 0 sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=15
-XQ4 qx2 vcm qt 0 sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=15
-XQT qt CLKC 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=15
-XQR1 qx1 CLKC vddd vddd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=15
-XQR2 qx2 CLKC vddd vddd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=15
+* ---- The quantizer's load: the 15 comparators' static preamps (ip/preamp.sp), m = 15 ---
+* Their inputs are always biased, so they load V2 with a steady gate capacitance; their
+* references here sit at VCM, and they draw from the bias pin so that ota_ua stays OTA2's.
+XPQ v2p v2n vcm vcm qap qan VBN vddb 0 preamp m=15
 
 * ---- Bench-only DC paths (R4) -------------------------------------------------------
 RDSP sump vsum 1G

@@ -44,10 +44,10 @@ CLKC clkc 0 0.15p
 * ---- Integrator 1 stand-in: Cs = C_tot1 = 4 pF, Ci1 = 8 pF per side (as in int1) ---------
 XS1P cs1p 0 sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 mult=1
 XS1N cs1n 0 sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 mult=1
-XT1VP cs1p vcm phi1 phi1b vddd 0 tgate wn=4 wp=8
-XT1VN cs1n vcm phi1 phi1b vddd 0 tgate wn=4 wp=8
-XT1SP cs1p sum1n phi2 phi2b vddd 0 tgate wn=4 wp=8
-XT1SN cs1n sum1p phi2 phi2b vddd 0 tgate wn=4 wp=8
+XT1VP cs1p vcm phi1 phi1b vddd 0 tgate_lvt wn=8 wp=16
+XT1VN cs1n vcm phi1 phi1b vddd 0 tgate_lvt wn=8 wp=16
+XT1SP cs1p sum1n phi2 phi2b vddd 0 tgate_lvt wn=8 wp=16
+XT1SN cs1n sum1p phi2 phi2b vddd 0 tgate_lvt wn=8 wp=16
 XCI1P v1p sum1n sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 mult=1
 XCI1N v1n sum1p sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 mult=1
 XOTA1 sum1p sum1n v1p v1n vcm phi1 phi1b phi2 phi2b vbn vbp vbnc vbpc cm1 cm1 vdda 0 ota1
@@ -60,10 +60,10 @@ CW1VN v1n 0 30f
 * ---- Integrator 2 stand-in: Cs = C_tot2 + Cs2 = 1.02 pF, Ci2 = 0.507 pF per side --------
 XS2P cs2p 0 sky130_fd_pr__cap_mim_m3_1 w=22.43 l=22.43 mult=1
 XS2N cs2n 0 sky130_fd_pr__cap_mim_m3_1 w=22.43 l=22.43 mult=1
-XT2VP cs2p vcm phi1 phi1b vddd 0 tgate wn=1 wp=2
-XT2VN cs2n vcm phi1 phi1b vddd 0 tgate wn=1 wp=2
-XT2SP cs2p sum2n phi2 phi2b vddd 0 tgate wn=1 wp=2
-XT2SN cs2n sum2p phi2 phi2b vddd 0 tgate wn=1 wp=2
+XT2VP cs2p vcm phi1 phi1b vddd 0 tgate_lvt wn=4 wp=8
+XT2VN cs2n vcm phi1 phi1b vddd 0 tgate_lvt wn=4 wp=8
+XT2SP cs2p sum2n phi2 phi2b vddd 0 tgate_lvt wn=4 wp=8
+XT2SN cs2n sum2p phi2 phi2b vddd 0 tgate_lvt wn=4 wp=8
 XCI2P v2p sum2n sky130_fd_pr__cap_mim_m3_1 w=15.77 l=15.77 mult=1
 XCI2N v2n sum2p sky130_fd_pr__cap_mim_m3_1 w=15.77 l=15.77 mult=1
 XOTA2 sum2p sum2n v2p v2n vcm phi1 phi1b phi2 phi2b vbn vbp vbnc vbpc cm2 cm2 vdda 0 ota2

@@ -84,15 +84,19 @@ Each entry names what was seen, in which run, the cause found and the fix made.
   differently for each element.
 - Fix: the AC runs use 1 kHz.
 
-## The first integrator's transfer does not settle at ss_cold (open)
-- Seen: int1_step bench at ss_cold (schematic): level error 2.14 % FS, offset 7.1 mV; a
-  19 mV step still left 0.7 % of itself at PHI2's end, decaying with 75-100 ns. The same
-  deck with a four times longer clock period gave 0.008 % FS, so the miss is settling.
-- Cause: the transmission gates whose nodes sit near VCM are nearly off at ss, 1.71 V,
-  0 C: the 4/8 top-plate gate measures 18.4 kOhm there (0.4 kOhm was assumed, true only
-  near the rails), about 73 ns against the 4 pF array; the 1/2 input-sampling gates
-  91 kOhm, about 71 ns on the largest element.
-- Fix: not made yet (low-threshold or wider gates on the mid-rail nodes).
+## The first integrator's transfer did not settle at ss_cold
+- Seen: int1_step bench at ss_cold (schematic): level error 2.14 % FS, offset 7.1 mV. The
+  same deck with a four times longer clock period gave 0.008 % FS.
+- Cause: standard-VT transmission gates on nodes at or across VCM are nearly off at ss,
+  1.71 V, 0 C: the 4/8 top-plate gate measured 18 kOhm at 0.9 V (0.4 kOhm had been
+  assumed), the 1/2 input-sampling gate 91 kOhm. INT2's mid-rail gates had the same fault:
+  0.1-2.2 mV left at the phase ends in a scratch deck of INT2 at ss_cold.
+- Fix: a low-VT gate, tgate_lvt (nfet_01v8_lvt L 0.15, pfet_01v8_lvt L 0.35, wp = 2 wn),
+  on every mid-rail switch of INT1 and INT2, sized for time constants of at most about
+  4 ns at ss_cold; the reference switches stay standard-VT. int1_step then gave 0.0109 /
+  0.0089 / 0.0173 % FS at tt / ss_cold / ff_hot. The benches' copies of these switches
+  (ota1, ota2, startup, int1_step) follow the cells, and the ota2 bench's quantizer load is
+  now the 15 preamps.
 
 ## The comparator bench assumed that the threshold equals the table's tap difference
 - Seen: with the latch straight on V2, no decision toggled at +/-10 uV or +/-200 uV at tt
