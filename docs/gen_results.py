@@ -14,6 +14,7 @@ replaced; everything else is left as it is.  A missing or garbled input is an er
 """
 
 import csv
+import re
 import json
 import sys
 import tomllib
@@ -59,7 +60,7 @@ def read_values(path):
             except (TypeError, ValueError):
                 raise ResultsError(f"{path} line {number}: value {line['value']!r} is not a number") from None
             where = line["where"] or ""
-            corner = where.split()[0] if where else ""
+            corner = re.split(r"[\s,]+", where)[0] if where else ""
             if corner not in CORNERS:
                 raise ResultsError(f"{path} line {number}: unknown corner in {where!r}")
             values[line["row"]][corner].append((value, where, line["netlist"]))
@@ -115,17 +116,18 @@ def section(folder, configs, pending_text, label):
     for name, row in rows_of(configs):
         if row.get("stretch"):
             continue
-        cells, nets = [], set()
+        cells, nets, met = [], set(), True
         for corner in CORNERS:
             points = values.get(name, {}).get(corner)
             if points:
                 value, where, net = worst(points, row)
-                extra = where[len(corner):].strip()
+                met = met and row.get("min", value) <= value <= row.get("max", value)
+                extra = where[len(corner):].lstrip(", ").strip()
                 cells.append(f"{value:.4g}" + (f" ({extra})" if extra else ""))
                 nets.add(net)
             else:
                 cells.append("")
-        stands = "pending" if name in pending else ("measured" if nets else "no figure")
+        stands = "pending" if name in pending else ("no figure" if not nets else "met" if met else "missed")
         lines.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + f" | {', '.join(sorted(nets)) or '-'} | {stands} |")
     minutes = run_minutes(folder / "spec")
     if minutes:

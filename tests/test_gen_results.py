@@ -23,8 +23,11 @@ def test_known_table():
     assert "verdict: SIGNOFF OPEN" in text
     gain = table_line(text, "ota1_gain").split(" | ")
     assert gain[1] == ">= 50 dB" and gain[2] == "67.2" and gain[3] == "51.5" and gain[4] == ""
+    assert gain[-1] == "met |"
     # loop_dc_typical has a max: the larger of its two points, with the point named
     assert "0.04 (vin=0.004)" in table_line(text, "loop_dc_typical")
+    # a 3sigma row prints mean - 3 sigma and mean + 3 sigma: against a max, the latter
+    assert "| 0.0224 (3sigma of 30 samples) |" in table_line(text, "dac1_level_error")
 
 
 @pytest.mark.parametrize("order", [(0.04, 0.008), (0.008, 0.04)])
@@ -57,3 +60,11 @@ def test_missing_values_fail(tmp_path):
 def test_markers_needed():
     with pytest.raises(gen.ResultsError):
         gen.replace_section("no markers here", "x")
+
+
+def test_missed_row(tmp_path):
+    shutil.copytree(CASE, tmp_path / "run")
+    path = tmp_path / "run" / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("51.5", "49.9"))
+    text = gen.section(tmp_path / "run", CONFIGS, "", "a test run")
+    assert table_line(text, "ota1_gain").endswith("| missed |")
