@@ -24,5 +24,8 @@ The first review's findings (R1-R9) and the project's own answers are in the rev
        off) and loads, break the differential loop at the summing nodes and the
        common-mode loop between CMO and CMI, and print pm_phi1_deg, pm_phi2_deg,
        cm_pm_phi1_deg and cm_pm_phi2_deg; each row's figure (pm_deg, cm_pm_deg) is the
-       lower of the two phases. At tt (signoff sim, schematic) OTA1's lower margin is
-       PHI1's (83.5 deg, against 124.0 deg in PHI2), as the case predicted.
+       lower of the two phases. In the sign-off run recorded in the README (schematic),
+       the differential margin is lower in PHI1 for both OTAs at every corner, as the case
+       predicted: OTA1 90.3 / 94.5 deg (PHI1 / PHI2) at tt, 86.2 / 92.6 at ff_hot; OTA2
+       81.9 / 91.9 at tt, 79.0 / 99.6 at ss_cold. The common-mode margin is lower in PHI2
+       for OTA1 and in PHI1 for OTA2.
