@@ -78,7 +78,7 @@ RY0 ya0 0 1meg
 save vdda vddd vrefp vrefn vcm vinp vinn i(VDDA) i(VDDD) i(VRP) i(VRN) i(VCMS) i(VIP) i(VIN)
 save xdut.v1p xdut.v1n xdut.v2p xdut.v2n ya8 ya7 ya6 ya5 ya4 ya3 ya2 ya1 ya0
 tran 2n $&tstop 0 25n
-* Power into every supply, reference and input pin, at the pin.
+* Power into every supply and reference pin, at the pin (the input pins are not counted).
 let pin = -(v(vdda)*i(VDDA) + v(vddd)*i(VDDD) + v(vrefp)*i(VRP) + v(vrefn)*i(VRN) + v(vcm)*i(VCMS))
 meas tran pavg avg pin from=$&t21 to=$&tstop
 let power_uw = pavg*1e6
