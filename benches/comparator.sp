@@ -47,6 +47,9 @@ VDDK vddk 0 {vdd}
 VDDP vddp 0 {vdd}
 VDDB vddb 0 {vdd}
 XB vddb 0 VBN VBP VBNC VBPC bias
+* VCM (the slice's gate reset level), through 5 Ohm.
+VCMS vcms 0 {vcm}
+RCMS vcms vcm 5
 * Clock: 1.28 MHz, 50 % duty, 1 ns edges, through 1 kohm.
 VCLK clks 0 pulse(0 {vdd} {tc0} 1n 1n {tper/2-1n} {tper})
 RCLK clks CLK 1k
@@ -93,7 +96,7 @@ RIN v2ns V2N 2k
 CIP V2P 0 1p
 CIN V2N 0 1p
 * ---- The quantizer's slice: preamp, then the latch with its reference pair at VSS --------
-XPRE V2P V2N REFP REFN AP AN VBN vddp 0 preamp
+XPRE V2P V2N REFP REFN AP AN PHI1D PHI1DB PHI2 PHI2D PHI2DB vcm VBN vddp vddc 0 preamp
 XDUT AP AN 0 0 CLKC Q QB vddc 0 comparator
 * Load on Q: the DAC switch drivers, about 4 sky130_fd_sc_hd gate inputs plus wire (estimate);
 * QB: wire only (estimate).

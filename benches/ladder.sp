@@ -12,12 +12,13 @@ ADAMOD ladder bench: the 15 taps against the level table, the string's current, 
 * when its reference pair and V2 share a common mode, and a common-mode shift of the two
 * taps moves a large threshold by up to twice that shift (a DC sweep of one preamp at tt:
 * +2 mV on the taps' common mode moved a 0.403 V threshold by +4.0 mV, a 36 mV one by +1.4 mV).
-* Case 2 (transient, the quantizer as the ladder's load): the 15 comparators of the
-* quantizer (each a static preamp on V2 and two taps, then a StrongARM latch) clocked at
-* 1.28 MHz, V2 stepping through eight values across the codes (one a cycle, 20 ns into
-* the reset), so every comparator's kickback and every V2 step coupled through the
-* preamps land on the taps.  Each tap is read 1 ns before each CLKC rise of cycles 3..9
-* (the decision instant):
+* Case 2 (transient, the quantizer as the ladder's load): the 15 slices of the quantizer
+* (each samples its two taps on capacitors in PHI2 and takes V2 in PHI1D, then a static
+* preamp and a StrongARM latch) clocked by clkgen at 1.28 MHz, V2 stepping through eight
+* values across the codes (one a cycle, in PHI2), so that every slice's capacitors return
+* to the taps from a different V2 each cycle.  A tap matters at the instant its capacitors
+* leave it, PHI2D's fall (the slice then holds the sampled value); each tap is read 1 ns
+* before PHI2D falls in cycles 3..9:
 *   tap_kick_mv     largest |TAP(i) - its operating-point value| at those instants, mV
 *   tap_dec_err_mv  largest |TAP(i) - table| at those instants, mV
 *   thr_dec_err_mv  largest differential threshold error at those instants, mV
@@ -31,6 +32,7 @@ ADAMOD ladder bench: the 15 taps against the level table, the string's current, 
 .csparam vrefp={vrefp}
 .csparam vrefn={vrefn}
 .csparam tper={tper}
+.csparam vdd={vdd}
 .csparam mmsw={MC_MM_SWITCH}
 .csparam lf0={ladder_f0}
 .csparam lf1={ladder_f1}
@@ -58,11 +60,24 @@ RDDD vddd_s vddd 0.5
 VDDA vdda_s 0 {vdd}
 RDDA vdda_s vdda 0.5
 XB vdda 0 vbn vbp vbnc vbpc bias
-* Comparator clock: high in the first half of each cycle less 5 ns, 2 ns edges, through
-* 100 Ohm into the CLKC tree (its estimated wire load sits in quant).
-VCK clkc_s 0 PULSE(0 {vdd} 20n 2n 2n {tper/2-7n} {tper})
-RCK clkc_s clkc 100
-* V2 (differential, about VCM): one value a cycle, changed 20 ns after CLKC's fall, through
+* VCM (the slices' gate reset level), through 5 Ohm.
+VCMS vcm_s 0 {vcm}
+RCM vcm_s vcm 5
+* Clock: 1.28 MHz, 1 ns edges, through 50 Ohm, into clkgen (the quantizer's phases and
+* CLKC, as in the modulator), with the two integrators' estimated phase loads (as in
+* int1_step and quant).  Cycle c starts at 20 ns + c tper.
+VCK clk_s 0 PULSE(0 {vdd} 20n 1n 1n {tper/2-1n} {tper})
+RCK clk_s clk 50
+XCK clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db clkc vddd 0 clkgen
+CL1 phi1 0 400f
+CL1B phi1b 0 400f
+CL1D phi1d 0 500f
+CL1DB phi1db 0 500f
+CL2 phi2 0 400f
+CL2B phi2b 0 400f
+CL2D phi2d 0 500f
+CL2DB phi2db 0 500f
+* V2 (differential, about VCM): one value a cycle, changed 20 ns into PHI2, through
 * 2 kOhm per side with 1 pF (OTA2's output and integrator, estimate).  Values in units of
 * k FS: 0, +0.5, -0.9, +0.1, -0.3, +0.95, -0.05, +0.25 (codes 8, 13, 1, 9, 5, 15, 7, 11).
 .param d0=0 d1=0.5 d2=-0.9 d3=0.1 d4=-0.3 d5=0.95 d6=-0.05 d7=0.25
@@ -91,7 +106,7 @@ CV2P v2p 0 1p
 CV2N v2n 0 1p
 
 * The quantizer holds the ladder (XDUT.XL) and its 15 comparators.
-XDUT v2p v2n vrefp vrefn clkc t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vbn vdda vddd 0
+XDUT v2p v2n vrefp vrefn vcm phi1d phi1db phi2 phi2d phi2db clkc t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vbn vdda vddd 0
 + quant
 * T outputs: the DAC switch drivers, about 4 sky130_fd_sc_hd gate inputs and wire (estimate).
 CT0 t0 0 15f
@@ -150,17 +165,27 @@ let vopc = op1.vop
 * ---- Case 2: clocked quantizer on the ladder ----------------------------------------
 save v(xdut.tap0) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6)
 + v(xdut.tap7) v(xdut.tap8) v(xdut.tap9) v(xdut.tap10) v(xdut.tap11) v(xdut.tap12) v(xdut.tap13)
-+ v(xdut.tap14) v(clkc) v(t0) v(t7) v(t14)
++ v(xdut.tap14) v(phi2d) v(clkc) v(t0) v(t7) v(t14)
 tran 0.5n 7.6u 0 0.5n
 * On a uniform 0.5 ns grid, so that an instant is an index.
 linearize
-* samp[7 k + c - 3]: tap k just before the decision of cycle c (c = 3..9).
+* samp[7 k + c - 3]: tap k 1 ns before PHI2D falls at the start of cycle c (c = 3..9),
+* the instant at which the slices' capacitors leave the taps.
+let tfal = vector(7)
+let vhalf = $&vdd / 2
+let c = 3
+while c < 10
+  let tsr = 20n + c * tper - 20n
+  meas tran tphi2d_fall when v(phi2d)=$&vhalf fall=1 td=$&tsr
+  let tfal[c - 3] = tphi2d_fall
+  let c = c + 1
+end
 let samp = vector(105)
 let k = 0
 foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let c = 3
   while c < 10
-    let n = floor((20n + c * tper - 1n) / 0.5n + 0.5)
+    let n = floor((tfal[c - 3] - 1n) / 0.5n + 0.5)
     let samp[7*k + c - 3] = v(xdut.tap$i)[n]
     let c = c + 1
   end

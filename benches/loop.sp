@@ -1,7 +1,9 @@
 ADAMOD loop: the whole modulator on transistors, 200 cycles from a supply ramp, decoder by d_cosim
 * Figures: loop.err_pct (from the post script measure.loopdc), loop.power_uw (mean power from
 * every supply and reference pin over cycles 21-200), each OTA's output common mode at
-* cycle 20.  The input is a DC level vin in units of FS (signoff's at = {vin = ...}).
+* cycle 20, and from measure.inloop loop.wrong_side_mv and wrong_side_count: the quantizer's
+* decisions in cycles 21-200 on the wrong side of their table thresholds (V2 read at each
+* CLKC rise; design review Q1), with codes_used.  The input is a DC level vin in units of FS (signoff's at = {vin = ...}).
 .include ../ip/adamod.sp
 
 .param vin=0.4
@@ -22,6 +24,7 @@ ADAMOD loop: the whole modulator on transistors, 200 cycles from a supply ramp, 
 .csparam tclk={tclk}
 .csparam vin={vin}
 .csparam ncyc={ncyc}
+.csparam vdd={vdd}
 .param vrefp=1.4 vrefn=0.4 vcm=0.9 fs=1.0
 
 * Supplies and references from outside, each through a real source impedance, ramped from 0.
@@ -77,6 +80,7 @@ RY0 ya0 0 1meg
 .control
 save vdda vddd vrefp vrefn vcm vinp vinn i(VDDA) i(VDDD) i(VRP) i(VRN) i(VCMS) i(VIP) i(VIN)
 save xdut.v1p xdut.v1n xdut.v2p xdut.v2n ya8 ya7 ya6 ya5 ya4 ya3 ya2 ya1 ya0
+save xdut.clkc t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 tran 2n $&tstop 0 25n
 * Power into every supply and reference pin, at the pin (the input pins are not counted).
 let pin = -(v(vdda)*i(VDDA) + v(vddd)*i(VDDD) + v(vrefp)*i(VRP) + v(vrefn)*i(VRN) + v(vcm)*i(VCMS))
@@ -93,9 +97,15 @@ let loop_t0 = $&t0
 let loop_tclk = $&tclk
 let loop_vin = $&vin
 let loop_ncyc = $&ncyc
-print loop_t0 loop_tclk loop_vin loop_ncyc
+let loop_vdd = $&vdd
+print loop_t0 loop_tclk loop_vin loop_ncyc loop_vdd
 set wr_singlescale
 set wr_vecnames
 wrdata loop_y.txt ya8 ya7 ya6 ya5 ya4 ya3 ya2 ya1 ya0
+* V2 and the thermometer code at the time points of the run, for the in-loop threshold
+* check (measure.inloop): V2 at each CLKC rise against the table, T just before CLKC falls.
+let clkc = v(xdut.clkc)
+let v2d = v(xdut.v2p) - v(xdut.v2n)
+wrdata loop_v2.txt clkc v2d t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 .endc
 .end

@@ -41,9 +41,13 @@ XTVP TOPP VCM PHI1 PHI1B VDDD VSS tgate_lvt wn=8 wp=16
 XTVN TOPN VCM PHI1 PHI1B VDDD VSS tgate_lvt wn=8 wp=16
 XTSP TOPP SUMN PHI2 PHI2B VDDD VSS tgate_lvt wn=8 wp=16
 XTSN TOPN SUMP PHI2 PHI2B VDDD VSS tgate_lvt wn=8 wp=16
-* Ci1 = 2 C_tot1 = 8.0 pF per side: one MIM, 2.0 fF/um2 * (63.1 + 0.15)^2 um2.
-XCIP V1P SUMN sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 mult=1
-XCIN V1N SUMP sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 mult=1
+* Ci1 = 2 C_tot1 = 8.0 pF per side, built from DAC1's unit cell (3.65 x 3.65 um), 278 in
+* parallel (design review Q4): the MIM's edge term moves a unit and Ci1 alike over the cap
+* corners, so the coefficient C_tot1 / Ci1 = 139 / 278 holds; one 63 um plate drifted
+* +5 / -4 % against the units (int1_step, cap high / cap low).  m copies share one mismatch
+* draw (mult sets its size for the whole), which moves only the coefficient, by about 0.01 %.
+XCIP V1P SUMN sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=278 m=278
+XCIN V1N SUMP sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=278 m=278
 XOTA SUMP SUMN V1P V1N VCM PHI1 PHI1B PHI2 PHI2B VBN VBP VBNC VBPC CMFB CMFB VDDA VSS ota1
 * Estimated wire loads (not extracted): summing nodes about 100 um of metal, V1 about 300 um.
 CWSP SUMP VSS 10f

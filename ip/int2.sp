@@ -46,9 +46,12 @@ XTVP TOPP VCM PHI1 PHI1B VDDD VSS tgate_lvt wn=4 wp=8
 XTVN TOPN VCM PHI1 PHI1B VDDD VSS tgate_lvt wn=4 wp=8
 XTSP TOPP SUMN PHI2 PHI2B VDDD VSS tgate_lvt wn=4 wp=8
 XTSN TOPN SUMP PHI2 PHI2B VDDD VSS tgate_lvt wn=4 wp=8
-* Ci2 = C_tot2 / (2k) = C_tot2: 2.0 fF/um2 * (15.77 + 0.15)^2 um2 = 0.507 pF.
-XCIP V2P SUMN sky130_fd_pr__cap_mim_m3_1 w=15.77 l=15.77 mult=1
-XCIN V2N SUMP sky130_fd_pr__cap_mim_m3_1 w=15.77 l=15.77 mult=1
+* Ci2 = C_tot2 / (2k) = C_tot2: DAC2's unit cell (1.2 x 1.2 um), 139 in parallel, like Cs2
+* (design review Q4): one 15.8 um plate against 1.2 um cells gave C_tot2 / Ci2 = 1.13 at cap
+* high and 0.87 at cap low, scaling V2 against a fixed ladder; units of one cell keep the
+* count ratio 139 / 139 at every cap corner.
+XCIP V2P SUMN sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 mult=139 m=139
+XCIN V2N SUMP sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 mult=139 m=139
 XOTA SUMP SUMN V2P V2N VCM PHI1 PHI1B PHI2 PHI2B VBN VBP VBNC VBPC CMFB CMFB VDDA VSS ota2
 * Estimated wire loads (not extracted): summing nodes about 100 um, V2 to the 15 comparators
 * about 500 um.

@@ -1,32 +1,77 @@
-* preamp: the comparator's static input stage, one per comparator of the quantizer.
-* It isolates V2 from the StrongARM's kickback: a latch drawn straight on V2 pulls the
-* OTA2 outputs by hundreds of mV at the moment of decision when the 15 input pairs switch on
-* (channel charge of the devices that conduct, so unequal on V2P and V2N), and the
-* decisions are then taken on a disturbed V2.  This stage is always on, so its gates
-* draw no switched charge, and each latch kicks only its own stage's outputs.
-* Decides (INP - INN) - (REFP - REFN): OUTP - OUTN rises with it, about 3 times.
-* Side A carries INP and REFN, side B carries INN and REFP; the two sides see the same
-* pair of gate voltages when (INP - INN) = (REFP - REFN) with equal common modes, so the
-* zero crossing is exact for any device law.
-* Ports: INP INN REFP REFN OUTP OUTN VBN VDDA VSS
-*   VBN from bias (the NMOS unit 1/1 carries I0 = 2.5 uA)
-.subckt preamp INP INN REFP REFN OUTP OUTN VBN VDDA VSS
-* Input devices: W L = 10 um2, sigma_VT near 1.1 mV (about 3.5 mV um on tt_mm); the four
-* devices add to about 2.2 mV input-referred, the largest share of the comparator's
-* offset budget (2.5 mV with the ladder, architecture section Blocks).  About 0.6 uA each:
-* weak inversion, gm near 18 uS.
-XM1 OUTN INP  TAIL VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM3 OUTN REFN TAIL VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM2 OUTP INN  TAIL VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM4 OUTP REFP TAIL VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* preamp: the input of one quantizer slice: a switched-capacitor input that subtracts the
+* slice's tap pair from V2, and a static two-input preamp before the StrongARM latch.
+* One per comparator of the quantizer.
+*
+* Why switched capacitors (design review Q1): a four-input pair (V2 and the taps on one
+* tail) decides (V2P - V2N) - (REFP - REFN) exactly only while V2's common mode equals the
+* taps' (VCM); the loop holds V2's common mode where OTA2's switched-capacitor CMFB puts it
+* (0.88 to 0.94 V over the corners), and a 10 mV difference moved the large thresholds by
+* 15 to 18 mV.  Here each side's capacitor CSP (CSN) samples its tap in PHI2 with the gate
+* node GP (GN) held at VCM, and takes V2P (V2N) in PHI1D, so that
+*     GP = VCM + alpha (V2P - REFP),   GN = VCM + alpha (V2N - REFN),
+*     GP - GN = alpha ((V2P - V2N) - (REFP - REFN)),
+* alpha = CS / (CS + gate and wire capacitance of G).  At the threshold both gate nodes sit
+* at VCM + alpha (CM(V2) - VCM), so the zero crossing is exact whatever V2's common mode and
+* whatever the law of the pair or the nonlinearity of its gate capacitance; the common mode
+* reaches only a two-input pair, which rejects it.
+* The preamp is always on, so V2 sees no switched channel charge from it, and the latch
+* kicks only this stage's outputs.  V2 sees the capacitors only in PHI1 (the comparators
+* fire on CLKC, which clkgen raises well after PHI1D, once OTA2 has recovered from this
+* load's step); in PHI2, when OTA2 integrates, they sit on the taps.
+* Timing (bottom-plate sampling): G is released at PHI2's fall, before the capacitors leave
+* the taps at PHI2D's fall, so the charge trapped on G is set by the G switch alone, at VCM
+* on both sides (common mode); the switches on the capacitors' tap side then open onto a
+* node that G no longer fixes.
+* Ports: INP INN REFP REFN OUTP OUTN PHI1D PHI1DB PHI2 PHI2D PHI2DB VCM VBN VDDA VDDD VSS
+*   INP, INN    V2P, V2N;  REFP, REFN  the slice's taps TAP(i), TAP(14-i)
+*   OUTP, OUTN  to the latch: OUTP - OUTN rises with (INP - INN) - (REFP - REFN)
+*   VCM         the gate nodes' reset level (0.9 V, from outside)
+*   VBN         from bias (the NMOS unit 1/1 carries I0 = 2.5 uA)
+.subckt preamp INP INN REFP REFN OUTP OUTN PHI1D PHI1DB PHI2 PHI2D PHI2DB VCM VBN VDDA VDDD VSS
+* ---- Sampling capacitors ------------------------------------------------------------------
+* 10 x 10 um MIM, 206 fF: alpha near 0.8 against the pair's gate (about 40 fF in weak
+* inversion) and the switches; top plate (capm, the lighter parasitic) on the gate node,
+* bottom plate (metal3) on the driven side.  Mismatch 0.05 % (0.47 % / 10 um) moves only
+* alpha, not the threshold.  The 15 slices load V2 by about 15 x 45 fF per side in series.
+XCSP GP SP sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1
+XCSN GN SN sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1
+* ---- Switches --------------------------------------------------------------------------
+* Capacitor side: taps (0.70 to 1.10 V) in PHI2D and V2 (VCM +/- 0.3 V) in PHI1D, both
+* mid-rail, so low-VT transmission gates (NMOS 0.42/0.15 and PMOS 0.84/0.35, the kit's
+* least lvt sizes): at most about 22 kOhm at ss, 1.71 V, 0 C, 5 ns against 0.2 pF.
+XS1N INP PHI1D SP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1P INP PHI1DB SP VDDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XS2N INN PHI1D SN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2P INN PHI1DB SN VDDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XS3N REFP PHI2D SP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3P REFP PHI2DB SP VDDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XS4N REFN PHI2D SN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS4P REFN PHI2DB SN VDDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* Gate nodes to VCM in PHI2: one low-VT NMOS each (0.81 V of drive at ss_cold at 0.9 V), the
+* least size, so that the charge it leaves on G at PHI2's fall is small (about 0.1 fC, a
+* millivolt of common mode) and the same on both sides.
+XR1 GP PHI2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XR2 GN PHI2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ---- Preamp -----------------------------------------------------------------------------
+* Input pair: W L = 16 um2, sigma_VT near 0.9 mV a device (about 3.5 mV um on tt_mm), 1.2 mV
+* for the pair, 1.6 mV at V2 after alpha: the largest share of the slice's offset budget
+* (3 sigma of the whole within 9 mV, architecture section Quantizer thresholds).  1.25 uA
+* each: weak inversion, gm near 35 uS.  L = 2 for matching and a small overlap share.
+XM1 OUTN GP TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2 OUTP GN TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Tail: one NMOS unit at VBN, I0 = 2.5 uA (15 stages: 37.5 uA, 68 uW at 1.8 V).
 XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Loads: 486 squares of 0.35 um high_po, about 158 kOhm: 0.2 V drop at balance, gain
-* gm R near 3, so the latch's own offset counts a third; with about 50 fF on each output
-* (the latch's input gates and wire) the pole is near 8 ns, far inside a phase.
+* gm R near 5, so the latch's own offset counts a fifth; with about 50 fF on each output
+* (the latch's input gates and wire) the pole is near 8 ns, far inside the time from the
+* capacitors' step to CLKC.
 XRA VDDA OUTN VSS sky130_fd_pr__res_high_po w=0.35 l=170
 XRB VDDA OUTP VSS sky130_fd_pr__res_high_po w=0.35 l=170
 * Estimated wire loads (not extracted).
+CWGP GP VSS 2f
+CWGN GN VSS 2f
+CWSP SP VSS 3f
+CWSN SN VSS 3f
 CWA OUTN VSS 3f
 CWB OUTP VSS 3f
 CWT TAIL VSS 2f

@@ -12,7 +12,6 @@ A missing, short or garbled input, or a bit caught between levels, is an error (
 """
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -21,6 +20,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "design" / "levels"))
 import table  # noqa: E402
+from measure import waves  # noqa: E402
 
 BITS = 9
 FIRST = 21  # cycles 1..20 are discarded
@@ -32,39 +32,12 @@ class LoopError(Exception):
 
 def run_values(log_text, names=("loop_t0", "loop_tclk", "loop_vin", "loop_ncyc")):
     """The deck's own printed parameters, each exactly once."""
-    found = {}
-    for name in names:
-        hits = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", log_text)
-        if len(hits) != 1:
-            raise LoopError(f"run.log gives {name} {len(hits)} times, not once")
-        try:
-            found[name] = float(hits[0])
-        except ValueError:
-            raise LoopError(f"run.log: {name} = {hits[0]!r} is not a number") from None
-    return found
+    return waves.run_values(log_text, names, LoopError)
 
 
 def read_bits(path):
     """(time, bits[samples, BITS]) from a wrdata file with one time column and a header."""
-    if not path.is_file():
-        raise LoopError(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words or number == 1 and not re.match(r"[-+0-9.]", words[0]):
-            continue  # the header of vector names
-        if len(words) != BITS + 1:
-            raise LoopError(f"{path.name} line {number}: {len(words)} columns, not {BITS + 1}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise LoopError(f"{path.name} line {number}: not numbers: {line[:60]!r}") from None
-    if len(rows) < 2:
-        raise LoopError(f"{path.name} holds no waveform")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise LoopError(f"{path.name}: time runs backwards")
-    return data[:, 0], data[:, 1:]
+    return waves.read_columns(path, BITS, LoopError)
 
 
 def codes_at(time, bits, instants):

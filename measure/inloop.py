@@ -1,0 +1,99 @@
+"""loop.wrong_side_mv: decisions of the quantizer inside the loop on the wrong side of
+their table thresholds (design review Q1).
+
+Reads what benches/loop.sp leaves in its run folder ($SIGNOFF_DIR, or the folder given):
+  run.log      the deck's printed loop_t0, loop_tclk, loop_ncyc and loop_vdd
+  loop_v2.txt  wrdata, one time column, then clkc, v2d (V2P - V2N, V) and t0..t14
+Cycle n (n = 1 .. ncyc) runs from t0 + (n - 1) tclk.  In each cycle n >= 21 (the first 20
+are discarded, as for loop.err_pct) the decision is CLKC's first rise through vdd/2: V2 is
+read at that rise, and comparator i's output T(i) just before CLKC falls again.  T(i) is on
+the wrong side when it is 1 with V2 below k t_(i+1) FS or 0 with V2 above it (k = 1/2,
+FS = 1.0 V, t from design/levels).  Prints
+  wrong_side_mv     largest distance of a wrong-side decision from its threshold, mV
+                    (0 when there is none)
+  wrong_side_count  how many comparator decisions were on the wrong side
+  decisions         how many cycles were read;  codes_used  distinct numbers of ones in T
+A missing, short or garbled input, or a cycle without a full CLKC pulse, is an error (exit 1).
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "design" / "levels"))
+import table  # noqa: E402
+from measure.waves import crossing, read_columns, run_values  # noqa: E402
+
+SLICES = 15
+K = 0.5
+FS = 1.0
+FIRST = 21
+RUN_NAMES = ("loop_t0", "loop_tclk", "loop_ncyc", "loop_vdd")
+
+
+class InLoopError(Exception):
+    pass
+
+
+def decisions(time, clkc, v2d, tout, run):
+    """(V2 at each decision, T[decisions, 15] as booleans) for cycles FIRST .. ncyc."""
+    half = run["loop_vdd"] / 2
+    t0, tclk, ncyc = run["loop_t0"], run["loop_tclk"], int(round(run["loop_ncyc"]))
+    if ncyc < FIRST:
+        raise InLoopError(f"the run has {ncyc} cycles, fewer than the {FIRST} needed")
+    v2, bits = [], []
+    for cycle in range(FIRST, ncyc + 1):
+        start = t0 + (cycle - 1) * tclk
+        rise = crossing(time, clkc, half, start, start + tclk, True)
+        fall = None if rise is None else crossing(time, clkc, half, rise, start + tclk, False)
+        if rise is None or fall is None:
+            raise InLoopError(f"CLKC makes no full pulse in cycle {cycle}")
+        v2.append(np.interp(rise, time, v2d))
+        bits.append([np.interp(fall - 2e-9, time, tout[:, i]) > half for i in range(SLICES)])
+    return np.array(v2), np.array(bits)
+
+
+def wrong_side(v2, bits, thresholds_v):
+    """(largest distance in V, count) of decisions on the wrong side of their thresholds."""
+    above = v2[:, None] > thresholds_v[None, :]
+    wrong = above != bits
+    distance = np.abs(v2[:, None] - thresholds_v[None, :])
+    return (float(distance[wrong].max()) if wrong.any() else 0.0), int(wrong.sum())
+
+
+def analyse(folder, t_table):
+    folder = Path(folder)
+    log = folder / "run.log"
+    if not log.is_file():
+        raise InLoopError(f"{log} is missing")
+    run = run_values(log.read_text(errors="replace"), RUN_NAMES, InLoopError)
+    time, data = read_columns(folder / "loop_v2.txt", 2 + SLICES, InLoopError)
+    thresholds_v = K * FS * np.asarray(t_table, dtype=float)
+    if thresholds_v.shape != (SLICES,):
+        raise InLoopError(f"the table has {thresholds_v.size} thresholds, not {SLICES}")
+    v2, bits = decisions(time, data[:, 0], data[:, 1], data[:, 2:], run)
+    largest, count = wrong_side(v2, bits, thresholds_v)
+    return {"wrong_side_mv": largest * 1e3, "wrong_side_count": count,
+            "decisions": len(v2), "codes_used": len(set(bits.sum(axis=1).tolist()))}
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
+        return 1
+    try:
+        figures = analyse(folder, table.load()["t"])
+    except (InLoopError, ValueError, KeyError, OSError) as problem:
+        print(f"error: in-loop post: {problem}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

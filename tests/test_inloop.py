@@ -1,0 +1,96 @@
+"""Known answers and bad inputs for measure.inloop (the loop's wrong-side decisions)."""
+
+import json
+
+import numpy as np
+import pytest
+
+from measure import inloop
+
+T_TABLE = json.loads((inloop.ROOT / "design" / "levels" / "levels.json").read_text())["t"]
+THR = 0.5 * np.array(T_TABLE)
+T0, TCLK, VDD = 2e-6, 781.25e-9, 1.8
+
+
+def write_run(folder, v2_of_cycle, bits_of_cycle, ncyc=25, drop_pulse=None):
+    """A run folder as benches/loop.sp leaves it: V2 constant in a cycle, CLKC high from 0.15
+    to 0.45 of the cycle, T changing 0.2 into the cycle and held."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.log").write_text(
+        f"loop_t0 = {T0:e}\nloop_tclk = {TCLK:e}\nloop_ncyc = {ncyc:e}\nloop_vdd = {VDD:e}\n")
+    lines = ["time clkc v2d " + " ".join(f"t{i}" for i in range(15))]
+    for n in range(1, ncyc + 1):
+        start = T0 + (n - 1) * TCLK
+        for phase in (0.0, 0.1, 0.15, 0.16, 0.2, 0.21, 0.3, 0.44, 0.45, 0.6, 0.99):
+            clkc = VDD if 0.155 < phase < 0.445 and n != drop_pulse else 0.0
+            bits = bits_of_cycle(n if phase >= 0.2 else n - 1)
+            row = [clkc, v2_of_cycle(n)] + [VDD * b for b in bits]
+            lines.append(f"{start + phase * TCLK:.9e} " + " ".join(f"{v:.9e}" for v in row))
+    (folder / "loop_v2.txt").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def right_bits(v2):
+    return [int(v2 > t) for t in THR]
+
+
+def test_all_right_gives_zero(tmp_path):
+    v2 = lambda n: 0.05 * np.sin(n)
+    folder = write_run(tmp_path / "ok", v2, lambda n: right_bits(v2(n)))
+    figures = inloop.analyse(folder, T_TABLE)
+    assert figures == {"wrong_side_mv": 0.0, "wrong_side_count": 0, "decisions": 5,
+                       "codes_used": len({sum(right_bits(v2(n))) for n in range(21, 26)})}
+
+
+def test_known_wrong_decisions_in_both_orders(tmp_path):
+    # Cycle 22: V2 3 mV above threshold 9 but T(8) = 0 (wrong, 3 mV);
+    # cycle 24: V2 1 mV below threshold 5 but T(5) = 1 (wrong, 1 mV).
+    v2 = {22: THR[8] + 3e-3, 24: THR[5] - 1e-3}
+    def bits(n):
+        b = right_bits(v2.get(n, 0.0))
+        if n == 22:
+            b[8] = 0
+        if n == 24:
+            b[5] = 1
+        return b
+    figures = inloop.analyse(write_run(tmp_path / "a", lambda n: v2.get(n, 0.0), bits), T_TABLE)
+    assert figures["wrong_side_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["wrong_side_count"] == 2
+    # The same two faults with the larger one last.
+    v2 = {22: THR[5] - 1e-3, 24: THR[8] + 3e-3}
+    def bits2(n):
+        b = right_bits(v2.get(n, 0.0))
+        if n == 22:
+            b[5] = 1
+        if n == 24:
+            b[8] = 0
+        return b
+    figures = inloop.analyse(write_run(tmp_path / "b", lambda n: v2.get(n, 0.0), bits2), T_TABLE)
+    assert figures["wrong_side_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["wrong_side_count"] == 2
+
+
+def test_first_twenty_cycles_are_not_judged(tmp_path):
+    def bits(n):
+        b = right_bits(0.0)
+        if n == 20:
+            b[0] = 0  # wrong by 0.4 V, but in a discarded cycle
+        return b
+    figures = inloop.analyse(write_run(tmp_path / "c", lambda n: 0.0, bits), T_TABLE)
+    assert figures["wrong_side_count"] == 0
+
+
+def test_missing_pulse_missing_file_and_garbled_input_fail(tmp_path):
+    folder = write_run(tmp_path / "d", lambda n: 0.0, lambda n: right_bits(0.0), drop_pulse=23)
+    with pytest.raises(inloop.InLoopError):
+        inloop.analyse(folder, T_TABLE)
+    folder = write_run(tmp_path / "e", lambda n: 0.0, lambda n: right_bits(0.0))
+    text = (folder / "loop_v2.txt").read_text().splitlines()
+    text[30] = text[30].replace("e", "x", 3)
+    (folder / "loop_v2.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(inloop.InLoopError):
+        inloop.analyse(folder, T_TABLE)
+    (folder / "loop_v2.txt").unlink()
+    with pytest.raises(inloop.InLoopError):
+        inloop.analyse(folder, T_TABLE)
+    assert inloop.main(["x", str(folder)]) == 1
