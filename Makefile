@@ -52,7 +52,7 @@ $(LADDER_GDS): layout/ladder.tcl design/levels/gen_ladder.py design/levels/table
 	@grep -q '^LADDER wrote' build/layout/ladder.log && test -s $@ || { tail -20 build/layout/ladder.log; exit 1; }
 
 layout-png: $(LADDER_GDS)
-	$(PYTHON) layout/plot_layout.py $(LADDER_GDS) docs/ladder.png
+	$(PYTHON) layout/plot_layout.py $(LADDER_GDS) docs/ladder.png --width 1000
 
 test:
 	$(PYTHON) -m pytest -q tests

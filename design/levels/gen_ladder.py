@@ -102,6 +102,9 @@ def netlist(levels):
         f"* {units} identical units, res_high_po w = {UNIT_W} l = {UNIT_L} "
         f"(about {UNIT_OHM_TT:.0f} ohm typical, string {units * UNIT_OHM_TT / 1e3:.0f} kohm)",
         "* units per segment, VREFN -> TAP0 -> ... -> TAP14 -> VREFP: " + " ".join(map(str, counts)),
+        "* Drawn by layout/ladder.tcl from the same values (make layout); the modulator's benches",
+        "* simulate its extraction.  No estimated wire loads here: the taps' runs to the",
+        "* comparators are the quantizer's wiring.",
         "* fraction of the string above VREFN, per tap:",
     ]
     lines += [f"*   TAP{i}: {float(fi):.9f} = {fi.numerator}/{fi.denominator}" for i, fi in enumerate(f)]

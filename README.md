@@ -96,10 +96,14 @@ Time of each bench in that run (one ngspice thread a run, so the sum over its ru
   (signoff/pending), which CI prints.
 - ngspice 45 (with XSPICE d_cosim), Icarus Verilog 13, Python 3 with numpy and pytest, GNU
   make, and the sky130A kit under $PDK_ROOT.
+- For the drawn blocks: Magic 8.3 (with the kit's sky130A device generators) draws and
+  extracts, Netgen matches, KLayout runs the kit's DRC deck; Python's klayout module plots.
 
 ## Build, test, simulate
 
-    make build                      # regenerate from design/levels; compile the decoder for d_cosim
+    make build                      # regenerate from design/levels; compile the decoder for d_cosim;
+                                    # draw the ladder (make layout: build/layout/ladder.gds)
+    make layout-png                 # docs/ladder.png from the ladder's GDS
     make test                       # the test command: pytest of the measurement and generator code
     make sim BENCH=ota1 CORNER=tt   # one bench at one corner (signoff sim)
     make signoff                    # the whole sign-off run, as CI runs it
@@ -112,6 +116,28 @@ machine: 8 cores) took 1334 s of wall time, 119 core-minutes, and ended SIGNOFF 
 failed is on the pending list. On a 2-core machine the five loop runs alone need about
 50 minutes of wall time.
 
+## Layout
+
+The reference ladder is drawn: `layout/ladder.tcl` (Magic, run by `make layout`) places the
+kit's own res_high_po_5p73 cell (Magic's sky130 device generator) 556 times, in two halves
+mirrored about TAP7 (left: VREFN to TAP7, right: VREFP to TAP7), each a serpentine of 31
+units a row over 9 rows joined head to head on metal1, one dummy at each row end, and the
+15 tap capacitors (cap_mim_m3_1, 30 x 30 um, same generator) in a row below. The unit size,
+the units per segment and the capacitor size come from design/levels/gen_ladder.py (its
+`--tcl` output), the same values that write ip/ladder.sp, so a change of the table redraws
+both. 501 x 123 um; signoff's figure ladder.area_um2 is 61713.
+
+![ladder layout](docs/ladder.png)
+
+`signoff run -j 1 signoff/ladder.toml` (2026-12-23): drc, lvs and pex pass, SIGNOFF PASS in
+67 s of wall time. Its row, the largest tap error of the extracted ladder alone at its
+operating point, mean + 3 sigma of 30 mismatch draws: 0.619 mV at tt, ss_cold and ff_hot
+(limit 1 mV). In signoff/adamod.toml the ladder's [[cell]] entry makes every deck that
+holds it (ladder, loop) simulate the extraction: `signoff sim signoff/adamod.toml ladder
+--corner tt` (2026-12-23, extracted ladder, schematic quantizer) read a tap error of
+1.69 mV at the decisions (ladder_tap_err, still pending with the quantizer) and 0.565 mV
+(mean + 3 sigma of 30) at the operating point.
+
 ## Where things are
 
 | folder | what |
@@ -122,5 +148,6 @@ failed is on the pending list. On a 2-core machine the five loop runs alone need
 | benches/ | plain ngspice decks, one a bench; benches/cosim/ wraps the decoder for d_cosim |
 | measure/ | post scripts of the benches (loop error, start-up settling, spectra), with tests in tests/ |
 | model/ | the real-number SystemVerilog loop and its runner |
-| signoff/ | the sign-off configuration, the locked limits (a byte copy), the pending list |
+| layout/ | Magic scripts of the drawn blocks (ladder.tcl) and the layout plot script |
+| signoff/ | the sign-off configurations (adamod.toml; ladder.toml, the drawn ladder alone), the locked limits (a byte copy), the pending list |
 | docs/ | interfaces, review table, design failures; doc/ holds the second review's cases |

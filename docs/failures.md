@@ -127,3 +127,26 @@ Each entry names what was seen, in which run, the cause found and the fix made.
 - Fix: the benches print the switch resistance (tsw_kohm) and take each margin as the worse
   of the first and last crossings; the switches themselves are resized in the integrators
   (low-threshold gates).
+
+## The ladder's units read back as generic poly resistors
+- Seen: the first match of the drawn ladder (`signoff extract signoff/ladder.toml ladder`)
+  failed: "res_generic_po: 16 in the layout, 0 in the schematic; res_high_po: 0 in the
+  layout, 16 in the schematic", every port short of its res_high_po ends.
+- Cause: layout/ladder.tcl ran Magic's own full DRC (`drc style drc(full)`, `drc check`)
+  before `gds write`. After that check this Magic wrote the unit's cell without its
+  resistor implant (RPM, 86/20): the GDS held RPM only in the slivers between units, so
+  the flattened layout had high-resistance poly marked with no RPM over it, which Magic's
+  GDS reader takes for generic poly resistors (two terminals, no body).
+- Fix: the script writes the GDS first and runs Magic's DRC after. The match then passed
+  (netgen: circuits match uniquely; 576 units with the dummies, 15 MIMs).
+
+## The ladder's substrate ring failed Magic's DRC
+- Seen: the first drawing had 78 errors in Magic's full rules: li.5 and licon.7 at the
+  four corners of the p+ ring, met1.4 (metal1 over mcon) all along it.
+- Cause: the ring's tap contacts ran through its corners, where neither the local
+  interconnect nor the p+ tap can extend past a contact in either direction; the mcon band
+  was exactly as wide as its metal1.
+- Fix: the tap contacts stop short of the corners (plain p+ under local interconnect
+  there, as the generator draws its own guard ring), and the mcon band sits 0.06 um
+  inside its metal1. Magic's DRC count became 0, and signoff's drc (KLayout's deck and
+  Magic's full rules) passed.
