@@ -129,8 +129,9 @@ both. 501 x 123 um; signoff's figure ladder.area_um2 is 61713.
 
 ![ladder layout](docs/ladder.png)
 
-`signoff run -j 1 signoff/ladder.toml` (2026-12-23): drc, lvs and pex pass, SIGNOFF PASS in
-67 s of wall time. Its row, the largest tap error of the extracted ladder alone at its
+`signoff run -j 1 signoff/ladder.toml` (2026-12-23): drc (KLayout's deck and Magic's full
+rules), lvs, pex and the planted layout fault (tests/faults/ladder_tap_slip.patch, caught by
+lvs) pass, SIGNOFF PASS in 90 s of wall time on one core. Its row, the largest tap error of the extracted ladder alone at its
 operating point, mean + 3 sigma of 30 mismatch draws: 0.619 mV at tt, ss_cold and ff_hot
 (limit 1 mV). In signoff/adamod.toml the ladder's [[cell]] entry makes every deck that
 holds it (ladder, loop) simulate the extraction: `signoff sim signoff/adamod.toml ladder
