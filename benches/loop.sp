@@ -7,10 +7,15 @@ ADAMOD loop: the whole modulator on transistors, 200 cycles from a supply ramp, 
 .include ../ip/adamod.sp
 
 .param vin=0.4
+* Overload (make crossings, outside the sign-off): the input is vover for the first nover
+* cycles, then vin; the figures then judge cycles nfirst .. ncyc.  The sign-off runs keep
+* nover = 0 (a DC input throughout) and nfirst = 21 (the first 20 cycles discarded).
+.param vover=0 nover=0 nfirst=21
 .param tclk=781.25n
 .param tramp=1u
 * Cycle 1 starts at t0: the supplies ramp in tramp, and the clock starts 1 us later.
 .param t0=2u
+.param vx={nover > 0 ? vover : vin} tover={t0 + nover*tclk}
 .param ncyc=200
 .param tstop={t0+ncyc*tclk}
 * Cycle 21 starts at t21 (power is averaged from there); tc20 is mid-PHI2 of cycle 20.
@@ -20,11 +25,12 @@ ADAMOD loop: the whole modulator on transistors, 200 cycles from a supply ramp, 
 .csparam t21={t21}
 .csparam tc20={tc20}
 .csparam tstop={tstop}
-.csparam t0={t0}
+.csparam tbeg={t0}
 .csparam tclk={tclk}
 .csparam vin={vin}
 .csparam ncyc={ncyc}
 .csparam vdd={vdd}
+.csparam nfirst={nfirst}
 .param vrefp=1.4 vrefn=0.4 vcm=0.9 fs=1.0
 
 * Supplies and references from outside, each through a real source impedance, ramped from 0.
@@ -38,10 +44,11 @@ VRN vrefn_s 0 PWL(0 0 {tramp} {vrefn})
 RRN vrefn_s vrefn 5
 VCMS vcm_s 0 PWL(0 0 {tramp} {vcm})
 RCM vcm_s vcm 5
-* The input: a differential DC level of vin * FS about VCM, from a 100 Ohm source per side.
-VIP vinp_s 0 PWL(0 0 {tramp} {vcm+vin*fs/2})
+* The input: a differential level of vin * FS about VCM (vover before tover), from a 100 Ohm
+* source per side.
+VIP vinp_s 0 PWL(0 0 {tramp} {vcm+vx*fs/2} {tover} {vcm+vx*fs/2} {tover+10n} {vcm+vin*fs/2})
 RIP vinp_s vinp 100
-VIN vinn_s 0 PWL(0 0 {tramp} {vcm-vin*fs/2})
+VIN vinn_s 0 PWL(0 0 {tramp} {vcm-vx*fs/2} {tover} {vcm-vx*fs/2} {tover+10n} {vcm-vin*fs/2})
 RIN vinn_s vinn 100
 * Clock: 1.28 MHz, 1 ns edges, 50 Ohm source; high (PHI1) in the first half of each cycle.
 VCK clk_s 0 PULSE(0 {vdd} {t0} 1n 1n {tclk/2-1n} {tclk})
@@ -93,12 +100,13 @@ let v2cm = (v(xdut.v2p) + v(xdut.v2n))/2
 meas tran ota1_cm_c20 find v1cm at=$&tc20
 meas tran ota2_cm_c20 find v2cm at=$&tc20
 * What the post script needs: the run's own timing and input, then the decoded output.
-let loop_t0 = $&t0
+let loop_t0 = $&tbeg
 let loop_tclk = $&tclk
 let loop_vin = $&vin
 let loop_ncyc = $&ncyc
 let loop_vdd = $&vdd
-print loop_t0 loop_tclk loop_vin loop_ncyc loop_vdd
+let loop_first = $&nfirst
+print loop_t0 loop_tclk loop_vin loop_ncyc loop_vdd loop_first
 set wr_singlescale
 set wr_vecnames
 wrdata loop_y.txt ya8 ya7 ya6 ya5 ya4 ya3 ya2 ya1 ya0

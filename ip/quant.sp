@@ -41,8 +41,23 @@ XP13 V2P V2N TAP13 TAP1 AP13 AN13 PHI1D PHI1DB PHI2 PHI2D PHI2DB VCM VBN VDDA VD
 XC13 AP13 AN13 VSS VSS CLKC T13 TB13 VDDD VSS comparator
 XP14 V2P V2N TAP14 TAP0 AP14 AN14 PHI1D PHI1DB PHI2 PHI2D PHI2DB VCM VBN VDDA VDDD VSS preamp
 XC14 AP14 AN14 VSS VSS CLKC T14 TB14 VDDD VSS comparator
-* Estimated wire loads (not extracted): the V2 pair's run across 15 slices, and the CLKC
-* tree.
+* Estimated wire loads (not extracted): the V2 pair's run across 15 slices, each tap's run
+* from the drawn ladder to its two slices, and the CLKC tree.
+CWTAP0 TAP0 VSS 20f
+CWTAP1 TAP1 VSS 20f
+CWTAP2 TAP2 VSS 20f
+CWTAP3 TAP3 VSS 20f
+CWTAP4 TAP4 VSS 20f
+CWTAP5 TAP5 VSS 20f
+CWTAP6 TAP6 VSS 20f
+CWTAP7 TAP7 VSS 20f
+CWTAP8 TAP8 VSS 20f
+CWTAP9 TAP9 VSS 20f
+CWTAP10 TAP10 VSS 20f
+CWTAP11 TAP11 VSS 20f
+CWTAP12 TAP12 VSS 20f
+CWTAP13 TAP13 VSS 20f
+CWTAP14 TAP14 VSS 20f
 CWV2P V2P VSS 30f
 CWV2N V2N VSS 30f
 CWCLKC CLKC VSS 40f

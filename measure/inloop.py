@@ -2,10 +2,10 @@
 their table thresholds (design review Q1).
 
 Reads what benches/loop.sp leaves in its run folder ($SIGNOFF_DIR, or the folder given):
-  run.log      the deck's printed loop_t0, loop_tclk, loop_ncyc and loop_vdd
+  run.log      the deck's printed loop_t0, loop_tclk, loop_ncyc, loop_vdd and loop_first
   loop_v2.txt  wrdata, one time column, then clkc, v2d (V2P - V2N, V) and t0..t14
-Cycle n (n = 1 .. ncyc) runs from t0 + (n - 1) tclk.  In each cycle n >= 21 (the first 20
-are discarded, as for loop.err_pct) the decision is CLKC's first rise through vdd/2: V2 is
+Cycle n (n = 1 .. ncyc) runs from t0 + (n - 1) tclk.  In each cycle n >= first (21 in the
+sign-off runs: the first 20 are discarded, as for loop.err_pct) the decision is CLKC's first rise through vdd/2: V2 is
 read at that rise, and comparator i's output T(i) just before CLKC falls again.  T(i) is on
 the wrong side when it is 1 with V2 below k t_(i+1) FS or 0 with V2 above it (k = 1/2,
 FS = 1.0 V, t from design/levels).  Prints
@@ -30,8 +30,7 @@ from measure.waves import crossing, read_columns, run_values  # noqa: E402
 SLICES = 15
 K = 0.5
 FS = 1.0
-FIRST = 21
-RUN_NAMES = ("loop_t0", "loop_tclk", "loop_ncyc", "loop_vdd")
+RUN_NAMES = ("loop_t0", "loop_tclk", "loop_ncyc", "loop_vdd", "loop_first")
 
 
 class InLoopError(Exception):
@@ -39,13 +38,14 @@ class InLoopError(Exception):
 
 
 def decisions(time, clkc, v2d, tout, run):
-    """(V2 at each decision, T[decisions, 15] as booleans) for cycles FIRST .. ncyc."""
+    """(V2 at each decision, T[decisions, 15] as booleans) for cycles first .. ncyc."""
     half = run["loop_vdd"] / 2
     t0, tclk, ncyc = run["loop_t0"], run["loop_tclk"], int(round(run["loop_ncyc"]))
-    if ncyc < FIRST:
-        raise InLoopError(f"the run has {ncyc} cycles, fewer than the {FIRST} needed")
+    first = int(round(run["loop_first"]))
+    if not 1 <= first <= ncyc:
+        raise InLoopError(f"the run has {ncyc} cycles; its first judged cycle {first} is not among them")
     v2, bits = [], []
-    for cycle in range(FIRST, ncyc + 1):
+    for cycle in range(first, ncyc + 1):
         start = t0 + (cycle - 1) * tclk
         rise = crossing(time, clkc, half, start, start + tclk, True)
         fall = None if rise is None else crossing(time, clkc, half, rise, start + tclk, False)

@@ -1,12 +1,12 @@
 """loop.err_pct: the mean of the linearised output of a loop run against its DC input.
 
 Reads what benches/loop.sp leaves in its run folder ($SIGNOFF_DIR, or the folder given):
-  run.log     the deck's printed loop_t0, loop_tclk, loop_vin and loop_ncyc
+  run.log     the deck's printed loop_t0, loop_tclk, loop_vin, loop_ncyc and loop_first
   loop_y.txt  wrdata of the decoder output y (9 bits, two's complement, most significant
               first, each bridged to 0 or 1 V), one time column (wr_singlescale)
 The decoder samples T on CLK's fall (mid-cycle) and updates y then; y of cycle n is read at
-three quarters of the cycle, t0 + (n - 1 + 0.75) T, for n = 21..ncyc (the first 20 cycles
-are discarded).  N, the level table's unit count, scales y to FS: y = N L_j.
+three quarters of the cycle, t0 + (n - 1 + 0.75) T, for n = first..ncyc (first = 21 in the
+sign-off runs: the first 20 cycles are discarded; an overload run judges its last cycles).  N, the level table's unit count, scales y to FS: y = N L_j.
 Prints err_pct = |mean(y) / N - vin| * 100 (% of FS), mean_fs, and the cycles used.
 A missing, short or garbled input, or a bit caught between levels, is an error (exit 1).
 """
@@ -23,14 +23,13 @@ import table  # noqa: E402
 from measure import waves  # noqa: E402
 
 BITS = 9
-FIRST = 21  # cycles 1..20 are discarded
 
 
 class LoopError(Exception):
     pass
 
 
-def run_values(log_text, names=("loop_t0", "loop_tclk", "loop_vin", "loop_ncyc")):
+def run_values(log_text, names=("loop_t0", "loop_tclk", "loop_vin", "loop_ncyc", "loop_first")):
     """The deck's own printed parameters, each exactly once."""
     return waves.run_values(log_text, names, LoopError)
 
@@ -60,11 +59,11 @@ def err_pct(folder, n_units):
     if not log.is_file():
         raise LoopError(f"{log} is missing")
     run = run_values(log.read_text(errors="replace"))
-    ncyc = int(round(run["loop_ncyc"]))
-    if ncyc < FIRST:
-        raise LoopError(f"the run has {ncyc} cycles, fewer than the {FIRST} needed")
+    ncyc, first = int(round(run["loop_ncyc"])), int(round(run["loop_first"]))
+    if not 1 <= first <= ncyc:
+        raise LoopError(f"the run has {ncyc} cycles; its first judged cycle {first} is not among them")
     time, bits = read_bits(folder / "loop_y.txt")
-    cycles = np.arange(FIRST, ncyc + 1)
+    cycles = np.arange(first, ncyc + 1)
     instants = run["loop_t0"] + (cycles - 1 + 0.75) * run["loop_tclk"]
     y = codes_at(time, bits, instants)
     mean_fs = float(np.mean(y)) / n_units

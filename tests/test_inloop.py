@@ -17,7 +17,8 @@ def write_run(folder, v2_of_cycle, bits_of_cycle, ncyc=25, drop_pulse=None):
     to 0.45 of the cycle, T changing 0.2 into the cycle and held."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.log").write_text(
-        f"loop_t0 = {T0:e}\nloop_tclk = {TCLK:e}\nloop_ncyc = {ncyc:e}\nloop_vdd = {VDD:e}\n")
+        f"loop_t0 = {T0:e}\nloop_tclk = {TCLK:e}\nloop_ncyc = {ncyc:e}\nloop_vdd = {VDD:e}\n"
+        "loop_first = 2.1e+01\n")
     lines = ["time clkc v2d " + " ".join(f"t{i}" for i in range(15))]
     for n in range(1, ncyc + 1):
         start = T0 + (n - 1) * TCLK

@@ -9,10 +9,10 @@ ROOT = loopdc.ROOT
 T0, TCLK = 2e-6, 781.25e-9
 
 
-def write_run(folder, codes, vin, ncyc=200, glitch=None):
+def write_run(folder, codes, vin, ncyc=200, glitch=None, first=21):
     """A run folder as benches/loop.sp leaves it: codes[n-1] is y of cycle n, held from mid-cycle."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.log").write_text(f"loop_t0 = {T0:e}\nloop_tclk = {TCLK:e}\nloop_vin = {vin:e}\nloop_ncyc = {ncyc:e}\n")
+    (folder / "run.log").write_text(f"loop_t0 = {T0:e}\nloop_tclk = {TCLK:e}\nloop_vin = {vin:e}\nloop_ncyc = {ncyc:e}\nloop_first = {first:e}\n")
     lines = [" time " + " ".join(f"ya{k}" for k in range(8, -1, -1))]
     for n, code in enumerate(codes, 1):
         word = code & 0x1FF

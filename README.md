@@ -151,4 +151,4 @@ holds it (ladder, loop) simulate the extraction: `signoff sim signoff/adamod.tom
 | model/ | the real-number SystemVerilog loop and its runner |
 | layout/ | Magic scripts of the drawn blocks (ladder.tcl) and the layout plot script |
 | signoff/ | the sign-off configurations (adamod.toml; ladder.toml, the drawn ladder alone), the locked limits (a byte copy), the pending list |
-| docs/ | interfaces, review table, design failures; doc/ holds the second review's cases |
+| docs/ | interfaces, review table (review.md) and the review cases (design_review.rst), design failures, attempts, crossings, plots |

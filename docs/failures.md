@@ -64,13 +64,19 @@ Each entry names what was seen, in which run, the cause found and the fix made.
 - Cause: the kit's head mismatch of res_high_po dominates a short, narrow unit (2.85 x 0.5 um).
 - Fix: a 5.73 x 2.25 um unit of the same 200 Ohm: 0.48 mV (design/levels/gen_ladder.py).
 
-## The taps move 1.7 mV at each decision (open)
-- Seen: ladder bench, the quantizer on the ladder with V2 stepping: the taps sit 1.7 mV
-  off just before each decision at all three corners (row ladder_tap_err, pending).
-- Cause: each step of V2 couples through the preamps' tails onto all the taps at once; the
-  common shift drains only through the two end segments (about 0.46 us), so it has not died
-  out by the next decision.
-- Fix: not made yet; the tap decoupling and the preamp's tail are to be chosen together.
+## The taps moved 1.7 mV at each decision
+- Seen: ladder bench, the quantizer on the ladder with V2 stepping: the taps sat 1.7 mV
+  off just before each decision at all three corners (row ladder_tap_err, pending then).
+- Cause: each step of V2 coupled through the four-input preamps' tails onto all the taps
+  at once; the common shift drained only through the two end segments (about 0.46 us), so
+  it had not died out by the next decision, and with that preamp a common shift of the
+  taps moved the thresholds.
+- Fix: the switched-capacitor slice input (ip/preamp.sp; design review Q1): the taps see
+  only the slices' capacitors, in PHI2, and a slice's pair rejects its two taps' common
+  mode.  The shift that the capacitors bring back from V2 is still there (2.45 mV single-
+  ended at PHI2D's fall, ladder bench, tt, 2026-12-23, schematic of the quantizer), but the
+  difference of a slice's two taps is 0.14 mV from the table at that instant, and the
+  row now judges that difference (ladder_thr_err, 1 mV).
 
 ## The dac1 bench never used {vdd}
 - Seen: signoff refused the dac1 bench at ss_cold and ff_hot.
@@ -150,3 +156,48 @@ Each entry names what was seen, in which run, the cause found and the fix made.
   there, as the generator draws its own guard ring), and the mcon band sits 0.06 um
   inside its metal1. Magic's DRC count became 0, and signoff's drc (KLayout's deck and
   Magic's full rules) passed.
+
+## The quantizer's thresholds moved with V2's common mode (design review Q1)
+- Seen: a staircase of V2 at tt, the 15 slices on the real ladder (design review, second
+  table): at a V2 common mode of 0.910 V the 36 mV threshold moved about -6 mV and the
+  0.20-0.40 V ones -15 to -18 mV; at ff_hot, +0.4 FS, the loop used 14 of its 16 codes.
+- Cause: the static four-input preamp (V2P with TAP(14-i) on one side, V2N with TAP(i) on
+  the other, one tail) decides exactly only while V2's common mode equals the taps' (VCM);
+  OTA2's switched-capacitor CMFB holds V2's common mode 10 to 43 mV from VCM, and the
+  pair's nonlinear law turns that difference into a threshold shift that grows with the
+  threshold.
+- Fix: each slice samples its two taps on its own capacitors in PHI2 and takes V2 in PHI1D
+  (ip/preamp.sp), so that a two-input pair sees alpha ((V2P - V2N) - (TAP(i) - TAP(14-i)))
+  and only a common mode that it rejects.  Figures: the quant bench (benches/quant.sp).
+
+## The comparators fired while V2 still moved (design review Q5)
+- Seen: CLKC rose 2-3 ns into PHI1, when OTA2's CMFB level capacitors join its outputs:
+  with V2 held at 0.400 V, V2 moved -53 mV at +2 ns (design review, second table).  The
+  switched-capacitor slice inputs add a second step at PHI1D.
+- Cause: CLKC was PHI1D delayed by three delay cells.
+- Fix: CLKC is PHI1D AND an RC-delayed PHI1D (525 kOhm of high_po into 0.46 pF, emptied in
+  PHI2, read by a long-channel inverter): 145 ns after PHI1D at tt (comparator bench, tt,
+  clkc_delay_ns), and still 242 ns of margin to PHI2D (comparator_resolve).
+
+## The integrating capacitors were single plates (design review Q4)
+- Seen: Ci2 is one 15.8 um plate against DAC2's and Cs2's 1.2 um cells: C_tot2 / Ci2 = 1.13
+  at cap high and 0.87 at cap low; Ci1 the same way, +/-5 % (int1_step).
+- Cause: the MIM's edge term (dw) weighs a small cell more than a large plate.
+- Fix: Ci1 is 278 and Ci2 139 of their DAC's unit cells (m copies with mult, ip/int1.sp,
+  ip/int2.sp).  int2_step (new) prints both of INT2's coefficients: coef_dac 0.9987,
+  coef_v1 1.0025 at tt (signoff sim, 2026-12-23, schematic).
+
+## A second clock generator stopped the quant bench
+- Seen: the first quant bench aborted at 52.7 ns ("Timestep too small") while PHI2 fell.
+- Cause: a second clkgen on an ideal supply, driving only the bench's OTA2s: an internal
+  node of one of its delay cells sat above the supply and the step collapsed there.
+- Fix: one clkgen drives the slices and the bench's OTA2s (their switch load stands in for
+  the integrators'); the run also starts from a supply ramp, so its operating point is the
+  all-zero one (it had needed source stepping, two minutes).
+
+## The quant bench set half of each threshold
+- Seen: the first complete quant run found no bracket for slices 0-5 and 9-14: V2 started
+  at half its table threshold.
+- Cause: the bench's thresholds were written as k (2 f_j - 1) FS, but the ladder's tap
+  fractions f_j already carry k (TAP(i) = VCM + k t FS / 2).
+- Fix: (2 f_j - 1) FS.

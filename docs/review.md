@@ -1,7 +1,8 @@
 # ADAMOD review table
 
 The findings of the design review of the plan (R1-R9, the architecture's design review),
-and of the second review (doc/design_review.rst), each with the test or run that answers it
+and of the second review (docs/design_review.rst), and of the review of the first circuit
+(Q1-Q6, the design review's second table), each with the test or run that answers it
 in this project and where that stands. "Open" means the answer is still to be built; such
 items are on the pending list (signoff/pending) where they gate a row.
 
