@@ -1,4 +1,4 @@
-ADAMOD ota1 bench: OTA1 closed as in INT1, open-loop gain and loop gains in both phases
+ADAMOD ota1 bench: OTA1 closed as in INT1, open-loop gain, loop gains in both phases, input noise
 * OTA1 with the loads of the first integrator (INT1) and of INT2's sampling capacitor, the
 * switches as transistors held on or off by DC phase levels:
 *   PHI2 (integrating): Ci1 = 8 pF per side from V1 to the summing node, DAC1 as 4 pF per
@@ -11,26 +11,29 @@ ADAMOD ota1 bench: OTA1 closed as in INT1, open-loop gain and loop gains in both
 * combined as T = (Tv Ti - 1) / (Tv + Ti + 2)): the differential loop is broken between
 * each summing node and OTA1's input pin (driven with opposite signs on the two sides),
 * the common-mode feedback loop between CMO and CMI (the two ports the parent ties).
-* The top-plate switch that joins DAC1 to the summing node (XTSP/XTSN, a 4/8 um standard-
-* threshold gate as in the int1 cell) sits at VCM, where both of its devices have little gate
-* drive (0.81 V and 0.9 V at ss_cold, against thresholds raised by body effect); tsw_kohm is
-* its resistance R_sw at the PHI2 operating point. Above 1/(2 pi R_sw C_DAC1) DAC1 no longer
-* loads the summing node, so the PHI2 loop gain and open-loop transfer level off near gm R_sw,
-* their phase turning back toward 0 deg, until the output and gate capacitances roll them off.
-* Read with this switch: at tt (R_sw 1.9 kOhm, gm R_sw ~0.8) the PHI2 crossover falls on that
-* shelf, loop-gain phase -56 deg, margin 124 deg; at ss_cold (18 kOhm) the shelf lies some
-* 17 dB above 0 dB, DAC1 is cut off at the crossover, and ugb_mhz (199) and fc_phi2_mhz (133)
-* are those of the light load; at ff_hot (0.6 kOhm) the PHI2 figures are close to those of the
-* full load. The probe and the 0 dB measures read the circuit as drawn: a copy of this deck with
-* 12/24 um low-threshold gates there (0.12 to 0.46 kOhm) read a PHI2 margin of 92 to 99 deg
-* and ugb_mhz of 21.1 to 21.6 at the three corners. Cs2's bottom-plate switch (1/2 um,
-* XS1P/XS1N) does the same to OTA1's PHI1 load: 4/8 um low-threshold gates there moved
-* fc_phi1_mhz from 110-133 to 55-70 and pm_phi1_deg from 67-96 to 85-94.
+* The switches are those of the int1 and int2 cells: DAC1's top plates reach VCM (PHI1) and
+* the summing node (PHI2) through 8/16 um low-threshold gates (tgate_lvt, XTVP/XTVN,
+* XTSP/XTSN); Cs2's bottom plate reaches V1 (PHI1D) and VCM (PHI2D) through 2/4 um ones
+* (XS1P/XS1N, XS2P/XS2N) and its top plate VCM through 4/8 um ones. tsw_kohm is the top-plate
+* switch's resistance at the PHI2 operating point (0.18 to 0.70 kOhm): its pole lies far
+* above the crossover, so DAC1 loads the summing node through the whole loop.
+* Polarity (design review Q6): OUTP must rise with INP - INN. Each open-loop run first
+* reads the real part of the transfer at 10 Hz, far below the first pole; only if it is
+* positive are the gain and the unity-gain frequency read. An inverted OTA (its input
+* drains crossed: tests/faults/ota1_crossed_drains.patch) prints no gain_db, ugb_mhz or
+* dcpath_shift_db, so the rows ota1_gain and ota1_ugb have no figure and fail.
+* Noise (design review Q3): OTA1 open loop at the PHI2 operating point, .noise from 20 Hz
+* to 20 kHz referred to its differential input; ngspice has no periodic noise analysis, so
+* noise_uvrms is an estimate (the held integrating phase). A bench-only res_high_po
+* against an ideal resistor of the same value shows that the kit's poly resistors make
+* thermal noise in .noise (noise_res_ratio 1); every transistor of OTA1 and the bias
+* shows its own share in the noise plot (the figures below print the main ones).
 * DC paths (design review R4): the summing nodes and CMO see only capacitors in the AC
 * phases. Each gets a bench-only 1 GOhm path to a source whose value is what a clocked
 * transient of this deck (16 cycles, ideal phases) settles to at the end of that phase.
-* The transient starts from an operating point with the same paths (CMO at VBN, summing
-* nodes at VCM); 1 GOhm against >= 0.3 pF is >= 0.3 ms, so the paths do not steer it.
+* The transient starts from an operating point with the same paths (CMO at VCL - VCM plus
+* the output CM, VCL being OTA1's CMFB level; summing nodes at VCM); 1 GOhm against
+* >= 0.3 pF is >= 0.3 ms, so the paths do not steer it.
 * Figures:
 *   gain_db, ugb_mhz  OTA1's open-loop transfer (output pins over input pins,
 *                     differential) with the PHI2 load: gain at 10 Hz, 0 dB frequency
@@ -46,6 +49,24 @@ ADAMOD ota1 bench: OTA1 closed as in INT1, open-loop gain and loop gains in both
 *   ota_ua            OTA1's supply current (PHI2 operating point)
 *   dcpath_shift_deg, dcpath_shift_db  largest |change| of the four margins and of
 *                     gain_db when every DC path is made 10 GOhm
+*   gain_db, ugb_mhz and dcpath_shift_db are printed only for a transfer in phase at 10 Hz
+*   noise_uvrms       OTA1's input-referred noise in 20 Hz-20 kHz, uVrms (.noise estimate)
+*   noise_pair_uvrms, noise_src_uvrms, noise_sink_uvrms, noise_ncas_uvrms, noise_pcas_uvrms
+*                     the shares of one device of each side (input pair XM1, PMOS source
+*                     XM3, NMOS sink XM9, NMOS and PMOS cascodes XM7, XM5), uVrms
+*   noise_res_ratio   noise power of a res_high_po over that of an ideal resistor of its
+*                     value (noise_res_kohm), 1 kHz-2 kHz: 1 when the kit's poly makes noise
+* Last run: `signoff sim signoff/adamod.toml ota1 --corner C`, C = tt / ss_cold / ff_hot,
+* 2026-12-23, schematic:
+*   gain_db 75.44 / 77.41 / 71.74, ugb_mhz 24.82 / 26.10 / 25.21
+*   pm_deg 83.07 / 76.72 / 82.70 (pm_phi1_deg; pm_phi2_deg 89.79 / 96.95 / 88.59)
+*   cm_pm_deg 80.45 / 78.84 / 80.96, fc_phi1_mhz 39.9 / 48.6 / 34.9, fc_phi2_mhz 14.5 /
+*   15.2 / 14.6
+*   out_cm_v 0.901 / 0.879 / 0.923, out_cm_phi1_v 0.898 / 0.877 / 0.920
+*   ota_ua 78.1 / 72.2 / 89.4, tsw_kohm 0.27 / 0.70 / 0.18
+*   noise_uvrms 4.47 / 3.86 / 5.28 (pair 1.83 / 1.74 / 1.98, source 2.02 / 1.72 / 2.42,
+*   sink 1.60 / 1.21 / 1.97), noise_res_ratio 1.000 at each
+*   dcpath_shift_deg 0.28 / 0.31 / 0.24, dcpath_shift_db 0.048 / 0.055 / 0.012
 .include ../ip/tgate.sp
 .param vcm=0.9 vrefp=1.4 vrefn=0.4
 .csparam vdd={vdd}
@@ -129,22 +150,29 @@ XT2VN c2tn vcm PHI1 PHI1B vddd 0 tgate_lvt wn=4 wp=8
 XT2SP c2tp vcm PHI2 PHI2B vddd 0 tgate_lvt wn=4 wp=8
 XT2SN c2tn vcm PHI2 PHI2B vddd 0 tgate_lvt wn=4 wp=8
 
+* ---- Bench-only noise check: a poly resistor against an ideal one (see .control) ------
+IRT 0 rtp dc 1u
+XRT rtp 0 0 sky130_fd_pr__res_high_po w=1 l=100
+IRI 0 rti dc 1u
+RRI rti 0 22k
+
 * ---- Bench-only DC paths (R4) -------------------------------------------------------
 RDSP sump vsum 1G
 RDSN sumn vsum 1G
 RDCM cmo vcmo 1G
 VSUM vsum 0 dc {vcm}
 * CMO's path: the switched-capacitor CMFB settles when its sense caps hold what the level
-* caps are charged to, CMO - CM(out) = VBN - VCM; the path's source follows that rule plus
+* caps are charged to, CMO - CM(out) = VCL - VCM (VCL: OTA1's CMFB level, the node of its
+* sinks' replica, read inside the cell); the path's source follows that rule plus
 * the small offset dcm that the transient shows (switch charge), so that the operating
 * point is well conditioned (the output CM moves ~1 V per mV of CMI: a fixed CMO value
 * would not hold it).
-BCMO vcmx 0 v = v(vbn) - {vcm} + (v(v1p) + v(v1n))/2
+BCMO vcmx 0 v = v(xota.vcl) - {vcm} + (v(v1p) + v(v1n))/2
 VDCM vcmo vcmx dc 0
 
 .control
 set num_threads=1
-save v(sump) v(sumn) v(xinp) v(xinn) v(v1p) v(v1n) v(cmo) v(cmi) v(vbn) i(vdmp) i(vdmn) i(vcmp) i(vdda) v(topp) v(dbp)
+save v(sump) v(sumn) v(xinp) v(xinn) v(v1p) v(v1n) v(cmo) v(cmi) v(vbn) v(xota.vcl) i(vdmp) i(vdmn) i(vcmp) i(vdda) v(topp) v(dbp)
 * ---- A clocked transient of 16 cycles from the operating point ----------------------------
 tran 0.5n 12.6u
 * Ends of the last PHI1 (485 ns into cycle 15) and of the last PHI2 (95 ns into cycle 16).
@@ -158,8 +186,8 @@ meas tran x_o2 find v(v1p) at=12.595u
 meas tran x_o2n find v(v1n) at=12.595u
 meas tran x_o1 find v(v1p) at=12.204u
 meas tran x_o1n find v(v1n) at=12.204u
-meas tran x_b1 find v(vbn) at=12.204u
-meas tran x_b2 find v(vbn) at=12.595u
+meas tran x_b1 find v(xota.vcl) at=12.204u
+meas tran x_b2 find v(xota.vcl) at=12.595u
 let sum1 = (x_s1p + x_s1n)/2
 let sum2 = (x_s2p + x_s2n)/2
 let dcm1 = x_c1 - (x_o1 + x_o1n)/2 - (x_b1 - vcm)
@@ -177,6 +205,11 @@ set vd = "$&vdd"
 setplot new
 set rp = $curplot
 let res = vector(24)
+* nz: in-band input noise, total and by device; nres: poly and ideal resistor noise, R
+let nz = vector(6)
+let nres = vector(3)
+* inv: how many of the four open-loop runs gave an inverted transfer (wrong polarity)
+let inv = 0
 let opv = vector(8)
 let tsw = vector(2)
 foreach pass 0 1
@@ -224,9 +257,21 @@ foreach pass 0 1
     alter volp ac = 0.5
     alter voln ac = -0.5
     ac dec 20 1 1g
-    let adm_db = db((v(v1p) - v(v1n))/(v(xinp) - v(xinn)))
-    meas ac x_gain find adm_db at=10
-    meas ac x_ugb when adm_db=0 fall=1
+    let adm = (v(v1p) - v(v1n))/(v(xinp) - v(xinn))
+    let adm_db = db(adm)
+    let adm_re = real(adm)
+    * signed gain (design review Q6): OUTP rises with INP - INN, so at 10 Hz, far below the
+    * first pole, the transfer is in phase and its real part is positive. Only then are the
+    * gain and the unity-gain frequency read; an inverted transfer leaves both unmeasured.
+    meas ac x_re find adm_re at=10
+    if x_re > 0
+      meas ac x_gain find adm_db at=10
+      meas ac x_ugb when adm_db=0 fall=1
+    else
+      let {$rp}.inv = {$rp}.inv + 1
+      let x_gain = 0
+      let x_ugb = 0
+    end
     if $ph = 2
       * the DAC path's current is read on RDBP: no probe element, which would break the
       * symmetry that holds the differential operating point
@@ -304,6 +349,45 @@ foreach pass 0 1
   alter rdsn = 10G
   alter rdcm = 10G
 end
+
+* ---- In-band input-referred noise (design review Q3) -----------------------------------
+* OTA1 open loop at the PHI2 operating point (phase levels and path sources as left by the
+* last run above, 1 GOhm paths), its input pins driven from VOL: VOLP alone drives the
+* differential input, so the noise referred to it is OTA1's differential input noise. ngspice
+* has no periodic noise analysis, so this .noise of the held PHI2 state is an estimate of the
+* noise OTA1 adds at the modulator's input (the DAC top plates reset to VCM, no correlated
+* double sampling: a factor of about 1). The default solver: KLU breaks .noise.
+* the noise vectors exist only with every vector saved
+save all
+alter rdsp = 1G
+alter rdsn = 1G
+alter rdcm = 1G
+alter vol dc = $s2
+alter rlp = 1T
+alter rln = 1T
+alter rop = 1m
+alter ron = 1m
+noise v(v1p,v1n) volp dec 20 20 20k 1
+* the current plot is now the one of the integrated noise
+let {$rp}.nz[0] = inoise_total
+* each device's share, uVrms in the band: the devices of one side (the other side is equal)
+let {$rp}.nz[1] = inoise_total.m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt
+let {$rp}.nz[2] = inoise_total.m.xota.xm9.msky130_fd_pr__nfet_01v8
+let {$rp}.nz[3] = inoise_total.m.xota.xm3.msky130_fd_pr__pfet_01v8
+let {$rp}.nz[4] = inoise_total.m.xota.xm7.msky130_fd_pr__nfet_01v8
+let {$rp}.nz[5] = inoise_total.m.xota.xm5.msky130_fd_pr__pfet_01v8
+* Do the kit's poly resistors make noise in .noise? A res_high_po of the bias core's size
+* (XRT, bench-only, fed by a noiseless 1 uA source) against an ideal resistor of the same
+* value (RRI): noise_res_ratio, the ratio of their noise powers, is 1 if they do, 0 if not.
+setplot $rp
+op
+let rpoly = v(rtp)/1u
+set rpv = "$&rpoly"
+alter rri = $rpv
+noise v(rtp, rti) volp lin 10 1k 2k 1
+let {$rp}.nres[0] = onoise_total_r.xrt.rbody^2 + onoise_total_r.xrt.rhead^2
+let {$rp}.nres[1] = onoise_total_rri^2
+let {$rp}.nres[2] = $rpv
 setplot $rp
 
 * ---- Figures ---------------------------------------------------------------------------
@@ -347,10 +431,26 @@ if d3 > dcpath_shift_deg
 end
 let dcpath_shift_db = abs(res[20] - res[8])
 let tsw_kohm = tsw[0]/1e3
-print gain_db ugb_mhz pm_phi1_deg pm_phi2_deg cm_pm_phi1_deg cm_pm_phi2_deg pm_deg cm_pm_deg
+let noise_uvrms = nz[0]*1e6
+let noise_pair_uvrms = nz[1]*1e6
+let noise_sink_uvrms = nz[2]*1e6
+let noise_src_uvrms = nz[3]*1e6
+let noise_ncas_uvrms = nz[4]*1e6
+let noise_pcas_uvrms = nz[5]*1e6
+let noise_res_ratio = nres[0]/nres[1]
+let noise_res_kohm = nres[2]/1e3
+* The gain and unity-gain figures exist only for a transfer in phase in all four runs.
+if inv = 0
+  print gain_db ugb_mhz dcpath_shift_db
+else
+  echo "no gain_db, ugb_mhz or dcpath_shift_db: the open-loop transfer is inverted at 10 Hz (OUTP falls as INP - INN rises) in $&inv of the four runs"
+end
+print pm_phi1_deg pm_phi2_deg cm_pm_phi1_deg cm_pm_phi2_deg pm_deg cm_pm_deg
 print fc_phi1_mhz fc_phi2_mhz fc_cm_phi1_mhz fc_cm_phi2_mhz
 print out_cm_v cmfb_v out_cm_phi1_v cmfb_phi1_v sum_cm_v ota_ua
-print dcpath_shift_deg dcpath_shift_db
+print dcpath_shift_deg
 print tsw_kohm
+print noise_uvrms noise_pair_uvrms noise_sink_uvrms noise_src_uvrms noise_ncas_uvrms noise_pcas_uvrms
+print noise_res_ratio noise_res_kohm
 .endc
 .end

@@ -1,33 +1,26 @@
 ADAMOD ota2 bench: OTA2 closed as in INT2 and loaded by the quantizer, loop gains in both phases
-* OTA2 with the loads of the second integrator (INT2) and of the 15 comparators' inputs,
-* the switches as transistors held on or off by DC phase levels:
+* OTA2 with the loads of the second integrator (INT2) and of the quantizer's inputs, the
+* switches as transistors held on or off by DC phase levels:
 *   PHI2 (integrating): Ci2 = 0.507 pF per side from V2 to the summing node, DAC2 and Cs2
-*        (0.51 pF each per side) joined to the summing node by their top-plate switch;
-*        the comparators are in reset (CLKC low).
+*        (0.51 pF each per side) joined to the summing node by their top-plate switch.
 *   PHI1 (holding V2): DAC2 and Cs2 top plates at VCM, OTA2 closes on Ci2 alone
-*        (feedback ~1); the comparators have decided (CLKC high): their input devices sit
-*        in triode with drain and source near VSS, the largest gate load.
-* The comparators' input stages are one replica (m = 15) of ip/comparator.sp's input
-* pairs, tail switch and X-node reset devices, without the latch (which a held AC point
-* would leave metastable); the reference gates sit at VCM, comparator 7's references.
+*        (feedback ~1).
+* The quantizer's load is that of the quant cell: the 15 comparators' static preamps
+* (ip/preamp.sp, one instance with m = 15, references at VCM, fed from the bias pin so that
+* ota_ua stays OTA2's). They are always biased, so their gates load V2 alike in both phases.
 * Loop gains are read with Tian's probe (voltage and current injection at one break,
 * combined as T = (Tv Ti - 1) / (Tv + Ti + 2)): the differential loop is broken between
 * each summing node and OTA2's input pin (driven with opposite signs on the two sides),
 * the common-mode feedback loop between CMO and CMI (the two ports the parent ties).
-* The top-plate switch that joins DAC2 and Cs2 to the summing node (XTSP/XTSN, a 1/2 um
-* standard-threshold gate as in the int2 cell) sits at VCM, where both of its devices have
-* little gate drive (0.81 V and 0.9 V at ss_cold, against thresholds raised by body effect);
-* tsw_kohm is its resistance R_sw at the PHI2 operating point. Cs2's bottom-plate switch to
-* VCM (XS2P/XS2N, the same gate) is in series with Cs2. Above 1/(2 pi R_sw C) DAC2 and Cs2 no
-* longer load the summing node, so the PHI2 loop gain and open-loop transfer level off near
-* gm R_sw, their phase turning back toward 0 deg, until the output and gate capacitances roll
-* them off. Read with these switches: at tt (R_sw 10 kOhm, gm R_sw ~2) the PHI2 crossover
-* falls where that shelf rolls off, loop-gain phase -58 deg, margin 122 deg; at ss_cold
-* (91 kOhm) DAC2 and Cs2 are cut off at the crossover, and ugb_mhz (61) and fc_phi2_mhz (49)
-* are those of the light load; at ff_hot (2.8 kOhm) the margin is 98 deg. The probe and the
-* 0 dB measures read the circuit as drawn: a copy of this deck with 4/8 um low-threshold
-* gates for int2's eight switches (0.36 to 1.5 kOhm at VCM) read a PHI2 margin of 90 to 95 deg
-* and ugb_mhz of 34.8 to 35.6 at the three corners.
+* The switches are those of the int2 cell: the top plates of DAC2 and Cs2 reach VCM (PHI1)
+* and the summing node (PHI2) through 4/8 um low-threshold gates (tgate_lvt, XTVP/XTVN,
+* XTSP/XTSN); Cs2's bottom plate reaches V1 (PHI1D; a source at VCM here) and VCM (PHI2D)
+* through 2/4 um ones (XS1P/XS1N, XS2P/XS2N). tsw_kohm is the top-plate switch's resistance
+* at the PHI2 operating point (0.37 to 1.55 kOhm): its pole lies far above the crossover.
+* Polarity (design review Q6): OUTP must rise with INP - INN. Each open-loop run first
+* reads the real part of the transfer at 10 Hz, far below the first pole; only if it is
+* positive are the gain and the unity-gain frequency read, so an inverted OTA prints no
+* gain_db, ugb_mhz or dcpath_shift_db.
 * DC paths (design review R4): the summing nodes and CMO see only capacitors in the AC
 * phases. Each gets a bench-only 1 GOhm path. The summing nodes' source takes the level
 * that a clocked transient of this deck (16 cycles, ideal phases) settles to at the end of
@@ -51,6 +44,20 @@ ADAMOD ota2 bench: OTA2 closed as in INT2 and loaded by the quantizer, loop gain
 *   ota_ua            OTA2's supply current (PHI2 operating point)
 *   dcpath_shift_deg, dcpath_shift_db  largest |change| of the four margins and of
 *                     gain_db when every DC path is made 10 GOhm
+*   gain_db, ugb_mhz and dcpath_shift_db are printed only for a transfer in phase at 10 Hz
+* Last run: `signoff sim signoff/adamod.toml ota2 --corner C`, C = tt / ss_cold / ff_hot,
+* 2026-12-23, schematic:
+*   gain_db 65.07 / 68.40 / 60.96, ugb_mhz 47.87 / 49.26 / 48.73
+*   pm_deg 81.86 / 78.98 / 81.43 (pm_phi1_deg; pm_phi2_deg 91.93 / 99.62 / 90.52)
+*   cm_pm_deg 86.59 / 88.99 / 86.31, fc_phi1_mhz 66.9 / 79.8 / 64.5, fc_phi2_mhz 14.7 /
+*   15.3 / 14.8
+*   out_cm_v 0.910 / 0.883 / 0.938, out_cm_phi1_v 0.906 / 0.891 / 0.933
+*   ota_ua 44.2 / 40.6 / 50.3, tsw_kohm 0.58 / 1.55 / 0.37
+*   dcpath_shift_deg 0.47 / 0.40 / 0.55, dcpath_shift_db 0.001 / 0.009 / 0.030
+* The same runs with the deck's former CLKC source (it drove nothing) read out_cm_phi1_v
+* 0.880 V at ss_cold: the clocked transient's end values move by about 10 mV with its time
+* steps; gain, unity-gain frequency, margins and the PHI2 output CM moved by at most 0.3
+* deg, 0.01 dB, 0.01 MHz and 0.2 mV.
 .include ../ip/tgate.sp
 .param vcm=0.9 vrefp=1.4 vrefn=0.4
 .csparam vdd={vdd}
@@ -58,7 +65,7 @@ ADAMOD ota2 bench: OTA2 closed as in INT2 and loaded by the quantizer, loop gain
 * rdb: the DAC2 bottom plates' path (below); .csparam for tsw_kohm
 .param rdb=330
 .csparam rdb={rdb}
-* Supplies: the OTA on its own pin, the bias, the switches and comparators on others.
+* Supplies: the OTA on its own pin, the bias, the switches and preamps on others.
 VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
 VDDD vddd 0 {vdd}
@@ -76,8 +83,6 @@ VP2 PHI2 0 dc {vdd} pulse({vdd} 0 100n 1n 1n 394.625n 781.25n)
 VP2B PHI2B 0 dc 0 pulse(0 {vdd} 100n 1n 1n 394.625n 781.25n)
 VP2D PHI2D 0 dc {vdd} pulse({vdd} 0 102n 1n 1n 394.625n 781.25n)
 VP2DB PHI2DB 0 dc 0 pulse(0 {vdd} 102n 1n 1n 394.625n 781.25n)
-* CLKC: rises 4 ns into PHI1 (after PHI1D), falls before PHI1 does, low through PHI2.
-VCK CLKC 0 dc 0 pulse(0 {vdd} 110n 1n 1n 378n 781.25n)
 
 * ---- OTA2 and its probes ------------------------------------------------------------
 XOTA xinp xinn v2p v2n vcm PHI1 PHI1B PHI2 PHI2B VBN VBP VBNC VBPC cmo cmi vdda 0 ota2
@@ -184,6 +189,8 @@ set vd = "$&vdd"
 setplot new
 set rp = $curplot
 let res = vector(24)
+* inv: how many of the four open-loop runs gave an inverted transfer (wrong polarity)
+let inv = 0
 let opv = vector(8)
 let tsw = vector(2)
 foreach pass 0 1
@@ -199,7 +206,6 @@ foreach pass 0 1
       alter vp2b dc = $vd
       alter vp2d dc = 0
       alter vp2db dc = $vd
-      alter vck dc = $vd
       alter vsum dc = $s1
       set sx = $s1
       alter vdcm dc = $c1
@@ -212,7 +218,6 @@ foreach pass 0 1
       alter vp2b dc = 0
       alter vp2d dc = $vd
       alter vp2db dc = 0
-      alter vck dc = 0
       alter vsum dc = $s2
       set sx = $s2
       alter vdcm dc = $c2
@@ -233,9 +238,21 @@ foreach pass 0 1
     alter volp ac = 0.5
     alter voln ac = -0.5
     ac dec 20 1 1g
-    let adm_db = db((v(v2p) - v(v2n))/(v(xinp) - v(xinn)))
-    meas ac x_gain find adm_db at=10
-    meas ac x_ugb when adm_db=0 fall=1
+    let adm = (v(v2p) - v(v2n))/(v(xinp) - v(xinn))
+    let adm_db = db(adm)
+    let adm_re = real(adm)
+    * signed gain (design review Q6): OUTP rises with INP - INN, so at 10 Hz, far below the
+    * first pole, the transfer is in phase and its real part is positive. Only then are the
+    * gain and the unity-gain frequency read; an inverted transfer leaves both unmeasured.
+    meas ac x_re find adm_re at=10
+    if x_re > 0
+      meas ac x_gain find adm_db at=10
+      meas ac x_ugb when adm_db=0 fall=1
+    else
+      let {$rp}.inv = {$rp}.inv + 1
+      let x_gain = 0
+      let x_ugb = 0
+    end
     if $ph = 2
       * the paths' current is read on RDBP (DAC2) and scaled by Cs2's voltage (XCSP = XDP):
       * no probe element, which would break the symmetry that holds the differential
@@ -357,10 +374,16 @@ if d3 > dcpath_shift_deg
 end
 let dcpath_shift_db = abs(res[20] - res[8])
 let tsw_kohm = tsw[0]/1e3
-print gain_db ugb_mhz pm_phi1_deg pm_phi2_deg cm_pm_phi1_deg cm_pm_phi2_deg pm_deg cm_pm_deg
+* The gain and unity-gain figures exist only for a transfer in phase in all four runs.
+if inv = 0
+  print gain_db ugb_mhz dcpath_shift_db
+else
+  echo "no gain_db, ugb_mhz or dcpath_shift_db: the open-loop transfer is inverted at 10 Hz (OUTP falls as INP - INN rises) in $&inv of the four runs"
+end
+print pm_phi1_deg pm_phi2_deg cm_pm_phi1_deg cm_pm_phi2_deg pm_deg cm_pm_deg
 print fc_phi1_mhz fc_phi2_mhz fc_cm_phi1_mhz fc_cm_phi2_mhz
 print out_cm_v cmfb_v out_cm_phi1_v cmfb_phi1_v sum_cm_v ota_ua
-print dcpath_shift_deg dcpath_shift_db
+print dcpath_shift_deg
 print tsw_kohm
 .endc
 .end

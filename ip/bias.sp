@@ -15,15 +15,21 @@ XMN1 VBN VBN NC1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.5
 * 0 V current monitor in the core's diode branch (carries I0; read by the start-up bench).
 VICORE NC1 VSS 0
 XMN2 VBP VBN NR VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* R: 66 um of 1 um wide high_po (325 Ohm/sq body plus heads), about 22 kOhm.
+* R: 100 um of 1 um wide high_po (about 325 Ohm/sq body plus heads): 32.9 kOhm at tt (the
+* ota1 bench's noise_res_kohm, an instance of the same size).
 XR1 NR VSS VSS sky130_fd_pr__res_high_po w=1 l=100
 * PMOS mirror, L = 2 for output resistance (the two drains sit at different voltages).
 XMP1 VBN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP2 VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* ---- Start-up: SU is pulled up by a very weak PMOS pair (2 x 0.42/20, the longest bin) while the core is off; XMS1 then pulls
-* VBP down and current flows. Once VBN rises, XMS2 holds SU at VSS and XMS1 is off.
-XMS3 SU VSS SUM VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS4 SUM VSS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ---- Start-up: SU is pulled up by a very weak PMOS string while the core is off; XMS1 then
+* pulls VBP down and current flows. Once VBN rises, XMS2 holds SU at VSS and XMS1 is off.
+* The string is three 0.7/20 in series (0.27 uA at tt with SU at VSS, as the former two
+* 0.42/20 gave): 0.7 um lies in the kit's pfet_01v8 bin for W 0.55-1 um, L 8-20.2 um, whose
+* Pclm is a positive constant; 0.42 um lay in the bin for W 0.42-0.55 um, where Pclm's
+* length and width terms left it at -0.001 at ss (BSIM4's parameter check: fatal).
+XMS3 SU VSS SUM VDDA sky130_fd_pr__pfet_01v8 w=0.7 l=20 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
+XMS4 SUM VSS SUM2 VDDA sky130_fd_pr__pfet_01v8 w=0.7 l=20 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
+XMS5 SUM2 VSS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.7 l=20 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
 XMS2 SU VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS1 VBP SU NS1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 0 V current monitor in the start-up branch (read by the start-up bench: off after start-up).

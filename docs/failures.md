@@ -127,3 +127,64 @@ Each entry names what was seen, in which run, the cause found and the fix made.
 - Fix: the benches print the switch resistance (tsw_kohm) and take each margin as the worse
   of the first and last crossings; the switches themselves are resized in the integrators
   (low-threshold gates).
+
+## OTA1's in-band noise was four times its budget (design review Q3)
+- Seen: a .noise of OTA1 open loop at its PHI2 operating point (the set-up now in
+  benches/ota1.sp), 20 Hz-20 kHz, input-referred: 30.5 / 27.2 / 33.7 uVrms at tt / ss_cold /
+  ff_hot against the architecture's 7 uVrms; per device of one side at tt: NMOS sink 8/1
+  15.9, input pair 30/1 13.7, PMOS source 64/1 4.7 uVrms, nearly all flicker.
+- Cause: short current sources and a small standard-threshold pair. In the kit's models a
+  current source's flicker current at a given current and overdrive falls as 1/L^2, and the
+  low-threshold NMOS has far less flicker per gate area than the standard one.
+- Fix (ip/ota1.sp): low-threshold pair 120/1, PMOS sources 140/2, NMOS sinks 48/8, the
+  current held within the 85 uA budget (78.1 uA at tt). noise_uvrms 4.47 / 3.86 / 5.28
+  (`signoff sim signoff/adamod.toml ota1 --corner ...`, 2026-12-23, schematic); row
+  ota1_noise (max 7 uVrms) added.
+
+## Long sinks moved OTA1's output common mode out of its window
+- Seen: a scratch .noise deck of a first long-device OTA1 (sinks 28/4, sources 180/3, CMFB
+  level VBN) at tt: 62 uA instead of about 80, output CM 0.79 V, 0.75 V at ss_cold.
+- Cause: the CMFB sets CMI where the sinks carry what the sources leave, and takes VBN as
+  the nominal level; long sinks and sources are not units of the bias's 1/1 and 8/2
+  devices, and a long PMOS at VBP carries far less than its W/L says.
+- Fix: the PMOS sources take the bias diode's L (2) and are sized by their current; a
+  replica inside OTA1 (a 1/28 PMOS source into a diode of the sinks' geometry) gives the
+  CMFB level VCL, so the sinks carry their share at CMI = VCL: output CM 0.901 / 0.879 /
+  0.923 V.
+
+## The long sinks slowed the CMFB out of a start at the rail
+- Seen: int1_step bench at tt with the 48/8 sinks and the former CMFB caps (0.2 pF sense,
+  0.1 pF level): V1's common mode 1.32 V before the first measured transfer, level error
+  0.029 % FS (0.011 before).
+- Cause: the sinks' 4.3 pF of gate on CMI against 0.1 pF level caps: with the outputs at
+  the rail after the supply ramp, each PHI1 raised CMI by 0.1 V or less.
+- Fix: sense and level caps of 0.5 pF: V1's CM 0.90 V there, level error 0.0042 % FS
+  (`signoff sim signoff/adamod.toml int1_step --corner tt`, 2026-12-23, schematic).
+
+## The OTA benches judged gain and bandwidth without their sign (design review Q6)
+- Seen: with the planted crossed drains (tests/faults/ota1_crossed_drains.patch) the ota1
+  bench printed 62.6-70.1 dB of gain and 21 MHz of unity-gain frequency; only ota1_pm
+  caught it.
+- Cause: the figures were read on the magnitude of the open-loop transfer.
+- Fix: both OTA benches read the real part of the transfer at 10 Hz first and read the gain
+  and unity-gain frequency only when it is positive; the patched copy prints neither at
+  tt, ss_cold and ff_hot (ota1_gain and ota1_ugb not measured, ota1_pm missed), and a
+  second fault entry expects ota1_gain to fail.
+
+## The bias start-up pull-up lay in a model bin with a negative Pclm
+- Seen: a .op of the ota1 bench's netlist at ss with ngspice's model check on (signoff's
+  .spiceinit turns it off): "Fatal: Pclm = -0.00102272 is not positive" for XMS4
+  (pfet_01v8 0.42/20, bin W 0.42-0.55 um, L 8-20.2 um), and the run stopped there.
+- Cause: that bin's Pclm has large length and width terms that nearly cancel at 0.42/20
+  and go negative with the ss corner's dimension offsets.
+- Fix: three 0.7/20 in series (bin W 0.55-1 um, constant Pclm 0.0017), the same 0.27 uA
+  of pull-up at tt; the model check passes at all three corners, and startup_bias reads
+  1.64 / 1.50 / 1.19 us at tt / ss_cold / ff_hot (`signoff sim signoff/adamod.toml startup
+  --corner ...`, 2026-12-23, schematic).
+
+## The ota1 bench's .noise gave no data
+- Seen: "no data saved for Noise analysis", then no per-device vectors.
+- Cause: the deck's `save` list holds only the transient's nodes, and ngspice keeps each
+  device's share only when the noise command is given a points-per-summary argument.
+- Fix: `save all` before the noise section and `noise ... dec 20 20 20k 1`; the integrated
+  plot is read as the current plot after the analysis (its name depends on what ran before).

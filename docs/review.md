@@ -17,3 +17,5 @@ items are on the pending list (signoff/pending) where they gate a row.
 | R8 | a = 0.9 fails qnoise_gain on its own statistic | design/levels/study.py chooses a and N on the row's statistic (dense grid, two bins, 2^16 records, ten seeded draws); a = 0.96, N = 139 in design/levels/levels.json | the study's table and margins in docs/levels.md (ideal model: qnoise_gain 3.50 dB at its least point); the qnoise_gain row needs the model with block figures (pending) |
 | R9 | the start-up figure passes a dead bias | measure/settle.py: last time outside 5 %, no value outside the current window or with the start-up branch on; fast and slow ramps; tests/test_settle.py (dead bias, late settling, garbled input) | startup_bias in the README's table |
 | 2-1 | phase margin taken only in the integrating phase | ota1 and ota2 benches: loop gains in PHI1 and PHI2, each with that phase's switch states and loads, differential and common mode; the row takes the lower | run at every corner by signoff |
+| Q3 | OTA1's in-band noise is four times its budget | ip/ota1.sp resized for flicker (low-threshold pair 120/1, sources 140/2, sinks 48/8, a replica for the CMFB level, 0.5 pF CMFB caps); benches/ota1.sp prints noise_uvrms, a .noise estimate of OTA1 open loop at its PHI2 operating point, 20 Hz-20 kHz, and checks that poly resistors make noise (noise_res_ratio); row ota1_noise (max 7 uVrms). `signoff sim signoff/adamod.toml ota1 --corner tt/ss_cold/ff_hot`, 2026-12-23, schematic: 4.47 / 3.86 / 5.28 uVrms (30.5 / 27.2 / 33.7 before), every other OTA1 row met, 78.1 uA at tt | met at every corner on the schematic; the model's dr with each noise term is still open (pending: adamod:spec:dr) |
+| Q6 | gain and bandwidth figures ignore the sign | benches/ota1.sp and benches/ota2.sp read the gain and unity-gain frequency only when the open-loop transfer's real part at 10 Hz is positive; a second fault entry (ota1_crossed_drains_gain, fails = spec:ota1_gain). The patch applied to a copy of the tree, `signoff sim signoff/adamod.toml ota1 --corner tt/ss_cold/ff_hot`, 2026-12-23: no gain_db or ugb_mhz at any corner (ota1_gain, ota1_ugb not measured), ota1_pm -96.7 / -102.8 / -97.2 deg | run on the patched copy; the clean benches print both figures at every corner |
