@@ -1,8 +1,9 @@
 * bias: constant-gm beta multiplier on res_high_po, with a start-up branch that turns off
 * once the core runs; it provides every bias voltage of OTA1 and OTA2.
 * Ports: VDDA VSS VBN VBP VBNC VBPC
-*   VBN   gate of the NMOS current sources (unit: W/L = 1/1 carries I0), and the common-mode
-*         feedback's nominal control level (the OTA sinks are units of the same device)
+*   VBN   gate of the NMOS current sources (unit: W/L = 1/1 carries I0), and OTA2's
+*         common-mode feedback level (its sinks are units of the same device; OTA1 makes
+*         its own level from a replica of its long sinks)
 *   VBP   gate of the PMOS current sources (unit: W/L = 4/1 carries I0)
 *   VBNC  gate of the NMOS cascodes: VGS of a cascode at 5 uA/sq plus about 0.25 V for the sink
 *   VBPC  gate of the PMOS cascodes: VSG of a cascode plus about 0.25 V for the source

@@ -1,5 +1,7 @@
-* ota2: second integrator's OTA. The topology of ota1 (folded cascode, NMOS input pair,
-* switched-capacitor common-mode feedback on the NMOS sinks) at half its current.
+* ota2: second integrator's OTA. Folded cascode, NMOS input pair, switched-capacitor
+* common-mode feedback on the NMOS sinks: the topology of ota1 with short unit devices and
+* VBN as the CMFB level (ota1 is sized for flicker noise, which OTA2's place in the loop
+* shapes away), at about half ota1's current.
 * Ports: INP INN OUTP OUTN VCM PHI1 PHI1B PHI2 PHI2B VBN VBP VBNC VBPC CMO CMI VDDA VSS
 *   (the same as ota1; see the header of ip/ota1.sp). The parent ties CMO to CMI.
 * Currents (bias I0 = 2.5 uA): tail 8 I0 = 20 uA, each PMOS source 8 I0 = 20 uA, each
