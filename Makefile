@@ -6,6 +6,9 @@
 #   make test                  pytest of the project's measurement and generator code
 #   make sim BENCH=ota1 CORNER=tt   one bench at one corner (signoff sim)
 #   make signoff               the whole sign-off run (signoff run), as CI runs it
+#   make crossings             outside CI: the loop at the crossings of process, supply and
+#                              temperature that CI's corners leave out, and an overload run;
+#                              writes docs/crossings.md (CORES=6 runs at once)
 PYTHON ?= python3
 BENCH ?= ota1
 CORNER ?= tt
@@ -20,7 +23,7 @@ COSIM := build/rtl/adamod_dec_cosim.vvp
 
 LADDER_GDS := build/layout/ladder.gds
 
-.PHONY: all build levels cosim layout layout-png test sim signoff clean
+.PHONY: all build levels cosim layout layout-png test sim signoff crossings clean
 
 all: build
 
@@ -62,6 +65,10 @@ sim: build
 
 signoff: build
 	signoff run $(CONFIG)
+
+CORES ?= 6
+crossings: build
+	$(PYTHON) crossings/run.py -j $(CORES)
 
 clean:
 	rm -rf build

@@ -78,12 +78,17 @@ RY1 ya1 0 1meg
 RY0 ya0 0 1meg
 
 * KLU: the sparse solver that suits a netlist of about a thousand devices (about twice
-* as fast here as the default).  xtrtol = 7: with XSPICE instances in a deck (the bridges
-* and d_cosim) ngspice tightens trtol from 7 to xtrtol, 1 by default; that tripled the
-* time points here, all in the analog part.  7 keeps the analog part's own default.
-* Maximum step 25 ns between edges: the clock's and the comparators' edges set their own
-* breakpoints and truncation-error steps.
-.options klu xtrtol=7
+* as fast here as the default).  Maximum step 25 ns between edges: the clock's edges set
+* their own breakpoints.
+* Tolerance (design review Q2): trtol = 1 (xtrtol = 1, ngspice's own value for a deck with
+* XSPICE instances).  The comparators fire on CLKC some 145 ns into PHI1, away from every
+* source breakpoint; at xtrtol = 7 (trtol 7, the analog default) the steps there had grown to
+* a few ns, each StrongARM latch resolved inside one step and its decision came out of the
+* solver: in a 4-cycle copy of this deck at tt, 3 of 4 cycles held latches decided against
+* inputs 0.1 to 0.4 V from their thresholds, and reltol = 3e-4 did not cure it.  At
+* xtrtol = 1 (as at reltol = 1e-4, 14 cycles) every decision of the same cycles matched
+* V2 against the table; it costs about twice the run time of xtrtol = 7.
+.options klu xtrtol=1
 .control
 save vdda vddd vrefp vrefn vcm vinp vinn i(VDDA) i(VDDD) i(VRP) i(VRN) i(VCMS) i(VIP) i(VIN)
 save xdut.v1p xdut.v1n xdut.v2p xdut.v2n ya8 ya7 ya6 ya5 ya4 ya3 ya2 ya1 ya0

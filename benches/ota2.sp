@@ -1,13 +1,14 @@
 ADAMOD ota2 bench: OTA2 closed as in INT2 and loaded by the quantizer, loop gains in both phases
 * OTA2 with the loads of the second integrator (INT2) and of the quantizer's inputs, the
 * switches as transistors held on or off by DC phase levels:
-*   PHI2 (integrating): Ci2 = 0.507 pF per side from V2 to the summing node, DAC2 and Cs2
-*        (0.51 pF each per side) joined to the summing node by their top-plate switch.
+*   PHI2 (integrating): Ci2 (139 DAC2 unit cells, 0.507 pF) per side from V2 to the summing
+*        node, DAC2 and Cs2 (139 units each per side) joined to the summing node by their top-plate switch.
 *   PHI1 (holding V2): DAC2 and Cs2 top plates at VCM, OTA2 closes on Ci2 alone
 *        (feedback ~1).
-* The quantizer's load is that of the quant cell: the 15 comparators' static preamps
-* (ip/preamp.sp, one instance with m = 15, references at VCM, fed from the bias pin so that
-* ota_ua stays OTA2's). They are always biased, so their gates load V2 alike in both phases.
+* The quantizer's load is that of the quant cell: the 15 slice inputs (ip/preamp.sp, one
+* instance with m = 15, taps at VCM, fed from the bias pin so that ota_ua stays OTA2's).
+* In PHI1 their sampling capacitors sit on V2, in series with the preamps' gates (held from
+* VCM in PHI2); in PHI2 they sit on the taps, and V2 sees only their switches.
 * Loop gains are read with Tian's probe (voltage and current injection at one break,
 * combined as T = (Tv Ti - 1) / (Tv + Ti + 2)): the differential loop is broken between
 * each summing node and OTA2's input pin (driven with opposite signs on the two sides),
@@ -106,20 +107,20 @@ VCMP cmo cmi dc 0 ac 0
 ICMP 0 cmi dc 0 ac 0
 
 * ---- INT2 around it (as in the int2 cell) ---------------------------------------------
-* Ci2 = 0.507 pF per side; V2P = OUTP closes on INN.
-XCIP v2p sumn sky130_fd_pr__cap_mim_m3_1 w=15.77 l=15.77 mult=1
-XCIN v2n sump sky130_fd_pr__cap_mim_m3_1 w=15.77 l=15.77 mult=1
-* DAC2 as one 0.51 pF MIM per side: its bottom plates reach the references (PHI2) or the
+* Ci2 = 139 of DAC2's unit cells per side (0.507 pF at tt); V2P = OUTP closes on INN.
+XCIP v2p sumn sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 mult=139 m=139
+XCIN v2n sump sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 mult=139 m=139
+* DAC2 as its 139 unit cells in one instance per side: its bottom plates reach the references (PHI2) or the
 * input (PHI1) through 15 minimum element switches (about 5 kOhm each) in parallel,
 * 330 Ohm to a source at VCM (the plates' DC level does not enter the AC).
-XDP topp dbp sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82 mult=1
-XDN topn dbn sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82 mult=1
+XDP topp dbp sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 mult=139 m=139
+XDN topn dbn sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 mult=139 m=139
 RDBP dbp vcm {rdb}
 RDBN dbn vcm {rdb}
-* Cs2, 0.51 pF per side, on the same top plates: bottom plate to V1 in PHI1D (OTA1's
+* Cs2, 139 unit cells per side, on the same top plates: bottom plate to V1 in PHI1D (OTA1's
 * output, a source at VCM here), to VCM in PHI2D.
-XCSP topp csbp sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82 mult=1
-XCSN topn csbn sky130_fd_pr__cap_mim_m3_1 w=15.82 l=15.82 mult=1
+XCSP topp csbp sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 mult=139 m=139
+XCSN topn csbn sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 mult=139 m=139
 XS1P csbp vcm PHI1D PHI1DB vddd 0 tgate_lvt wn=2 wp=4
 XS1N csbn vcm PHI1D PHI1DB vddd 0 tgate_lvt wn=2 wp=4
 XS2P csbp vcm PHI2D PHI2DB vddd 0 tgate_lvt wn=2 wp=4
@@ -136,10 +137,10 @@ CWSN sumn 0 10f
 CWVP v2p 0 80f
 CWVN v2n 0 80f
 
-* ---- The quantizer's load: the 15 comparators' static preamps (ip/preamp.sp), m = 15 ---
-* Their inputs are always biased, so they load V2 with a steady gate capacitance; their
-* references here sit at VCM, and they draw from the bias pin so that ota_ua stays OTA2's.
-XPQ v2p v2n vcm vcm qap qan VBN vddb 0 preamp m=15
+* ---- The quantizer's load: the 15 slice inputs (ip/preamp.sp), m = 15 ---------------
+* Their taps here sit at VCM, and they draw from the bias pin so that ota_ua stays OTA2's;
+* their switches follow the bench's phase levels.
+XPQ v2p v2n vcm vcm qap qan PHI1D PHI1DB PHI2 PHI2D PHI2DB vcm VBN vddb vddd 0 preamp m=15
 
 * ---- Bench-only DC paths (R4) -------------------------------------------------------
 RDSP sump vsum 1G

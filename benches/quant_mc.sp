@@ -7,9 +7,10 @@ ADAMOD quant_mc: every threshold of the quantizer by bisection under mismatch, V
 * Here each V2 comes from a bench source through OTA2's estimated output impedance (2 kOhm
 * with 0.5 pF of OTA2's output and Ci2, the estimate of the comparator bench), at a common
 * mode of v2cm_mc = 0.903 V (OTA2's at tt: quant bench, tt, v2_cm_v), and moves in PHI2 as
-* OTA2 would move it; the other 14 slices' switched load is on it as in quant.sp.  This is
-* the search that the model's thresholds come from, one sample a run.  Its cost is about a
-* third of quant.sp's (no OTA2s).
+* OTA2 would move it.  The other 14 slices' switched load, which quant.sp puts on each V2
+* for OTA2's settling, is left out here: the source does not settle through it (without it
+* a run took 4.3 min against 6.7, tt, one core; the thresholds moved by at most 0.03 mV).
+* This is the search that the model's thresholds come from, one sample a run.
 * Figures: as benches/quant.sp, mode 0: thr_err_max_mv, thr0_err_mv .. thr14_err_mv,
 * v2_cm_v, v2_unsettled_mv.
 * Tolerance: reltol = 1e-4 (benches/quant_common.inc), as quant.sp.
@@ -35,10 +36,9 @@ RS S 0 1T
 * V2's wiring (estimate, as in int2 and quant): 50 fF + 30 fF per side.
 CWP V2P VSS 80f
 CWN V2N VSS 80f
-* The slice under test, and the other 14 slices' switched load on V2.
+* The slice under test.
 XP V2P V2N REFP REFN AP AN PHI1D PHI1DB PHI2 PHI2D PHI2DB VCM VBN VDDA VDDD VSS preamp
 XC AP AN VSS VSS CLKC T TB VDDD VSS comparator
-XPD V2P V2N VCM VCM DAP DAN PHI1D PHI1DB PHI2 PHI2D PHI2DB VCM VBN VDDX VDDX VSS preamp m=14
 * Load on T: the DAC switch drivers, about 4 sky130_fd_sc_hd gate inputs and wire (estimate).
 CT T VSS 15f
 .ends qfix

@@ -45,8 +45,9 @@ def rows_of(config_paths):
     return rows
 
 
-def read_values(path):
-    """{row: {corner: [(value, where, netlist)]}}; a line that does not parse is an error."""
+def read_values(path, corners=CORNERS):
+    """{row: {corner: [(value, where, netlist)]}}; a line that does not parse, or names a
+    corner not among corners, is an error."""
     if not Path(path).is_file():
         raise ResultsError(f"{path} is missing")
     values = defaultdict(lambda: defaultdict(list))
@@ -61,7 +62,7 @@ def read_values(path):
                 raise ResultsError(f"{path} line {number}: value {line['value']!r} is not a number") from None
             where = line["where"] or ""
             corner = re.split(r"[\s,]+", where)[0] if where else ""
-            if corner not in CORNERS:
+            if corner not in corners:
                 raise ResultsError(f"{path} line {number}: unknown corner in {where!r}")
             values[line["row"]][corner].append((value, where, line["netlist"]))
     return values
@@ -108,9 +109,10 @@ def section(folder, configs, pending_text, label):
     pending = {line.split()[0].split(":")[-1] for line in pending_text.splitlines()
                if line.strip() and not line.startswith("#") and line.split()[0].count(":") == 2}
     lines = [BEGIN, "",
-             f"From {label}, verdict: {verdict}. Every transistor figure is from the schematic "
-             "(no block is drawn yet); a row's figure at a corner is its worst over that corner's "
-             "points and, for rows with samples, the row's statistic. Blank: not run at that corner.",
+             f"From {label}, verdict: {verdict}. 'judged on' says whether a figure comes from the "
+             "schematic or from the extracted layout of a drawn block (the netlist that signoff "
+             "simulated); a row's figure at a corner is its worst over that corner's points and, "
+             "for rows with samples, the row's statistic. Blank: not run at that corner.",
              "", "| row | limit | " + " | ".join(CORNERS) + " | judged on | stands |",
              "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for name, row in rows_of(configs):

@@ -1,0 +1,121 @@
+"""make crossings: the whole loop at the crossings of process, supply and temperature that
+the sign-off's three corners leave out, and an overload run, outside the sign-off.
+
+    python3 crossings/run.py [-j CORES] [--only loop|overload] [--doc docs/crossings.md]
+
+It runs, through the project's sign-off command (`signoff sim`, one ngspice thread a run,
+the runs in parallel, fixed seeds):
+  loop      benches/loop.sp at every corner of crossings/crossings.toml, +0.4 FS DC,
+            200 cycles, the first 20 discarded (as loop_dc);
+  overload  benches/loop.sp at tt: 1.2 FS for the first 40 cycles, then 0.3 FS, judged
+            on the last 100 cycles (nfirst = 101): the loop must come back and meet
+            loop_dc's 0.5 % FS there;
+and writes docs/crossings.md: the command, the date, a table of the judged figures
+(loop.err_pct, loop.wrong_side_mv, loop.power_uw) at each corner against the limits of
+the rows that judge them in the sign-off, and every line that signoff printed about a row,
+so that a failure is recorded with its reason.  Each run's folder is build/crossings/NAME.
+A run that gave no figure shows "no value"; it is a failure, never a pass.
+"""
+
+import csv
+import datetime
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "crossings/crossings.toml"
+ROWS = (("loop_dc", "err_pct", "%FS", 0.5), ("loop_wrong_side", "wrong_side_mv", "mV", 5.0),
+        ("power", "power_uw", "uW", 450.0))
+OVERLOAD = ["--at", "vin=0.3", "--at", "vover=1.2", "--at", "nover=40", "--at", "nfirst=101"]
+
+
+def corner_names():
+    data = tomllib.loads((ROOT / CONFIG).read_text())
+    names = [corner["name"] for corner in data.get("corner", [])]
+    if not names:
+        raise SystemExit(f"error: {CONFIG} names no corner")
+    return names
+
+
+def run(name, corners, extra, cores):
+    out = ROOT / "build" / "crossings" / name
+    command = ["signoff", "sim", CONFIG, "loop", "--corner", ",".join(corners), "--samples", "0",
+               "-j", str(cores), "--out", str(out.relative_to(ROOT)), *extra]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (ROOT / "build" / "crossings").mkdir(parents=True, exist_ok=True)
+    (ROOT / "build" / "crossings" / f"{name}.log").write_text(done.stdout + done.stderr)
+    return command, done, out
+
+
+def values(out):
+    """{(row, corner): value} from the run's spec/values.csv (missing file: no values)."""
+    found = {}
+    path = out / "spec" / "values.csv"
+    if path.is_file():
+        with open(path, newline="") as handle:
+            for line in csv.DictReader(handle):
+                corner = (line.get("where") or "").split()[0] if line.get("where") else ""
+                try:
+                    found[(line["row"], corner)] = float(line["value"])
+                except (TypeError, ValueError):
+                    continue
+    return found
+
+
+def table(title, corners, found):
+    lines = [f"### {title}", "", "| corner | " + " | ".join(f"{row} ({unit}, limit {limit:g})" for row, _, unit, limit in ROWS) + " | stands |",
+             "|---|" + "---|" * (len(ROWS) + 1)]
+    for corner in corners:
+        cells, ok = [], True
+        for row, _, _, limit in ROWS:
+            value = found.get((row, corner))
+            if value is None:
+                cells.append("no value")
+                ok = False
+            else:
+                cells.append(f"{value:.4g}")
+                ok = ok and value <= limit
+        lines.append(f"| {corner} | " + " | ".join(cells) + f" | {'met' if ok else 'FAILED'} |")
+    return lines
+
+
+def main(argv):
+    args = list(argv[1:])
+    cores, only, doc = 6, None, ROOT / "docs" / "crossings.md"
+    if "-j" in args:
+        cores = int(args.pop(args.index("-j") + 1)); args.remove("-j")
+    if "--only" in args:
+        only = args.pop(args.index("--only") + 1); args.remove("--only")
+    if "--doc" in args:
+        doc = Path(args.pop(args.index("--doc") + 1)); args.remove("--doc")
+    corners = corner_names()
+    jobs = []
+    if only in (None, "loop"):
+        jobs.append(("loop", "The loop at the crossings, +0.4 FS DC", corners, ["--at", "vin=0.4"]))
+    if only in (None, "overload"):
+        jobs.append(("overload", "Overload at tt: 1.2 FS for 40 cycles, then 0.3 FS, judged on cycles 101-200",
+                     ["tt"], OVERLOAD))
+    date = datetime.date.today().isoformat()
+    lines = ["# ADAMOD at the crossings", "",
+             "Written by crossings/run.py (`make crossings`) from the runs below; do not edit by hand. "
+             "Every figure is from the schematic, or from the extracted layout of the drawn blocks "
+             "where signoff/adamod.toml gives one (the ladder), as the sign-off's are. Outside the "
+             "sign-off: CI does not run these. A failure stays in this table with its reason.", ""]
+    status = 0
+    for name, title, which, extra in jobs:
+        command, done, out = run(name, which, extra, cores)
+        found = values(out)
+        lines += table(title, which, found)
+        lines += ["", f"Run {date}: `{' '.join(command)}` (exit {done.returncode}). What signoff printed of the rows:", "", "```"]
+        lines += [line for line in done.stdout.splitlines() if line.startswith(("row ", "loop "))] or ["(nothing: see build/crossings/" + name + ".log)"]
+        lines += ["```", ""]
+        status |= done.returncode
+    doc.write_text("\n".join(lines) + "\n")
+    print(f"wrote {doc}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -24,11 +24,12 @@ Scalar node names are used for buses: T0..T14, TAP0..TAP14, BP0..BP14, BN0..BN14
 | PHI1D, PHI1DB | PHI1 with both edges delayed (bottom-plate switches open last) |
 | PHI2, PHI2B | CLK low less the gap |
 | PHI2D, PHI2DB | PHI2 with both edges delayed |
-| CLKC | comparator clock: rises a few ns into PHI1 (after PHI1D), low through PHI2 |
+| CLKC | comparator clock: rises about 145 ns after PHI1D (tt; an RC delay), once V2 has settled, falls with PHI1D, low through PHI2 |
 
-Integrators sample in PHI1 and transfer in PHI2. Comparators fire on CLKC while V2 is
-held, and their SR latches hold T through PHI2, when the DACs use it. The logic samples T
-on CLK's fall.
+Integrators sample in PHI1 and transfer in PHI2. Each quantizer slice samples its two taps
+on capacitors in PHI2 (gate nodes held at VCM) and takes V2 in PHI1D; comparators fire on
+CLKC while V2 is held, and their SR latches hold T through PHI2, when the DACs use it. The
+logic samples T on CLK's fall.
 
 ## Codes and levels
 
@@ -45,9 +46,10 @@ other reference. In PHI1D both sides' bottom plates sample VINP and VINN.
 | ota1, ota2 | see the header of ip/ota1.sp |
 | bias | see the header of ip/bias.sp |
 | comparator | INP INN REFP REFN CLKC Q QB VDDD VSS |
+| preamp (a quantizer slice's input) | INP INN REFP REFN OUTP OUTN PHI1D PHI1DB PHI2 PHI2D PHI2DB VCM VBN VDDA VDDD VSS |
 | ladder | VREFP VREFN TAP0..TAP14 VSS |
 | clkgen | CLK PHI1 PHI1B PHI1D PHI1DB PHI2 PHI2B PHI2D PHI2DB CLKC VDDD VSS |
 | dac1_array, dac2_array | TOPP TOPN BP0..BP14 BN0..BN14 VSS |
 
-Parents (decks .include them): int1, int2, quant (V2P V2N VREFP VREFN CLKC T0..T14
-VDDD VSS), adamod (VINP VINN VREFP VREFN VCM CLK T0..T14 VDDA VDDD VSS).
+Parents (decks .include them): int1, int2, quant (V2P V2N VREFP VREFN VCM PHI1D PHI1DB
+PHI2 PHI2D PHI2DB CLKC T0..T14 VBN VDDA VDDD VSS), adamod (VINP VINN VREFP VREFN VCM CLK T0..T14 VDDA VDDD VSS).
