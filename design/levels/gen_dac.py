@@ -21,8 +21,10 @@ ROOT = Path(__file__).resolve().parents[2]
 #       mismatch 0.47 %/sqrt(14.4) = 0.12 % per unit.
 # DAC2: C_tot2 ~ 0.5 pF per side; its errors are first-order shaped, so the unit is
 #       near the smallest square MIM: 1.2 um -> 3.6 fF.
+# An array that is drawn (layout/NAME.tcl) has no estimated wire loads: its wires come from
+# the extracted layout (wire_top_ff = None).
 ARRAYS = {
-    "dac1_array": {"w": 3.65, "wire_top_ff": 60.0, "wire_bottom_ff": 1.0},
+    "dac1_array": {"w": 3.65, "wire_top_ff": None, "wire_bottom_ff": None},
     "dac2_array": {"w": 1.2, "wire_top_ff": 20.0, "wire_bottom_ff": 0.5},
 }
 
@@ -46,6 +48,11 @@ def netlist(name, levels, w, wire_top_ff, wire_bottom_ff):
         for i, count in enumerate(n):
             for u in range(count):
                 lines.append(f"XC{side}{i}_{u} {top} B{side}{i} sky130_fd_pr__cap_mim_m3_1 w={w} l={w} mult=1")
+    if wire_top_ff is None:
+        lines.append("* Drawn (layout/" + name + ".tcl): no estimated wire loads; the wires are")
+        lines.append("* simulated from the extracted layout.  VSS is the dummy units' net.")
+        lines.append(f".ends {name}")
+        return "\n".join(lines) + "\n"
     lines.append("* Estimated wire loads (not extracted): top-plate net to the VSS shield,")
     lines.append("* and each element's bottom-plate trunk, proportional to its units (R3).")
     lines.append(f"CWTP TOPP VSS {wire_top_ff}f")

@@ -1,0 +1,463 @@
+# dac1_array layout: the first DAC's unit capacitors in a common-centroid grid (Magic, sky130A).
+#
+# Run from the project's root (the Makefile's 'layout' target does):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dac1_array.tcl
+# Writes build/layout/dac1_array.gds (and the .mag views) and build/layout/dac1_array.place
+# (the placement as text: one line per unit).
+#
+# What it draws (ADAMOD architecture, section Layout; design review R3):
+# - Unit: one cap_mim_m3_1 of the kit's own device generator (sky130::..._draw through
+#   magic::gencell_makecell), w = l = the schematic's unit.  The unit size and the element
+#   counts are read from the generated schematic ip/dac1_array.sp and checked against
+#   design/levels/levels.json, so a new level table redraws the array.
+# - Grid: R active rows by C active columns, C even.  Columns alternate P (even) and N (odd).
+#   Each P unit at (r, c) has its N twin at (R-1-r, C-1-c): the union of an element's P and N
+#   units is point-symmetric about the array's centre, so a linear gradient leaves every
+#   differential element weight c_i = C_Pi + C_Ni proportional to n_i.  Within the P columns
+#   (R by C/2) the units of an element also come in point-symmetric pairs, so each side's
+#   element has its centroid at its side's centre too (odd counts: the single unit sits next
+#   to the centre).  The pairs are dealt to the elements along a serpentine scan in an
+#   evenly interleaved order, so every element is spread over the array.
+# - One ring of dummy units around the grid (and the spare slots, at column ends), both
+#   plates tied to VSS.
+# - Top plates: an m4 strap over each column's top-plate pads (one net per column: TOPP on P
+#   columns, TOPN on N columns), carried by an m5 stripe to the TOPP bus above the array or
+#   the TOPN bus below it.
+# - Bottom plates: every unit has the same stub, the generator's m3 extension with one via2 at
+#   the same place, and an m2 jog to its element's m1 track in the column.  The tracks run
+#   under the bottom plates (m3) and under m2 VSS strips in every gap between rows, down to
+#   the element trunks (m2, one per element) in a field under an m3 VSS plane below the
+#   array.  So no trunk or track sees a top plate, and each element's coupling to the top
+#   plates is that of its units' identical stubs: it scales with n_i.
+# No router: this script computes the placement and draws every wire.
+
+set root [pwd]
+set out "$root/build/layout"
+file mkdir $out
+
+proc slurp {path} {
+    set f [open $path r]
+    set s [read $f]
+    close $f
+    return $s
+}
+
+# Snap a length in um to Magic's internal grid (0.005 um) and format it.
+proc um {v} {
+    return [format "%.3fum" [expr {round($v / 0.005) * 0.005}]]
+}
+proc rect {layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+# ---- The level table and the schematic ----------------------------------------------------
+set js [slurp "$root/design/levels/levels.json"]
+if {![regexp {"n"\s*:\s*\[([^\]]*)\]} $js -> nbody]} { error "levels.json: no n list" }
+if {![regexp {"N"\s*:\s*([0-9]+)} $js -> N]} { error "levels.json: no N" }
+set n {}
+foreach v [split $nbody ,] { lappend n [string trim $v] }
+set E [llength $n]
+set sum 0
+foreach v $n { incr sum $v }
+if {$sum != $N} { error "levels.json: sum of n ($sum) is not N ($N)" }
+
+set sp [slurp "$root/ip/dac1_array.sp"]
+set uw ""
+foreach line [split $sp \n] {
+    if {[regexp {^XC([PN])([0-9]+)_[0-9]+\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)} \
+             $line -> sd el top bot w l]} {
+        if {![info exists cnt($sd,$el)]} { set cnt($sd,$el) 0 }
+        incr cnt($sd,$el)
+        if {$uw eq ""} { set uw $w; set ul $l }
+        if {$w ne $uw || $l ne $ul} { error "ip/dac1_array.sp: units of unequal size" }
+    }
+}
+for {set i 0} {$i < $E} {incr i} {
+    foreach sd {P N} {
+        if {![info exists cnt($sd,$i)] || $cnt($sd,$i) != [lindex $n $i]} {
+            error "ip/dac1_array.sp does not hold n_$i = [lindex $n $i] units on side $sd: run make levels"
+        }
+    }
+}
+puts "dac1_array: N = $N, n = $n, unit $uw x $ul um"
+
+# ---- The unit cell from the kit's generator ----------------------------------------------
+set ucell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $uw l $ul nx 1 ny 1]
+load $ucell
+units microns
+box values -50um -50um 50um 50um
+foreach L {mimcap mimcapcontact metal3 via3} {
+    select clear
+    select area $L
+    set bb($L) [select bbox]
+}
+select clear
+lassign $bb(metal3) m3x0 m3y0 m3x1 m3y1
+lassign $bb(mimcap) cpx0 cpy0 cpx1 cpy1
+lassign $bb(mimcapcontact) ccx0 ccy0 ccx1 ccy1
+lassign $bb(via3) v3x0 v3y0 v3x1 v3y1
+# Top-plate pad (m4 over the cap contact) and the bottom plate's m4 strip over its via3.
+set padx0 [expr {$ccx0 - 0.005}]; set pady0 [expr {$ccy0 - 0.005}]
+set padx1 [expr {$ccx1 + 0.005}]; set pady1 [expr {$ccy1 + 0.005}]
+set bsx0 [expr {$v3x0 - 0.08}];   set bsx1 [expr {$v3x1 + 0.08}]
+set W3 [expr {$m3x1 - $m3x0}]
+set H3 [expr {$m3y1 - $m3y0}]
+
+# Pitch: the generator's own spacing between devices (1.2 um both ways), which keeps every
+# cap 1.4 um from another unit's bottom plate (capm.11: 1.34 um).
+set GAP 1.2
+set PX [expr {$W3 + $GAP}]
+set PY [expr {$H3 + $GAP}]
+
+# ---- Grid size ----------------------------------------------------------------------------
+# R rows by K = C/2 columns a side.  At most TMAX different elements can share a column
+# (m1 tracks at a pitch TP under the column, each jog clear of the next column's), so
+# R <= TMAX.  Among those, the fewest spare slots, then the squarest array.
+set TP 0.46
+set TMAX [expr {int(floor(($PX - 0.63) / $TP)) + 1}]
+set best ""
+for {set R 2} {$R <= $TMAX} {incr R} {
+    set K [expr {($N + $R - 1) / $R}]
+    set S [expr {$R * $K - $N}]
+    set aspect [expr {(2.0 * $K * $PX) / ($R * $PY)}]
+    set score [expr {$S + 4.0 * abs(log($aspect))}]
+    if {$best eq "" || $score < [lindex $best 0]} { set best [list $score $R $K $S] }
+}
+lassign $best - R K S
+set C [expr {2 * $K}]
+puts "dac1_array: grid $R rows x $C columns ($K a side), $S spare slot(s) a side"
+
+# ---- Placement in the P columns (R x K), then mirrored to N -------------------------------
+# Slot (r, k) of the P side pairs with (R-1-r, K-1-k).
+proc partner {r k} {
+    global R K
+    return [list [expr {$R - 1 - $r}] [expr {$K - 1 - $k}]]
+}
+for {set r 0} {$r < $R} {incr r} {
+    for {set k 0} {$k < $K} {incr k} { set slot($r,$k) "" }
+}
+# Spares: at column ends (top row of the P side, so that a P column's strap simply stops
+# short of it; its N twin then sits at the bottom of an N column).  A pair of spares takes a
+# top slot and its partner in the bottom row; an odd spare leaves its partner to the single
+# unit of the largest odd element.
+set spare_left $S
+set k 0
+while {$spare_left >= 2} {
+    set slot([expr {$R - 1}],$k) spare
+    lassign [partner [expr {$R - 1}] $k] pr pk
+    set slot($pr,$pk) spare
+    incr spare_left -2
+    incr k
+}
+# Single units of odd elements, largest first.
+set odd {}
+for {set i 0} {$i < $E} {incr i} {
+    if {[lindex $n $i] % 2} { lappend odd [list [lindex $n $i] $i] }
+}
+set odd [lsort -integer -decreasing -index 0 $odd]
+set singles {}
+foreach o $odd { lappend singles [lindex $o 1] }
+if {$spare_left == 1} {
+    set slot([expr {$R - 1}],$k) spare
+    lassign [partner [expr {$R - 1}] $k] pr pk
+    set slot($pr,$pk) [lindex $singles 0]
+    set singles [lrange $singles 1 end]
+}
+# The remaining singles go to the free slots nearest the centre, two elements sharing a
+# symmetric pair (the centre slot, if the side has one, takes one of them).
+set cr [expr {($R - 1) / 2.0}]
+set ck [expr {($K - 1) / 2.0}]
+set free {}
+for {set r 0} {$r < $R} {incr r} {
+    for {set k 0} {$k < $K} {incr k} {
+        if {$slot($r,$k) eq ""} {
+            # Distance in um on the P side (a P column every two columns).
+            set d [expr {hypot(($r - $cr) * $PY, ($k - $ck) * 2 * $PX)}]
+            lappend free [list $d $r $k]
+        }
+    }
+}
+set free [lsort -real -index 0 $free]
+foreach f $free {
+    if {[llength $singles] == 0} { break }
+    lassign $f d r k
+    if {$slot($r,$k) ne ""} { continue }
+    set slot($r,$k) [lindex $singles 0]
+    set singles [lrange $singles 1 end]
+    lassign [partner $r $k] pr pk
+    if {"$pr,$pk" ne "$r,$k" && [llength $singles] > 0} {
+        set slot($pr,$pk) [lindex $singles 0]
+        set singles [lrange $singles 1 end]
+    }
+}
+if {[llength $singles] > 0} { error "placement: single units left over" }
+# Whole pairs: each element's floor(n_i/2) pairs, interleaved evenly (element i at keys
+# (j + 0.5) / m_i), dealt along a serpentine scan of the bottom half's free slots.
+set seq {}
+for {set i 0} {$i < $E} {incr i} {
+    set m [expr {[lindex $n $i] / 2}]
+    for {set j 0} {$j < $m} {incr j} { lappend seq [list [expr {($j + 0.5) / $m}] $i] }
+}
+set seq [lsort -real -index 0 $seq]
+set scan {}
+for {set r 0} {$r < $R} {incr r} {
+    for {set kk 0} {$kk < $K} {incr kk} {
+        set k [expr {($r % 2) ? ($K - 1 - $kk) : $kk}]
+        lassign [partner $r $k] pr pk
+        if {$slot($r,$k) ne "" || $slot($pr,$pk) ne ""} { continue }
+        if {$pr * $K + $pk < $r * $K + $k} { continue }
+        lappend scan [list $r $k]
+    }
+}
+if {[llength $scan] != [llength $seq]} {
+    error "placement: [llength $scan] free pairs for [llength $seq] element pairs"
+}
+foreach s $scan e $seq {
+    lassign $s r k
+    set i [lindex $e 1]
+    set slot($r,$k) $i
+    lassign [partner $r $k] pr pk
+    set slot($pr,$pk) $i
+}
+# Full grid: elem(r,c) = element index, "spare" or (ring) "dummy"; side(r,c) = P or N.
+for {set r -1} {$r <= $R} {incr r} {
+    for {set c -1} {$c <= $C} {incr c} {
+        set elem($r,$c) dummy
+        set side($r,$c) ""
+    }
+}
+for {set r 0} {$r < $R} {incr r} {
+    for {set k 0} {$k < $K} {incr k} {
+        set cP [expr {2 * $k}]
+        set rN [expr {$R - 1 - $r}]
+        set cN [expr {$C - 1 - 2 * $k}]
+        set elem($r,$cP) $slot($r,$k)
+        set elem($rN,$cN) $slot($r,$k)
+        set side($r,$cP) P
+        set side($rN,$cN) N
+    }
+}
+# Check the counts, and write the placement.
+set pf [open "$out/dac1_array.place" w]
+puts $pf "# dac1_array placement: written by layout/dac1_array.tcl (row column side element)"
+for {set r 0} {$r < $R} {incr r} {
+    for {set c 0} {$c < $C} {incr c} {
+        set e $elem($r,$c)
+        puts $pf "$r $c $side($r,$c) $e"
+        if {[string is integer -strict $e]} {
+            if {![info exists placed($side($r,$c),$e)]} { set placed($side($r,$c),$e) 0 }
+            incr placed($side($r,$c),$e)
+        }
+    }
+}
+close $pf
+for {set i 0} {$i < $E} {incr i} {
+    foreach sd {P N} {
+        if {$placed($sd,$i) != [lindex $n $i]} { error "placement: $sd$i has $placed($sd,$i) units" }
+    }
+}
+
+# ---- Drawing ------------------------------------------------------------------------------
+cellname create dac1_array
+load dac1_array
+units microns
+snap internal
+box values 0 0 0 0
+
+proc ux {c} { global PX; return [expr {$c * $PX}] }
+proc uy {r} { global PY; return [expr {$r * $PY}] }
+
+# Units, the ring of dummies included.
+for {set r -1} {$r <= $R} {incr r} {
+    for {set c -1} {$c <= $C} {incr c} {
+        box values 0 0 0 0
+        getcell $ucell child 0 0 parent [um [ux $c]] [um [uy $r]]
+    }
+}
+
+# Stub: one via2 in the bottom plate's extension, 0.3 um clear of the cap (capm.8), the same
+# in every unit; the unit's m2 jog starts there.
+set v2x0 [expr {$cpx1 + 0.3}]
+set v2x1 [expr {$v2x0 + 0.28}]
+set v2h 0.14
+# m2 jogs 0.38 um wide and m1 tracks 0.32 um wide: 0.085 um around each via cut on two
+# adjacent edges (via.5a, via2.5).  The first track under the bottom plate's left edge, then
+# one every TP.
+set jh 0.19
+set th 0.16
+proc trackx {c t} {
+    global m3x0 TP th
+    return [expr {[ux $c] + $m3x0 + $th + $t * $TP}]
+}
+
+# Element trunks, below the array: one m2 line per element (P0..P14, then N0..N14).
+set yDB [expr {[uy -1] + $m3y0}]
+set yPL [expr {$yDB - $GAP}]
+set xL [expr {[ux -1] + $m3x0}]
+set xR [expr {[ux $C] + $m3x1}]
+set trunks {}
+foreach sd {P N} {
+    for {set i 0} {$i < $E} {incr i} { lappend trunks $sd$i }
+}
+set ti 0
+foreach t $trunks {
+    set trunky($t) [expr {$yPL - 1.0 - $ti * 0.4}]
+    incr ti
+}
+set yTB [expr {$yPL - 1.0 - ($ti - 1) * 0.4}]
+
+# Tracks and jogs.
+for {set c 0} {$c < $C} {incr c} {
+    set used {}
+    for {set r [expr {$R - 1}]} {$r >= 0} {incr r -1} {
+        set e $elem($r,$c)
+        if {![string is integer -strict $e]} { continue }
+        set key $side($r,$c)$e
+        if {[lsearch -exact $used $key] < 0} {
+            lappend used $key
+            set toprow($c,$key) $r
+        }
+    }
+    if {[llength $used] > $TMAX} { error "column $c needs [llength $used] tracks" }
+    # Track order: as the elements first appear from the top (no crossing matters: jogs are m2).
+    set t 0
+    foreach key $used {
+        set tx [trackx $c $t]
+        set tk($c,$key) $tx
+        rect metal1 [expr {$tx - $th}] [expr {$trunky($key) - $th}] \
+            [expr {$tx + $th}] [expr {[uy $toprow($c,$key)] + $th}]
+        rect m2contact [expr {$tx - 0.13}] [expr {$trunky($key) - 0.13}] \
+            [expr {$tx + 0.13}] [expr {$trunky($key) + 0.13}]
+        incr t
+    }
+    for {set r 0} {$r < $R} {incr r} {
+        set e $elem($r,$c)
+        if {![string is integer -strict $e]} { continue }
+        set key $side($r,$c)$e
+        set tx $tk($c,$key)
+        set y [uy $r]
+        set x [ux $c]
+        rect m3contact [expr {$x + $v2x0}] [expr {$y - $v2h}] [expr {$x + $v2x1}] [expr {$y + $v2h}]
+        set jx0 [expr {min($tx - $th - 0.085, $x + $v2x0 - 0.1)}]
+        set jx1 [expr {max($tx + $th + 0.085, $x + $v2x1 + 0.1)}]
+        rect metal2 $jx0 [expr {$y - $jh}] $jx1 [expr {$y + $jh}]
+        rect m2contact [expr {$tx - 0.13}] [expr {$y - 0.13}] [expr {$tx + 0.13}] [expr {$y + 0.13}]
+    }
+}
+
+# Trunks (m2), from the left edge (port labels) to their element's last track.
+foreach key $trunks {
+    set xmax $xL
+    for {set c 0} {$c < $C} {incr c} {
+        if {[info exists tk($c,$key)]} { set xmax [expr {max($xmax, $tk($c,$key))}] }
+    }
+    set y $trunky($key)
+    rect metal2 [expr {$xL - 2.0}] [expr {$y - 0.13}] [expr {$xmax + $th + 0.1}] [expr {$y + 0.13}]
+    box values [um [expr {$xL - 2.0}]] [um [expr {$y - 0.13}]] [um [expr {$xL - 1.6}]] [um [expr {$y + 0.13}]]
+    set port [expr {[string index $key 0] eq "P" ? "BP" : "BN"}][string range $key 1 end]
+    label $port c metal2
+}
+
+# VSS: m2 strips in every gap between rows, from below the bottom dummy row to above the top
+# one, over the tracks; the dummies' stubs reach them through via2 and a vertical m2 piece.
+set sx0 [expr {$xL - 0.5}]
+set sx1 [expr {$xR + 0.5}]
+for {set r -1} {$r <= $R + 1} {incr r} {
+    # gap below row r
+    set g0 [expr {[uy [expr {$r - 1}]] + $m3y1}]
+    set g1 [expr {[uy $r] + $m3y0}]
+    set y0 [expr {$g0 - 0.4}]
+    set y1 [expr {$g1 + 0.4}]
+    if {$r == -1} { set y0 [expr {$yPL - 0.6}]; set y1 [expr {$yDB + 0.4}] }
+    if {$r == $R + 1} { set y0 [expr {[uy $R] + $m3y1 - 0.4}]; set y1 [expr {[uy $R] + $m3y1 + $GAP + 0.6}] }
+    rect metal2 $sx0 $y0 $sx1 $y1
+}
+for {set r -1} {$r <= $R} {incr r} {
+    for {set c -1} {$c <= $C} {incr c} {
+        if {[string is integer -strict $elem($r,$c)]} { continue }
+        set x [ux $c]
+        set y [uy $r]
+        rect m3contact [expr {$x + $v2x0}] [expr {$y - $v2h}] [expr {$x + $v2x1}] [expr {$y + $v2h}]
+        rect metal2 [expr {$x + $v2x0}] [expr {$y - $PY / 2.0}] [expr {$x + $v2x1}] [expr {$y + $PY / 2.0}]
+        # top plate to bottom plate, on m4
+        rect metal4 [expr {$x + $padx1 - 0.1}] [expr {$y - 0.5}] [expr {$x + $bsx0 + 0.1}] [expr {$y + 0.5}]
+    }
+}
+# m4 VSS shields in the gaps between columns, between each unit's bottom-plate m4 strip and
+# the next column's top-plate strap, from the bottom dummy row to the top one and tied to the
+# dummies there.  Without them each bottom plate coupled about 0.17 fF to the other side's
+# top plate in the next column, and the units at the array's edge, with a dummy column beside
+# them, lacked that coupling on one side: up to 0.35 fF off n_i's share per element.
+set shx0 [expr {$bsx1 + 0.6}]
+set shx1 [expr {$PX + $padx0 - 0.6}]
+for {set c -1} {$c < $C} {incr c} {
+    set x [ux $c]
+    rect metal4 [expr {$x + $shx0}] [expr {[uy -1] - 0.5}] [expr {$x + $shx1}] [expr {[uy $R] + 0.5}]
+    foreach r [list -1 $R] {
+        rect metal4 [expr {$x + $bsx1 - 0.1}] [expr {[uy $r] - 0.5}] [expr {$x + $shx0 + 0.1}] [expr {[uy $r] + 0.5}]
+    }
+}
+# m3 VSS planes below (over the trunks) and above the array, 1.2 um from the dummies' plates.
+set yPT [expr {[uy $R] + $m3y1 + $GAP}]
+set px0 [expr {$xL - 2.5}]
+set px1 [expr {$xR + 1.0}]
+rect metal3 $px0 [expr {$yTB - 1.0}] $px1 $yPL
+rect metal3 $px0 $yPT $px1 [expr {$yPT + 5.0}]
+for {set x [expr {$sx0 + 1.0}]} {$x < $sx1 - 1.0} {set x [expr {$x + 5.0}]} {
+    rect m3contact $x [expr {$yPL - 0.44}] [expr {$x + 0.28}] [expr {$yPL - 0.16}]
+    rect m3contact $x [expr {$yPT + 0.16}] [expr {$x + 0.28}] [expr {$yPT + 0.44}]
+}
+box values [um [expr {$px0 + 0.2}]] [um [expr {$yPT + 3.0}]] [um [expr {$px0 + 1.0}]] [um [expr {$yPT + 3.8}]]
+label VSS c metal3
+
+# Top plates: m4 strap per column over the pads, ending 0.4 um short of the next pad beyond
+# the column's last unit (met4.5b: 0.4 um beside a pad over 3 um wide); via4 on the end pad and an m5 stripe to the side's bus.
+set ext [expr {$PY - ($pady1 - $pady0) - 0.4}]
+set padcx [expr {($padx0 + $padx1) / 2.0}]
+set padcy [expr {($pady0 + $pady1) / 2.0}]
+set busP0 [expr {$yPT + 0.8}]
+set busP1 [expr {$yPT + 4.0}]
+set busN1 [expr {$yPL - 0.8}]
+set busN0 [expr {$yPL - 4.0}]
+set bx0 ""
+for {set c 0} {$c < $C} {incr c} {
+    set rows {}
+    for {set r 0} {$r < $R} {incr r} {
+        if {[string is integer -strict $elem($r,$c)]} { lappend rows $r }
+    }
+    set r0 [lindex $rows 0]
+    set r1 [lindex $rows end]
+    set x [ux $c]
+    rect metal4 [expr {$x + $padx0}] [expr {[uy $r0] + $pady0 - $ext}] \
+        [expr {$x + $padx1}] [expr {[uy $r1] + $pady1 + $ext}]
+    set sx [expr {$x + $padcx}]
+    if {$side($r0,$c) eq "P"} {
+        set y [expr {[uy $r1] + $padcy}]
+        rect via4 [expr {$sx - 0.59}] [expr {$y - 0.59}] [expr {$sx + 0.59}] [expr {$y + 0.59}]
+        rect metal5 [expr {$sx - 0.8}] [expr {$y - 0.8}] [expr {$sx + 0.8}] $busP1
+    } else {
+        set y [expr {[uy $r0] + $padcy}]
+        rect via4 [expr {$sx - 0.59}] [expr {$y - 0.59}] [expr {$sx + 0.59}] [expr {$y + 0.59}]
+        rect metal5 [expr {$sx - 0.8}] $busN0 [expr {$sx + 0.8}] [expr {$y + 0.8}]
+    }
+    if {$bx0 eq ""} { set bx0 [expr {$sx - 0.8}] }
+    set bx1 [expr {$sx + 0.8}]
+}
+rect metal5 $bx0 $busP0 $bx1 $busP1
+rect metal5 $bx0 $busN0 $bx1 $busN1
+box values [um $bx0] [um $busP0] [um [expr {$bx0 + 1.6}]] [um $busP1]
+label TOPP c metal5
+box values [um $bx0] [um $busN0] [um [expr {$bx0 + 1.6}]] [um $busN1]
+label TOPN c metal5
+
+select top cell
+puts "dac1_array: bbox [box values] (um)"
+cd $out
+save dac1_array
+load $ucell
+save $ucell
+load dac1_array
+gds write dac1_array.gds
+puts "dac1_array: wrote $out/dac1_array.gds"
+quit -noprompt
