@@ -127,3 +127,29 @@ Each entry names what was seen, in which run, the cause found and the fix made.
 - Fix: the benches print the switch resistance (tsw_kohm) and take each margin as the worse
   of the first and last crossings; the switches themselves are resized in the integrators
   (low-threshold gates).
+
+## The first DAC array's bottom plates coupled to the other side's top plates
+- Seen: the first drawing of layout/dac1_array.tcl, extracted (`signoff sim
+  signoff/dac1_array.toml dac1 --corner tt`, 2026-12-23, extracted array, no mismatch):
+  nonprop_max_ff = 0.350 fF against the 0.2 fF per element of the architecture (Blocks and
+  ports, DAC1 array; design review R3), xcouple_max_ff = 4.68 fF; level_err_pct = 0.0083.
+- Cause: each unit's bottom plate is brought up to an m4 strip on its right (the kit
+  generator's contact), 1.6 um from the top-plate strap of the next column, which belongs to
+  the other side: about 0.17 fF per unit of cross-side coupling, which subtracts from the
+  element's differential weight.  Units in the columns at the array's edge have a dummy
+  column beside them and lacked that coupling on one side, so the elements with more edge
+  units (BN11, BP0) stood 0.31-0.35 fF off their share n_i / N.
+- Fix: an m4 VSS shield in every gap between columns, tied to the dummies at both ends.
+  The same run then gave nonprop_max_ff = 0.065 fF, xcouple_max_ff = 0.109 fF,
+  level_err_pct = 0.0026.
+
+## The array's vias and strap ends broke the kit's rules
+- Seen: `signoff run signoff/dac1_array.toml --only drc,lvs,pex` on the first drawing (2026-12-23):
+  KLayout via.5a (172) and via2.5 (278), m4.5ab (40); Magic met4.5b (200), via2.4a (1112),
+  via.5a (688).  LVS matched.
+- Cause: 0.26 um m1 tracks and 0.28 um m2 jogs left 0.055-0.065 um around the via cuts on
+  every side, where one of two adjacent sides needs 0.085 um; each top-plate strap stopped
+  0.3 um short of the next pad, and a pad over 3 um wide needs 0.4 um.
+- Fix: 0.32 um tracks (pitch 0.46 um), 0.38 um jogs that run 0.1 um past the via2, straps
+  that stop 0.4 um short.  DRC then had no error in either deck.
+

@@ -9,7 +9,7 @@ items are on the pending list (signoff/pending) where they gate a row.
 |---|---|---|---|
 | R1 | DACs without a PHI1 reset feed back Y[n] - Y[n-1] | ip/int1.sp, ip/int2.sp: top plates at VCM in PHI1, summing node in PHI2; the int1_step bench (one transfer per code against L_j); loop_dc_typical at tt | int1_step and loop rows in the README's table |
 | R2 | input capacitor and DAC units are different capacitors | merged sampling in ip/int1.sp and ip/int2.sp (X sampled on the DAC arrays; Cs2 of DAC2's unit cell); loop_dc at ss_cold and ff_hot (cap high, cap low) | loop_dc at each corner in the README's table |
-| R3 | equal coupling per element bends the atanh levels | the dac1 bench prints the spread of C_i/n_i; the judgement on an extracted array comes with the array's layout | open: the first DAC array is not drawn yet (pending: dac1_array_layout, adamod:spec:dac1_level_error) |
+| R3 | equal coupling per element bends the atanh levels | layout/dac1_array.tcl: an identical bottom-plate stub in every unit, the tracks under the bottom plates and m2 VSS strips, the trunks under an m3 VSS plane outside the array, m4 VSS shields between the columns; the dac1 bench prints cin_spread_pct and nonprop_max_ff (each differential element weight less its share n_i / N); signoff/dac1_array.toml judges the extracted array with no mismatch (rows dac1_array_level_sys <= 0.05 %FS, dac1_array_nonprop <= 0.2 fF) | `signoff run signoff/dac1_array.toml` (2026-12-23, extracted): nonprop_max_ff 0.0647 fF, level_err_pct 0.0023 / 0.0026 / 0.0031 %FS at ss_cold / tt / ff_hot, cin_spread_pct 0.034 at tt; before the m4 shields the same bench read 0.350 fF (docs/failures.md). dac1_level_error on the extracted array (`signoff sim signoff/adamod.toml dac1 --corner C -j 2`, 30 samples): 0.0205 / 0.0201 / 0.0209 %FS (3 sigma) at tt / ss_cold / ff_hot: met |
 | R4 | switched-capacitor nodes have no DC operating point | benches/ota1.sp and benches/ota2.sp: bench-only 1 GOhm paths to values a clocked transient of the same deck settles to, the operating window printed and gated (rows ota1_out_cm_phi1/phi2, ota2_out_cm_phi1/phi2: within 0.1 V of VCM), and a case with every path at 10 GOhm (dcpath_shift_deg, dcpath_shift_db); the loop deck starts from a supply ramp and prints each OTA's output common mode at cycle 20 | run at every corner by signoff (README table) |
 | R5 | comparators fired at PHI1's fall leave no time before PHI2D | CLKC rises a few ns into PHI1 (ip/clkgen.sp), SR latches hold T through PHI2, complements by inverters in the DAC switch drivers; the comparator bench at ss_cold with a 10 uV input (row comparator_resolve) | comparator row in the README's table |
 | R6 | CI time | time of every bench and the CI wall time in the README; KLU and a 25 ns maximum step in the loop deck; the planted fault aimed at the short ota1 bench; the model's bisection is for the model, not built yet | measured (README); the model part open |
