@@ -26,6 +26,13 @@ ADAMOD comparator: resolution of a 10 uV input about its own decision threshold,
 *   comp_uw, preamp_uw the latch's (VDDD) and the preamp's (VDDA) power, cycles 12-13
 *   gap12_ns, gap21_ns, phi1d_lag_ns, clkc_delay_ns, clkc_low_before_phi2_ns, clkgen_uw
 *                      clkgen with the estimated switch loads
+* Last run: signoff sim signoff/adamod.toml comparator --corner tt (2026-12-23, schematic):
+*   thr_shift_uv 13.67, resolve_neg_ns 3.347, resolve_pos_ns 3.516, resolve_ns 3.516,
+*   resolve_margin_ns 385.4, decisions_right 2, gap12_ns 4.847, gap21_ns 4.644,
+*   phi1d_lag_ns 0.832, clkc_delay_ns 1.866, clkc_low_before_phi2_ns 4.198, comp_uw 0.6733,
+*   preamp_uw 4.088, clkgen_uw 23.21 (and the instants and levels these are made from).
+*   The sign-off run inside bash .ci/run on a clean clone of commit 514a96e (2026-12-22,
+*   schematic) gave resolve_margin_ns 385.4 / 383.8 / 386.5 at tt / ss_cold / ff_hot.
 .include ../ip/ladder.sp
 .param vrefp=1.4 vrefn=0.4 vcm=0.9
 .param refp={vrefn + ladder_f9*(vrefp - vrefn)} refn={vrefn + ladder_f5*(vrefp - vrefn)}

@@ -23,6 +23,12 @@ ADAMOD ladder bench: the 15 taps against the level table, the string's current, 
 *   thr_dec_err_mv  largest differential threshold error at those instants, mV
 * Case 2 runs in the nominal run only (MC_MM_SWITCH = 0, which the kit's header sets): the
 * kick is systematic, and under mismatch the operating point alone is judged.
+* Last run: signoff sim signoff/adamod.toml ladder --corner tt --samples 0 (2026-12-23,
+*   schematic) printed tap_err_mv 0.0181, thr_err_mv 0.03619, ladder_ua 8.983, ladder_uw
+*   8.982, tap_kick_mv 1.743, tap_dec_err_mv 1.743, thr_dec_err_mv 0.05216.
+* Under mismatch, the sign-off run inside bash .ci/run on a clean clone of commit 514a96e
+* (2026-12-22, schematic) gave the row ladder_tap_mismatch 0.4748 mV (3 sigma of 30, tt), and
+* ladder_tap_err 1.743 / 1.695 / 1.715 mV at tt / ss_cold / ff_hot (pending).
 .include ../ip/ladder.sp
 .include ../ip/quant.sp
 * The preamps' tail bias VBN comes from the bias block, as in the modulator.

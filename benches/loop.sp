@@ -2,6 +2,14 @@ ADAMOD loop: the whole modulator on transistors, 200 cycles from a supply ramp, 
 * Figures: loop.err_pct (from the post script measure.loopdc), loop.power_uw (mean power from
 * every supply and reference pin over cycles 21-200), each OTA's output common mode at
 * cycle 20.  The input is a DC level vin in units of FS (signoff's at = {vin = ...}).
+* Last run: the sign-off run inside `bash .ci/run` on a clean clone of commit 514a96e
+* (2026-12-22), schematic, with the first DAC array as its schematic and estimated wire
+* loads (it was not drawn yet); its rows' figures (the README's table): err_pct 0.1119 (tt),
+* 0.02398 (ss_cold), 0.2718 (ff_hot) at vin = +0.4; at tt at most 0.07962 over vin = -0.7
+* and +0.004; power_uw 348.4 (tt, +0.4).  The deck now simulates the extracted array
+* (signoff/adamod.toml names its layout); it has not been run on it yet (20 core-minutes a
+* run).  A copy of the tt, +0.4 FS run cut to 10 us (2026-12-23, one thread) took 121 s on
+* the extracted array and 132 s on the schematic array, both with KLU.
 .include ../ip/adamod.sp
 
 .param vin=0.4

@@ -11,21 +11,15 @@ ADAMOD ota1 bench: OTA1 closed as in INT1, open-loop gain and loop gains in both
 * combined as T = (Tv Ti - 1) / (Tv + Ti + 2)): the differential loop is broken between
 * each summing node and OTA1's input pin (driven with opposite signs on the two sides),
 * the common-mode feedback loop between CMO and CMI (the two ports the parent ties).
-* The top-plate switch that joins DAC1 to the summing node (XTSP/XTSN, a 4/8 um standard-
-* threshold gate as in the int1 cell) sits at VCM, where both of its devices have little gate
-* drive (0.81 V and 0.9 V at ss_cold, against thresholds raised by body effect); tsw_kohm is
-* its resistance R_sw at the PHI2 operating point. Above 1/(2 pi R_sw C_DAC1) DAC1 no longer
-* loads the summing node, so the PHI2 loop gain and open-loop transfer level off near gm R_sw,
-* their phase turning back toward 0 deg, until the output and gate capacitances roll them off.
-* Read with this switch: at tt (R_sw 1.9 kOhm, gm R_sw ~0.8) the PHI2 crossover falls on that
-* shelf, loop-gain phase -56 deg, margin 124 deg; at ss_cold (18 kOhm) the shelf lies some
-* 17 dB above 0 dB, DAC1 is cut off at the crossover, and ugb_mhz (199) and fc_phi2_mhz (133)
-* are those of the light load; at ff_hot (0.6 kOhm) the PHI2 figures are close to those of the
-* full load. The probe and the 0 dB measures read the circuit as drawn: a copy of this deck with
-* 12/24 um low-threshold gates there (0.12 to 0.46 kOhm) read a PHI2 margin of 92 to 99 deg
-* and ugb_mhz of 21.1 to 21.6 at the three corners. Cs2's bottom-plate switch (1/2 um,
-* XS1P/XS1N) does the same to OTA1's PHI1 load: 4/8 um low-threshold gates there moved
-* fc_phi1_mhz from 110-133 to 55-70 and pm_phi1_deg from 67-96 to 85-94.
+* The switches are the int1 cell's: the top-plate pairs (XTVP/XTVN to VCM in PHI1,
+* XTSP/XTSN to the summing nodes in PHI2) are low-threshold 8/16 um gates (tgate_lvt), and
+* Cs2's bottom-plate (2/4 um) and top-plate (4/8 um) gates are low-threshold too, as in the
+* int2 cell.  tsw_kohm is XTSP's resistance R_sw at the PHI2 operating point.  Above
+* 1/(2 pi R_sw C_DAC1) DAC1 no longer loads the summing node and the PHI2 loop gain levels
+* off near gm R_sw; with R_sw = 0.27 kOhm at tt that pole lies near 150 MHz, well above the
+* crossover.  With the earlier standard-threshold 4/8 um gate (1.9 kOhm at tt, 18 kOhm at
+* ss_cold) the crossover fell on that shelf (docs/failures.md, the OTA benches' light-load
+* crossover).
 * DC paths (design review R4): the summing nodes and CMO see only capacitors in the AC
 * phases. Each gets a bench-only 1 GOhm path to a source whose value is what a clocked
 * transient of this deck (16 cycles, ideal phases) settles to at the end of that phase.
@@ -46,6 +40,15 @@ ADAMOD ota1 bench: OTA1 closed as in INT1, open-loop gain and loop gains in both
 *   ota_ua            OTA1's supply current (PHI2 operating point)
 *   dcpath_shift_deg, dcpath_shift_db  largest |change| of the four margins and of
 *                     gain_db when every DC path is made 10 GOhm
+* Last run: signoff sim signoff/adamod.toml ota1 --corner tt (2026-12-23, schematic)
+*   printed gain_db 67.22, ugb_mhz 21.29, pm_phi1_deg 90.3, pm_phi2_deg 94.52,
+*   cm_pm_phi1_deg 98.55, cm_pm_phi2_deg 94.71, pm_deg 90.3, cm_pm_deg 94.71, fc_phi1_mhz
+*   58.83, fc_phi2_mhz 13.55, fc_cm_phi1_mhz 46.05, fc_cm_phi2_mhz 11.1, out_cm_v 0.8981,
+*   cmfb_v 0.7241, out_cm_phi1_v 0.8952, cmfb_phi1_v 0.7242, sum_cm_v 0.8995, ota_ua
+*   87.56, dcpath_shift_deg 0.5012, dcpath_shift_db 0.01215, tsw_kohm 0.2734.
+* The sign-off run inside bash .ci/run on a clean clone of commit 514a96e (2026-12-22,
+* schematic) gave gain_db 67.22 / 70.64 / 62.82, ugb_mhz 21.29 / 22.02 / 21.79, pm_deg
+* 90.3 / 95.24 / 86.19, cm_pm_deg 94.71 / 99.47 / 93.32 at tt / ss_cold / ff_hot.
 .include ../ip/tgate.sp
 .param vcm=0.9 vrefp=1.4 vrefn=0.4
 .csparam vdd={vdd}

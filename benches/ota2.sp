@@ -14,20 +14,15 @@ ADAMOD ota2 bench: OTA2 closed as in INT2 and loaded by the quantizer, loop gain
 * combined as T = (Tv Ti - 1) / (Tv + Ti + 2)): the differential loop is broken between
 * each summing node and OTA2's input pin (driven with opposite signs on the two sides),
 * the common-mode feedback loop between CMO and CMI (the two ports the parent ties).
-* The top-plate switch that joins DAC2 and Cs2 to the summing node (XTSP/XTSN, a 1/2 um
-* standard-threshold gate as in the int2 cell) sits at VCM, where both of its devices have
-* little gate drive (0.81 V and 0.9 V at ss_cold, against thresholds raised by body effect);
-* tsw_kohm is its resistance R_sw at the PHI2 operating point. Cs2's bottom-plate switch to
-* VCM (XS2P/XS2N, the same gate) is in series with Cs2. Above 1/(2 pi R_sw C) DAC2 and Cs2 no
-* longer load the summing node, so the PHI2 loop gain and open-loop transfer level off near
-* gm R_sw, their phase turning back toward 0 deg, until the output and gate capacitances roll
-* them off. Read with these switches: at tt (R_sw 10 kOhm, gm R_sw ~2) the PHI2 crossover
-* falls where that shelf rolls off, loop-gain phase -58 deg, margin 122 deg; at ss_cold
-* (91 kOhm) DAC2 and Cs2 are cut off at the crossover, and ugb_mhz (61) and fc_phi2_mhz (49)
-* are those of the light load; at ff_hot (2.8 kOhm) the margin is 98 deg. The probe and the
-* 0 dB measures read the circuit as drawn: a copy of this deck with 4/8 um low-threshold
-* gates for int2's eight switches (0.36 to 1.5 kOhm at VCM) read a PHI2 margin of 90 to 95 deg
-* and ugb_mhz of 34.8 to 35.6 at the three corners.
+* The switches are the int2 cell's: the top-plate pairs of DAC2 and Cs2 (XTVP/XTVN to VCM
+* in PHI1, XTSP/XTSN to the summing nodes in PHI2) are low-threshold 4/8 um gates
+* (tgate_lvt), Cs2's bottom-plate gates (XS1P/XS1N, XS2P/XS2N) low-threshold 2/4 um.
+* tsw_kohm is the top-plate switch's resistance R_sw at the PHI2 operating point (DAC2's
+* share, with Cs2's from the ratio of the two equal MIMs' voltages).  Above
+* 1/(2 pi R_sw C) DAC2 and Cs2 no longer load the summing node and the PHI2 loop gain levels
+* off near gm R_sw; with R_sw = 0.58 kOhm at tt that pole lies near 270 MHz.  With the
+* earlier standard-threshold 1/2 um gates (10 kOhm at tt, 91 kOhm at ss_cold) the crossover
+* fell on that shelf (docs/failures.md, the OTA benches' light-load crossover).
 * DC paths (design review R4): the summing nodes and CMO see only capacitors in the AC
 * phases. Each gets a bench-only 1 GOhm path. The summing nodes' source takes the level
 * that a clocked transient of this deck (16 cycles, ideal phases) settles to at the end of
@@ -51,6 +46,15 @@ ADAMOD ota2 bench: OTA2 closed as in INT2 and loaded by the quantizer, loop gain
 *   ota_ua            OTA2's supply current (PHI2 operating point)
 *   dcpath_shift_deg, dcpath_shift_db  largest |change| of the four margins and of
 *                     gain_db when every DC path is made 10 GOhm
+* Last run: signoff sim signoff/adamod.toml ota2 --corner tt (2026-12-23, schematic)
+*   printed gain_db 65.07, ugb_mhz 47.87, pm_phi1_deg 81.86, pm_phi2_deg 91.93,
+*   cm_pm_phi1_deg 86.59, cm_pm_phi2_deg 91.04, pm_deg 81.86, cm_pm_deg 86.59, fc_phi1_mhz
+*   66.87, fc_phi2_mhz 14.67, fc_cm_phi1_mhz 76.28, fc_cm_phi2_mhz 30.36, out_cm_v 0.9098,
+*   cmfb_v 0.7336, out_cm_phi1_v 0.9055, cmfb_phi1_v 0.7337, sum_cm_v 0.8995, ota_ua
+*   44.22, dcpath_shift_deg 0.4664, dcpath_shift_db 0.00111, tsw_kohm 0.576.
+* The sign-off run inside bash .ci/run on a clean clone of commit 514a96e (2026-12-22,
+* schematic) gave pm_deg 81.86 / 78.99 / 81.43 and cm_pm_deg 86.59 / 88.99 / 86.31 at
+* tt / ss_cold / ff_hot.
 .include ../ip/tgate.sp
 .param vcm=0.9 vrefp=1.4 vrefn=0.4
 .csparam vdd={vdd}

@@ -10,6 +10,14 @@ ADAMOD start-up: bias, both OTAs on their integrators and the clock generator fr
 *   v1cm     OTA1's output common mode, v2cm OTA2's
 * and prints startup_tramp_fast, startup_tramp_slow, startup_tafter, startup_tclk for the post script
 * (measure/settle.py), which prints bias_settle_us and the per-ramp figures.
+* Last run: signoff sim signoff/adamod.toml startup --corner tt (2026-12-23, schematic):
+*   the deck printed startup_tramp_fast 1e-06, startup_tramp_slow 1e-04, startup_tafter
+*   6e-05, startup_tclk 7.813e-07, and the post script i_end_fast_ua 2.427,
+*   startup_leak_fast_ua 2.62e-05, ota1_cm_fast_v 0.8979, ota2_cm_fast_v 0.9091,
+*   settle_fast_us 1.767, i_end_slow_ua 2.427, startup_leak_slow_ua 5.71e-05,
+*   ota1_cm_slow_v 0.8979, ota2_cm_slow_v 0.9091, settle_slow_us 0, bias_settle_us 1.767.
+*   The sign-off run inside bash .ci/run on a clean clone of commit 514a96e (2026-12-22,
+*   schematic) gave bias_settle_us 1.767 / 1.782 / 0.2743 at tt / ss_cold / ff_hot.
 .include ../ip/tgate.sp
 
 .param tclk=781.25n

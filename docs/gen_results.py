@@ -108,9 +108,11 @@ def section(folder, configs, pending_text, label):
     pending = {line.split()[0].split(":")[-1] for line in pending_text.splitlines()
                if line.strip() and not line.startswith("#") and line.split()[0].count(":") == 2}
     lines = [BEGIN, "",
-             f"From {label}, verdict: {verdict}. Every transistor figure is from the schematic "
-             "(no block is drawn yet); a row's figure at a corner is its worst over that corner's "
-             "points and, for rows with samples, the row's statistic. Blank: not run at that corner.",
+             f"From {label}, verdict: {verdict}. The decks simulate the first DAC's array from "
+             "its extracted layout wherever a configuration names that layout, and every other block "
+             "from its schematic; 'judged on' is signoff's record of the run (schematic where any "
+             "block of the deck was a schematic). A row's figure at a corner is its worst over that "
+             "corner's points and, for rows with samples, the row's statistic. Blank: not run at that corner.",
              "", "| row | limit | " + " | ".join(CORNERS) + " | judged on | stands |",
              "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for name, row in rows_of(configs):

@@ -31,6 +31,22 @@ Loop: V1[n+1] = V1[n] + (X[n] - Y[n])/2, V2[n+1] = V2[n] + 2k (X[n] + V1[n] - Y[
 Y = L(Q(V2/k)), k = 0.5; a = 0.96, N = 139 unit capacitors per DAC side
 (design/levels/levels.json). Ports and conventions: docs/interfaces.md.
 
+## Layout
+
+The first DAC's array (ip/dac1_array.sp, 139 units a side) is drawn by layout/dac1_array.tcl
+from the level table: 14 rows by 20 columns of cap_mim_m3_1 units from the kit's generator,
+P and N columns interleaved, each element's P and N units point-symmetric about the centre,
+a ring of dummies on VSS, one top-plate net a side, and the bottom-plate tracks and trunks
+under VSS metal so that each element's coupling to the top plates scales with its units
+(design review R3). signoff/dac1_array.toml signs it off alone (drc, lvs, pex, its
+systematic level error and non-proportional coupling, and the planted layout fault), and
+signoff/adamod.toml simulates its extracted netlist.
+
+![dac1_array](docs/dac1_array.png)
+
+docs/dac1_array.png: `make plot-layout` on the GDS of `make layout` (2026-12-23); metal1 to
+metal5, the MIM layers and the vias are shown; the element trunks are the band at the bottom.
+
 ## Results
 
 The table is made from one whole `signoff run signoff/adamod.toml` by docs/gen_results.py
@@ -96,10 +112,14 @@ Time of each bench in that run (one ngspice thread a run, so the sum over its ru
   (signoff/pending), which CI prints.
 - ngspice 45 (with XSPICE d_cosim), Icarus Verilog 13, Python 3 with numpy and pytest, GNU
   make, and the sky130A kit under $PDK_ROOT.
+- Magic 8.3 (draws the layout with the kit's device generator), netgen and KLayout
+  (signoff's lvs and drc); KLayout's Python module ($PYTHON_EXE) for the layout picture.
 
 ## Build, test, simulate
 
-    make build                      # regenerate from design/levels; compile the decoder for d_cosim
+    make build                      # regenerate from design/levels; compile the decoder for d_cosim;
+                                    # draw the first DAC's array (make layout, build/layout/)
+    make plot-layout                # docs/dac1_array.png from the GDS
     make test                       # the test command: pytest of the measurement and generator code
     make sim BENCH=ota1 CORNER=tt   # one bench at one corner (signoff sim)
     make signoff                    # the whole sign-off run, as CI runs it
@@ -120,6 +140,7 @@ failed is on the pending list. On a 2-core machine the five loop runs alone need
 | design/levels/ | the level table and its generators (DAC arrays, ladder, look-up table), and the levels study |
 | rtl/ | adamod_dec.sv, the decoder, and its generated look-up table |
 | benches/ | plain ngspice decks, one a bench; benches/cosim/ wraps the decoder for d_cosim |
+| layout/ | dac1_array.tcl, the first DAC's array in Magic (common centroid, dummy ring, shielded trunks); placement.py checks its placement; plot_layout.py draws docs/dac1_array.png |
 | measure/ | post scripts of the benches (loop error, start-up settling, spectra), with tests in tests/ |
 | model/ | the real-number SystemVerilog loop and its runner |
 | signoff/ | the sign-off configuration, the locked limits (a byte copy), the pending list |

@@ -153,3 +153,17 @@ Each entry names what was seen, in which run, the cause found and the fix made.
 - Fix: 0.32 um tracks (pitch 0.46 um), 0.38 um jogs that run 0.1 um past the via2, straps
   that stop 0.4 um short.  DRC then had no error in either deck.
 
+
+## int1_step did not finish on the extracted first-DAC array
+- Seen: `signoff sim signoff/adamod.toml int1_step --corner tt` (2026-12-23), the first DAC
+  array extracted from its layout: ngspice had not finished after 30 minutes (about one
+  minute a run on the schematic array).
+- Cause: KLU.  Copies of that run cut to 2 cycles (one ngspice thread) took 12 s with the
+  array's MIMs alone or with its couplings to VSS, 12 s with its own-side bottom-to-top
+  couplings, and over 5 minutes with only its cross-side couplings (each side's bottom
+  plates to the other side's top plate, 0.006 to 0.08 fF), also when those were made 100
+  times larger; the same cut copy without KLU took 13 s.
+- Fix: the int1_step deck uses ngspice's default sparse solver: 100 s at tt on the
+  extracted array, level_err_pct 0.0109 % FS.  The loop deck keeps KLU: a copy of its tt,
+  +0.4 FS run cut to 10 us ran in 121 s with KLU on the extracted array (132 s on the
+  schematic array) and was slower without KLU.
