@@ -29,6 +29,9 @@
 #   the element trunks (m2, one per element) in a field under an m3 VSS plane below the
 #   array.  So no trunk or track sees a top plate, and each element's coupling to the top
 #   plates is that of its units' identical stubs: it scales with n_i.
+# - m4 VSS shields in the gaps between columns, so that no bottom plate sees the top plate of
+#   the other side in the next column.
+# - Ports labelled in the top cell: TOPP, TOPN (m5 buses), BP0.., BN0.. (m2 trunk ends), VSS (m3).
 # No router: this script computes the placement and draws every wire.
 
 set root [pwd]
