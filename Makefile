@@ -1,8 +1,11 @@
 # ADAMOD: build, test and sign-off entry points.
 #   make build                 regenerate from design/levels, compile the RTL for d_cosim,
-#                              draw the ladder's layout (make layout)
-#   make layout                the ladder's layout, build/layout/ladder.gds (Magic, layout/ladder.tcl)
-#   make layout-png            docs/ladder.png from that GDS (layout/plot_layout.py)
+#                              draw the layouts (make layout)
+#   make layout                the drawn blocks in Magic: build/layout/ladder.gds
+#                              (layout/ladder.tcl) and build/layout/dac1_array.gds
+#                              (layout/dac1_array.tcl)
+#   make layout-png            docs/ladder.png and docs/dac1_array.png from those GDS
+#                              (layout/plot_layout.py, KLayout's Python module)
 #   make test                  pytest of the project's measurement and generator code
 #   make sim BENCH=ota1 CORNER=tt   one bench at one corner (signoff sim)
 #   make signoff               the whole sign-off run (signoff run), as CI runs it
@@ -16,12 +19,13 @@ CONFIG ?= signoff/adamod.toml
 IVERILOG ?= iverilog
 MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 RTL := rtl/adamod_dec.sv
 COSIM := build/rtl/adamod_dec_cosim.vvp
-
 LADDER_GDS := build/layout/ladder.gds
+DAC1_GDS := build/layout/dac1_array.gds
 
 .PHONY: all build levels cosim layout layout-png test sim signoff crossings clean
 
@@ -41,11 +45,11 @@ $(COSIM): $(RTL) rtl/adamod_lut.svh benches/cosim/adamod_dec_cosim.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Irtl -o $@ $(RTL) benches/cosim/adamod_dec_cosim.sv
 
+layout: $(LADDER_GDS) $(DAC1_GDS)
+
 # The ladder's layout: the generator writes the layout's inputs (unit, segments, decoupling)
 # from the same table as ip/ladder.sp, then Magic draws and writes the GDS.  A Tcl error or a
 # missing GDS fails the build; Magic's own DRC count is in the log, and signoff judges DRC.
-layout: $(LADDER_GDS)
-
 $(LADDER_GDS): layout/ladder.tcl design/levels/gen_ladder.py design/levels/table.py design/levels/levels.json
 	@mkdir -p build/layout
 	rm -f $@
@@ -54,8 +58,18 @@ $(LADDER_GDS): layout/ladder.tcl design/levels/gen_ladder.py design/levels/table
 	@grep '^LADDER' build/layout/ladder.log
 	@grep -q '^LADDER wrote' build/layout/ladder.log && test -s $@ || { tail -20 build/layout/ladder.log; exit 1; }
 
-layout-png: $(LADDER_GDS)
-	$(PYTHON) layout/plot_layout.py $(LADDER_GDS) docs/ladder.png --width 1000
+# The first DAC's array is drawn from the level table (read from levels.json and the
+# generated schematic); the GDS is removed first, so a script that stops half-way leaves none.
+$(DAC1_GDS): layout/dac1_array.tcl design/levels/levels.json ip/dac1_array.sp
+	@mkdir -p $(dir $@)
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/dac1_array.tcl </dev/null
+	test -s $@
+	$(PYTHON) layout/placement.py build/layout/dac1_array.place design/levels/levels.json
+
+layout-png: $(LADDER_GDS) $(DAC1_GDS)
+	$(PYTHON_EXE) layout/plot_layout.py $(LADDER_GDS) docs/ladder.png --width 1000
+	$(PYTHON_EXE) layout/plot_layout.py $(DAC1_GDS) docs/dac1_array.png --width 900
 
 test:
 	$(PYTHON) -m pytest -q tests
