@@ -21,9 +21,10 @@ from outside; full scale FS = VREFP - VREFN = 1.0 V differential.
              | PHI2: bottom plates to VREFP/VREFN by T              |
              v                              v                        v
           INT1 (ota1, Ci1) ---V1---->  INT2 (ota2, Ci2) ---V2--> QUANT --T[14:0]--> adamod_dec --> y, code
-             ^                              ^                   15 x (preamp +        ones count,
-             +--------- T[14:0] (SR latches; complements by inverters) StrongARM)     look-up table
-                                                                 on the atanh ladder
+             ^                              ^                 15 x (SC input,        ones count,
+             +--------- T[14:0] (SR latches; complements by inverters)  preamp,      look-up table
+                                                               StrongARM) on the
+                                                               atanh ladder
   CLK --> clkgen --> PHI1, PHI1D, PHI2, PHI2D, CLKC          bias --> ota1, ota2, preamps
 ```
 
@@ -44,8 +45,27 @@ signoff/adamod.toml simulates its extracted netlist.
 
 ![dac1_array](docs/dac1_array.png)
 
-docs/dac1_array.png: `make plot-layout` on the GDS of `make layout` (2026-12-23); metal1 to
-metal5, the MIM layers and the vias are shown; the element trunks are the band at the bottom.
+docs/dac1_array.png and docs/ladder.png: `make layout-png` on the GDS of `make layout`
+(layout/plot_layout.py, the kit's KLayout layer colours).
+
+The reference ladder is drawn: `layout/ladder.tcl` (Magic, run by `make layout`) places the
+kit's own res_high_po_5p73 cell (Magic's sky130 device generator) 556 times, in two halves
+mirrored about TAP7 (left: VREFN to TAP7, right: VREFP to TAP7), each a serpentine of 31
+units a row over 9 rows joined head to head on metal1, one dummy at each row end, and the
+15 tap capacitors (cap_mim_m3_1, 30 x 30 um, same generator) in a row below. The unit size,
+the units per segment and the capacitor size come from design/levels/gen_ladder.py (its
+`--tcl` output), the same values that write ip/ladder.sp, so a change of the table redraws
+both. 501 x 123 um; signoff's figure ladder.area_um2 is 61713.
+
+![ladder layout](docs/ladder.png)
+
+`signoff run -j 1 signoff/ladder.toml` (2026-12-23): drc (KLayout's deck and Magic's full
+rules), lvs, pex and the planted layout fault (tests/faults/ladder_tap_slip.patch, caught by
+lvs) pass, SIGNOFF PASS in 90 s of wall time on one core. Its row, the largest tap error of the extracted ladder alone at its
+operating point, mean + 3 sigma of 30 mismatch draws: 0.619 mV at tt, ss_cold and ff_hot
+(limit 1 mV). In signoff/adamod.toml the ladder's [[cell]] entry makes every deck that
+holds it (ladder, quant, quant_mc, loop) simulate the extraction; the comparator bench
+takes its two taps from sources through the ladder's resistance instead.
 
 ## Results
 
@@ -134,29 +154,6 @@ machine: 8 cores) took 1334 s of wall time, 119 core-minutes, and ended SIGNOFF 
 failed is on the pending list. On a 2-core machine the five loop runs alone need about
 50 minutes of wall time.
 
-## Layout
-
-The reference ladder is drawn: `layout/ladder.tcl` (Magic, run by `make layout`) places the
-kit's own res_high_po_5p73 cell (Magic's sky130 device generator) 556 times, in two halves
-mirrored about TAP7 (left: VREFN to TAP7, right: VREFP to TAP7), each a serpentine of 31
-units a row over 9 rows joined head to head on metal1, one dummy at each row end, and the
-15 tap capacitors (cap_mim_m3_1, 30 x 30 um, same generator) in a row below. The unit size,
-the units per segment and the capacitor size come from design/levels/gen_ladder.py (its
-`--tcl` output), the same values that write ip/ladder.sp, so a change of the table redraws
-both. 501 x 123 um; signoff's figure ladder.area_um2 is 61713.
-
-![ladder layout](docs/ladder.png)
-
-`signoff run -j 1 signoff/ladder.toml` (2026-12-23): drc (KLayout's deck and Magic's full
-rules), lvs, pex and the planted layout fault (tests/faults/ladder_tap_slip.patch, caught by
-lvs) pass, SIGNOFF PASS in 90 s of wall time on one core. Its row, the largest tap error of the extracted ladder alone at its
-operating point, mean + 3 sigma of 30 mismatch draws: 0.619 mV at tt, ss_cold and ff_hot
-(limit 1 mV). In signoff/adamod.toml the ladder's [[cell]] entry makes every deck that
-holds it (ladder, loop) simulate the extraction: `signoff sim signoff/adamod.toml ladder
---corner tt` (2026-12-23, extracted ladder, schematic quantizer) read a tap error of
-1.69 mV at the decisions (ladder_tap_err, still pending with the quantizer) and 0.565 mV
-(mean + 3 sigma of 30) at the operating point.
-
 ## Where things are
 
 | folder | what |
@@ -165,9 +162,9 @@ holds it (ladder, loop) simulate the extraction: `signoff sim signoff/adamod.tom
 | design/levels/ | the level table and its generators (DAC arrays, ladder, look-up table), and the levels study |
 | rtl/ | adamod_dec.sv, the decoder, and its generated look-up table |
 | benches/ | plain ngspice decks, one a bench; benches/cosim/ wraps the decoder for d_cosim |
-| layout/ | dac1_array.tcl, the first DAC's array in Magic (common centroid, dummy ring, shielded trunks); placement.py checks its placement; plot_layout.py draws docs/dac1_array.png |
-| measure/ | post scripts of the benches (loop error, start-up settling, spectra), with tests in tests/ |
+| layout/ | Magic scripts of the drawn blocks: dac1_array.tcl (the first DAC's array: common centroid, dummy ring, shielded trunks; placement.py checks its placement) and ladder.tcl (the reference ladder, mirrored halves); plot_layout.py draws a GDS to a PNG |
+| measure/ | post scripts of the benches (loop error, the loop's wrong-side decisions, the quantizer's thresholds, start-up settling, spectra), with tests in tests/ |
 | model/ | the real-number SystemVerilog loop and its runner |
-| layout/ | Magic scripts of the drawn blocks (ladder.tcl) and the layout plot script |
-| signoff/ | the sign-off configurations (adamod.toml; ladder.toml, the drawn ladder alone), the locked limits (a byte copy), the pending list |
+| signoff/ | the sign-off configurations (adamod.toml; ladder.toml and dac1_array.toml, the drawn blocks alone), the locked limits (a byte copy), the pending list |
+| crossings/ | `make crossings`: the configuration of the corners that CI leaves out, and its runner (outside CI) |
 | docs/ | interfaces, review table (review.md) and the review cases (design_review.rst), design failures, attempts, crossings, plots |
