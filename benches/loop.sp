@@ -88,15 +88,30 @@ RY0 ya0 0 1meg
 * KLU: the sparse solver that suits a netlist of about a thousand devices (about twice
 * as fast here as the default).  Maximum step 25 ns between edges: the clock's edges set
 * their own breakpoints.
-* Tolerance (design review Q2): trtol = 1 (xtrtol = 1, ngspice's own value for a deck with
-* XSPICE instances).  The comparators fire on CLKC some 145 ns into PHI1, away from every
-* source breakpoint; at xtrtol = 7 (trtol 7, the analog default) the steps there had grown to
-* a few ns, each StrongARM latch resolved inside one step and its decision came out of the
-* solver: in a 4-cycle copy of this deck at tt, 3 of 4 cycles held latches decided against
-* inputs 0.1 to 0.4 V from their thresholds, and reltol = 3e-4 did not cure it.  At
-* xtrtol = 1 (as at reltol = 1e-4, 14 cycles) every decision of the same cycles matched
-* V2 against the table; it costs about twice the run time of xtrtol = 7.
-.options klu xtrtol=1
+* Tolerance (design review Q2): xtrtol = 7 keeps the analog part's own trtol (7), and the
+* deck gives the solver a time point every nanosecond from 100 to 210 ns after each CLK rise
+* (VBRK below, a bench-only source into its own 1 kOhm, tied to nothing of the modulator),
+* the window in which the comparators fire on CLKC (149 ns after CLK's rise at tt, 190 at
+* ss_cold, 116 at ff_hot: quant bench, 2026-12-23).  CLKC rises far from every source
+* breakpoint; without these points the steps there had grown to a few ns, each StrongARM
+* latch resolved inside one step and its decision came out of the solver: in a 4-cycle copy
+* of this deck at tt, 3 of 4 cycles held latches decided against inputs 0.1 to 0.4 V from
+* their thresholds (reltol 3e-4 did not cure it; xtrtol = 1 or reltol 1e-4 did, at 2.7 times
+* the run time).  With a point every 2 ns (or 5 ns) single bits still came out 4 to 7 mV on
+* the wrong side.  The in-loop check (loop.wrong_side_mv) judges every decision of the run,
+* so a CLKC outside the window would show there.
+VBRK brk_s 0 PWL(0 0 100n 1 101n 0 102n 1 103n 0 104n 1 105n 0 106n 1 107n 0 108n 1 
++ 109n 0 110n 1 111n 0 112n 1 113n 0 114n 1 115n 0 116n 1 117n 0 118n 1 119n 0 120n 1 
++ 121n 0 122n 1 123n 0 124n 1 125n 0 126n 1 127n 0 128n 1 129n 0 130n 1 131n 0 132n 1 
++ 133n 0 134n 1 135n 0 136n 1 137n 0 138n 1 139n 0 140n 1 141n 0 142n 1 143n 0 144n 1 
++ 145n 0 146n 1 147n 0 148n 1 149n 0 150n 1 151n 0 152n 1 153n 0 154n 1 155n 0 156n 1 
++ 157n 0 158n 1 159n 0 160n 1 161n 0 162n 1 163n 0 164n 1 165n 0 166n 1 167n 0 168n 1 
++ 169n 0 170n 1 171n 0 172n 1 173n 0 174n 1 175n 0 176n 1 177n 0 178n 1 179n 0 180n 1 
++ 181n 0 182n 1 183n 0 184n 1 185n 0 186n 1 187n 0 188n 1 189n 0 190n 1 191n 0 192n 1 
++ 193n 0 194n 1 195n 0 196n 1 197n 0 198n 1 199n 0 200n 1 201n 0 202n 1 203n 0 204n 1 
++ 205n 0 206n 1 207n 0 208n 1 209n 0 210n 1 781.25n 0) r=0 td={t0}
+RBRK brk_s 0 1k
+.options klu xtrtol=7
 .control
 save vdda vddd vrefp vrefn vcm vinp vinn i(VDDA) i(VDDD) i(VRP) i(VRN) i(VCMS) i(VIP) i(VIN)
 save xdut.v1p xdut.v1n xdut.v2p xdut.v2n ya8 ya7 ya6 ya5 ya4 ya3 ya2 ya1 ya0

@@ -46,6 +46,10 @@ XTSN TOPN SUMP PHI2 PHI2B VDDD VSS tgate_lvt wn=8 wp=16
 * corners, so the coefficient C_tot1 / Ci1 = 139 / 278 holds; one 63 um plate drifted
 * +5 / -4 % against the units (int1_step, cap high / cap low).  m copies share one mismatch
 * draw (mult sets its size for the whole), which moves only the coefficient, by about 0.01 %.
+* With DAC1's drawn array extracted, its bottom-plate wiring adds about 1.8 fF a unit to
+* C_tot1 (6.3 %), and int1_step reads the coefficient 6.6 % high at tt; Ci1 stays a count of
+* units, since the wiring does not follow the MIM's corners.  The loop's noise transfer keeps
+* its two zeros at DC; its poles move slightly.
 XCIP V1P SUMN sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=278 m=278
 XCIN V1N SUMP sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=278 m=278
 XOTA SUMP SUMN V1P V1N VCM PHI1 PHI1B PHI2 PHI2B VBN VBP VBNC VBPC CMFB CMFB VDDA VSS ota1

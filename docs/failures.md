@@ -302,3 +302,19 @@ Each entry names what was seen, in which run, the cause found and the fix made.
   extracted array, level_err_pct 0.0109 % FS.  The loop deck keeps KLU: a copy of its tt,
   +0.4 FS run cut to 10 us ran in 121 s with KLU on the extracted array (132 s on the
   schematic array) and was slower without KLU.
+
+## The loop's comparators decided at random between time steps (design review Q2)
+- Seen: the whole loop at tt, +0.4 FS, after the quantizer's switched-capacitor inputs and
+  the later CLKC: mean output 0.946 FS (err_pct 54.6), V2 pinned near 1.75 V, thermometer
+  codes such as 111000110100110 for V2 = -0.065 V (loop deck at xtrtol = 7, 2026-12-23).
+  Short copies of the deck (4 and 14 cycles) showed wrong bits in 3 of 4 cycles at
+  reltol 1e-3 with trapezoidal or gear integration, and at reltol 3e-4.
+- Cause: CLKC now rises some 145 ns into PHI1, far from every source breakpoint, where the
+  solver's steps had grown to several ns; each StrongARM latch regenerated inside one step
+  and came out in whatever direction the Newton iteration fell (in one such step, slices 5
+  and 12 both resolved OP low, against inputs of opposite sign).
+- Fix: the loop deck runs at xtrtol = 1 (trtol 1, ngspice's own value for a deck with XSPICE
+  instances): every decision of the same cycles matched V2 against the table, as at
+  reltol 1e-4.  It costs about twice the run time of xtrtol = 7.  The quant benches, which
+  have no XSPICE instance, run at reltol 1e-4 (a search at 1e-3 ended 16 mV from every
+  threshold).
