@@ -1,16 +1,15 @@
 ADAMOD comparator: resolution of a 10 uV input about its own decision threshold, clocked by clkgen
-* One slice of the quantizer as ip/quant.sp builds it (its comparator 9): the static preamp
-* takes V2 and the taps REFP = TAP9, REFN = TAP5 (threshold k t_10 FS = 71.9 mV), and the
-* StrongARM latch decides the preamp's outputs with its own reference pair held at VSS.
+* One slice of the quantizer as ip/quant.sp builds it (its comparator 9): the slice input
+* (ip/preamp.sp) samples the taps REFP = TAP9 and REFN = TAP5 (threshold k t_10 FS =
+* 71.9 mV) on its capacitors in PHI2 and takes V2 in PHI1D, its static preamp drives the
+* StrongARM latch, whose own reference pair is held at VSS, and the latch fires on CLKC.
 * The references come at the table's tap values through the ladder's mid-string Thevenin
 * resistance and its tap decoupling; V2 comes through a source resistance with OTA2's
-* estimated load; the preamp's tail bias comes from the bias block.
-* The threshold is found first, in the same run: a decision's kickback lands on V2 and on
-* the taps, whose source impedances differ, so the threshold as built sits some way from
-* the table's tap difference (here 13.7 uV at tt, ss_cold and ff_hot, schematic; without
-* the preamp, a latch straight on V2 and the taps decided the same way at +/-200 uV about
-* the table's value, ss_cold).  A bench-only
-* bisection moves the differential input after each decision of cycles 1..10 by
+* estimated load; the preamp's tail bias comes from the bias block, its gate reset level
+* from VCM.
+* The threshold is found first, in the same run (the slice's own threshold, which its
+* charge injection and kickback set some way from the table's tap difference).  A
+* bench-only bisection moves the differential input after each decision of cycles 1..10 by
 * 1 mV, 0.5 mV, ... 2 uV toward the threshold (down after Q = 1, up after Q = 0; a step of
 * V2 in PHI2, as OTA2 moves it), so the input ends within about 2 uV of the threshold
 * (reach +/-2 mV: beyond it the decisions below do not toggle and the figures fail).
@@ -26,6 +25,10 @@ ADAMOD comparator: resolution of a 10 uV input about its own decision threshold,
 *   comp_uw, preamp_uw the latch's (VDDD) and the preamp's (VDDA) power, cycles 12-13
 *   gap12_ns, gap21_ns, phi1d_lag_ns, clkc_delay_ns, clkc_low_before_phi2_ns, clkgen_uw
 *                      clkgen with the estimated switch loads
+* Last run: `signoff sim signoff/adamod.toml comparator --corner tt` (2026-12-23, schematic):
+*   thr_shift_uv -64.5, resolve_ns 3.49, resolve_margin_ns 241.9, decisions_right 2,
+*   clkc_delay_ns 145.4 (PHI1D's rise to CLKC's), gap12_ns 4.85, gap21_ns 4.65.
+*   The figures at every corner are in the README's table (the sign-off run).
 * Last run: signoff sim signoff/adamod.toml comparator --corner tt (2026-12-23, schematic):
 *   thr_shift_uv 13.67, resolve_neg_ns 3.347, resolve_pos_ns 3.516, resolve_ns 3.516,
 *   resolve_margin_ns 385.4, decisions_right 2, gap12_ns 4.847, gap21_ns 4.644,

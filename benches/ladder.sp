@@ -24,6 +24,10 @@ ADAMOD ladder bench: the 15 taps against the level table, the string's current, 
 *   thr_dec_err_mv  largest differential threshold error at those instants, mV
 * Case 2 runs in the nominal run only (MC_MM_SWITCH = 0, which the kit's header sets): the
 * kick is systematic, and under mismatch the operating point alone is judged.
+* Last run: `signoff sim signoff/adamod.toml ladder --corner tt` (2026-12-23, schematic ladder
+* and quantizer): tap_err_mv 0.018, thr_err_mv 0.036, ladder_ua 8.98; tap_kick_mv 2.45,
+* tap_dec_err_mv 2.45 (the taps' common shift, which no slice sees), thr_dec_err_mv 0.14;
+* under 30 mismatch samples tap_err_mv 0.53 (mean + 3 sigma).
 * Last run: signoff sim signoff/adamod.toml ladder --corner tt --samples 0 (2026-12-23,
 *   schematic) printed tap_err_mv 0.0181, thr_err_mv 0.03619, ladder_ua 8.983, ladder_uw
 *   8.982, tap_kick_mv 1.743, tap_dec_err_mv 1.743, thr_dec_err_mv 0.05216.

@@ -33,6 +33,14 @@ ADAMOD quant: every threshold of the quantizer by bisection, V2 from OTA2 at its
 *   stair_nonmono       slices whose staircase decisions are not monotonic (of 15)
 *   stair_worst_flip_mv largest |level of the first 1 of a monotonic staircase| (mV from table)
 * Tolerance: reltol = 1e-4 (see the .options line).
+* Last runs: `signoff sim signoff/adamod.toml quant --corner tt,ss_cold,ff_hot -j 4
+* --samples 0` (2026-12-23, extracted ladder, other blocks schematic; 8.7 to 14 core-minutes a
+* run): thr_err_max_mv at dcm = -0.1 / 0 / +0.1: tt 0.43 / 1.19 / 1.21 (v2_cm_v 0.807 /
+* 0.903 / 1.002), ss_cold 1.65 / 1.64 / 1.73 (0.782 / 0.879 / 0.978), ff_hot 0.55 / 0.77 /
+* 0.38 (0.836 / 0.931 / 1.028); v2_unsettled_mv at most 0.13; staircase stair_nonmono 0 at
+* each corner, stair_worst_flip_mv 1.51 / 1.80 / 1.00.  A copy of quant_mc's search at
+* reltol 1e-3 (outside the sign-off) ended 16 mV from every threshold: the decisions there
+* are the solver's.
 .include ../ip/tgate.sp
 .include ../ip/ladder.sp
 .include quant_common.inc

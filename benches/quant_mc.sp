@@ -14,6 +14,9 @@ ADAMOD quant_mc: every threshold of the quantizer by bisection under mismatch, V
 * Figures: as benches/quant.sp, mode 0: thr_err_max_mv, thr0_err_mv .. thr14_err_mv,
 * v2_cm_v, v2_unsettled_mv.
 * Tolerance: reltol = 1e-4 (benches/quant_common.inc), as quant.sp.
+* Last run: `signoff sim signoff/adamod.toml quant_mc --corner tt --samples 0` (2026-12-23,
+* nominal, with the 14-slice load then still on V2): thr_err_max_mv 0.294, v2_cm_v 0.903;
+* the 30 samples' figure is in the README's table (the sign-off run).
 .include ../ip/tgate.sp
 .include ../ip/ladder.sp
 .include quant_common.inc

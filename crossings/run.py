@@ -1,7 +1,8 @@
 """make crossings: the whole loop at the crossings of process, supply and temperature that
 the sign-off's three corners leave out, and an overload run, outside the sign-off.
 
-    python3 crossings/run.py [-j CORES] [--only loop|overload] [--doc docs/crossings.md]
+    python3 crossings/run.py [-j CORES] [--only loop|overload] [--corners A,B,...]
+                             [--doc docs/crossings.md]
 
 It runs, through the project's sign-off command (`signoff sim`, one ngspice thread a run,
 the runs in parallel, fixed seeds):
@@ -14,7 +15,9 @@ and writes docs/crossings.md: the command, the date, a table of the judged figur
 (loop.err_pct, loop.wrong_side_mv, loop.power_uw) at each corner against the limits of
 the rows that judge them in the sign-off, and every line that signoff printed about a row,
 so that a failure is recorded with its reason.  Each run's folder is build/crossings/NAME.
-A run that gave no figure shows "no value"; it is a failure, never a pass.
+A run that gave no figure shows "no value"; it is a failure, never a pass.  --corners runs
+only the corners named; the table still lists every corner of the configuration, and a
+corner left out shows "not run".
 """
 
 import csv
@@ -64,10 +67,13 @@ def values(out):
     return found
 
 
-def table(title, corners, found):
+def table(title, corners, found, ran):
     lines = [f"### {title}", "", "| corner | " + " | ".join(f"{row} ({unit}, limit {limit:g})" for row, _, unit, limit in ROWS) + " | stands |",
              "|---|" + "---|" * (len(ROWS) + 1)]
     for corner in corners:
+        if corner not in ran:
+            lines.append(f"| {corner} | " + " | ".join(["not run"] * len(ROWS)) + " | not run |")
+            continue
         cells, ok = [], True
         for row, _, _, limit in ROWS:
             value = found.get((row, corner))
@@ -88,12 +94,18 @@ def main(argv):
         cores = int(args.pop(args.index("-j") + 1)); args.remove("-j")
     if "--only" in args:
         only = args.pop(args.index("--only") + 1); args.remove("--only")
+    chosen = None
+    if "--corners" in args:
+        chosen = args.pop(args.index("--corners") + 1).split(","); args.remove("--corners")
     if "--doc" in args:
         doc = Path(args.pop(args.index("--doc") + 1)); args.remove("--doc")
     corners = corner_names()
+    if chosen and not set(chosen) <= set(corners):
+        raise SystemExit(f"error: not corners of {CONFIG}: {sorted(set(chosen) - set(corners))}")
+    ran = chosen or corners
     jobs = []
     if only in (None, "loop"):
-        jobs.append(("loop", "The loop at the crossings, +0.4 FS DC", corners, ["--at", "vin=0.4"]))
+        jobs.append(("loop", "The loop at the crossings, +0.4 FS DC", ran, ["--at", "vin=0.4"]))
     if only in (None, "overload"):
         jobs.append(("overload", "Overload at tt: 1.2 FS for 40 cycles, then 0.3 FS, judged on cycles 101-200",
                      ["tt"], OVERLOAD))
@@ -107,7 +119,7 @@ def main(argv):
     for name, title, which, extra in jobs:
         command, done, out = run(name, which, extra, cores)
         found = values(out)
-        lines += table(title, which, found)
+        lines += table(title, corners if name == "loop" else which, found, which)
         lines += ["", f"Run {date}: `{' '.join(command)}` (exit {done.returncode}). What signoff printed of the rows:", "", "```"]
         lines += [line for line in done.stdout.splitlines() if line.startswith(("row ", "loop "))] or ["(nothing: see build/crossings/" + name + ".log)"]
         lines += ["```", ""]

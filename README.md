@@ -32,6 +32,40 @@ Loop: V1[n+1] = V1[n] + (X[n] - Y[n])/2, V2[n+1] = V2[n] + 2k (X[n] + V1[n] - Y[
 Y = L(Q(V2/k)), k = 0.5; a = 0.96, N = 139 unit capacitors per DAC side
 (design/levels/levels.json). Ports and conventions: docs/interfaces.md.
 
+## Design notes
+
+- Quantizer thresholds at V2's real common mode (design review Q1). Each slice samples its
+  two taps on its own 206 fF capacitors in PHI2, gate nodes held at VCM, and takes V2 in
+  PHI1D, so a two-input preamp sees alpha ((V2P - V2N) - (TAP(i) - TAP(14-i))) and only a
+  common mode, which it rejects (ip/preamp.sp). The quant bench (benches/quant.sp) finds all
+  15 thresholds by a 12-step bisection with each V2 driven by OTA2 itself; with V2's common
+  mode where OTA2 puts it and 0.1 V either way, the largest error was 1.73 mV at ss_cold,
+  1.21 at tt, 0.77 at ff_hot (`signoff sim ... quant --corner tt,ss_cold,ff_hot`,
+  2026-12-23, extracted ladder, other blocks schematic), against 5 mV; the sign-off run's
+  figures, and the 30 mismatch samples of benches/quant_mc.sp, are in the table below.
+  OTA2's output-window rows are 0.85 to 0.95 V, inside the range the bench covers.
+- Decision timing (Q5). CLKC rises about 145 ns after PHI1D (an RC delay in ip/clkgen.sp),
+  when V2 has recovered from OTA2's CMFB step and the slices' own step: at the decisions V2
+  was within 0.13 mV of its held value (quant bench, v2_unsettled_mv).
+- Solver tolerance (Q2). Decisions near a threshold are the solver's at loose tolerances.
+  The quant benches run at reltol 1e-4: at 1e-3 the search ended 16 mV from every
+  threshold. At reltol 1e-4 a 1 mV staircase from -8 to +8 mV about each threshold is
+  monotonic for all 15 slices at every corner (row quant_staircase); a staircase run costs
+  8 to 14 core-minutes, a search 5 to 14. The loop deck keeps reltol 1e-3 but forces a time
+  point every nanosecond in the window where CLKC rises: without it the latches, firing far
+  from any source breakpoint, resolved inside one time step and 3 of 4 cycles of a short
+  check held wrong bits; with it every decision of a 14-cycle check was right, at 1.65
+  times the run time (xtrtol = 1 or reltol 1e-4 did the same at 2.7 times). The loop's post
+  script judges every decision of the sign-off runs (rows loop_wrong_side).
+- Integrator coefficients (Q4). Ci1 is 278 and Ci2 139 of their DAC's unit cells, so the
+  coefficients are count ratios at every cap corner; INT2's one-transfer bench
+  (benches/int2_step.sp) reads coef_dac 0.9987 and coef_v1 1.0025 at tt (schematic).
+  Against the extracted DAC1 array, whose wiring adds about 1.8 fF a unit, INT1's
+  coefficient reads 6.6 % high (int1_step, tt).
+- OTA1's noise (Q3): a low-threshold 120/1 input pair, 140/2 sources and 48/8 sinks bring
+  its in-band input-referred noise to 4.47 / 3.86 / 5.28 uVrms at tt / ss_cold / ff_hot, a
+  .noise estimate (ngspice has no periodic noise analysis), against 7 uVrms (row ota1_noise).
+
 ## Layout
 
 The first DAC's array (ip/dac1_array.sp, 139 units a side) is drawn by layout/dac1_array.tcl
@@ -145,6 +179,8 @@ Time of each bench in that run (one ngspice thread a run, so the sum over its ru
     make test                       # the test command: pytest of the measurement and generator code
     make sim BENCH=ota1 CORNER=tt   # one bench at one corner (signoff sim)
     make signoff                    # the whole sign-off run, as CI runs it
+    make crossings CORES=6          # outside CI: the loop at the 12 crossings that CI's corners
+                                    # leave out, and an overload run; writes docs/crossings.md
 
 CI is `bash .ci/run`: it installs what it uses, builds from source, runs `make test`,
 prints signoff/pending and runs `signoff run` on each configuration in signoff/.

@@ -303,7 +303,7 @@ Each entry names what was seen, in which run, the cause found and the fix made.
   +0.4 FS run cut to 10 us ran in 121 s with KLU on the extracted array (132 s on the
   schematic array) and was slower without KLU.
 
-## The loop's comparators decided at random between time steps (design review Q2)
+## The loop's comparators decided at random inside one time step (design review Q2)
 - Seen: the whole loop at tt, +0.4 FS, after the quantizer's switched-capacitor inputs and
   the later CLKC: mean output 0.946 FS (err_pct 54.6), V2 pinned near 1.75 V, thermometer
   codes such as 111000110100110 for V2 = -0.065 V (loop deck at xtrtol = 7, 2026-12-23).
@@ -313,8 +313,11 @@ Each entry names what was seen, in which run, the cause found and the fix made.
   solver's steps had grown to several ns; each StrongARM latch regenerated inside one step
   and came out in whatever direction the Newton iteration fell (in one such step, slices 5
   and 12 both resolved OP low, against inputs of opposite sign).
-- Fix: the loop deck runs at xtrtol = 1 (trtol 1, ngspice's own value for a deck with XSPICE
-  instances): every decision of the same cycles matched V2 against the table, as at
-  reltol 1e-4.  It costs about twice the run time of xtrtol = 7.  The quant benches, which
-  have no XSPICE instance, run at reltol 1e-4 (a search at 1e-3 ended 16 mV from every
-  threshold).
+- Fix: the loop deck gives the solver a time point every nanosecond from 100 to 210 ns
+  after each CLK rise, the window where CLKC rises at every corner (a bench-only PWL source
+  into its own resistor), and keeps xtrtol = 7.  In a 14-cycle copy at tt every decision
+  matched V2 against the table, at 1.65 times the run time of the deck without the points;
+  xtrtol = 1 and reltol = 1e-4 gave the same decisions at 2.7 times, and points every 2 or
+  5 ns still left single bits 4 to 7 mV on the wrong side.  The in-loop check judges every
+  decision of the sign-off runs.  The quant benches, which have no XSPICE instance, run at
+  reltol 1e-4 (a search at 1e-3 ended 16 mV from every threshold).
