@@ -21,7 +21,6 @@ mode 1 (the staircase): a slice whose T, in decision order, is not 0...0 1...1 i
 A missing, short or garbled input is an error (exit 1).
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -30,7 +29,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "design" / "levels"))
 import table  # noqa: E402
-from measure.waves import crossing, read_columns, run_values  # noqa: E402
+from measure.waves import crossing, post_main, read_columns, run_values  # noqa: E402
 
 SLICES = 15
 K = 0.5
@@ -132,18 +131,7 @@ def analyse(folder, t_table):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
-        return 1
-    try:
-        figures = analyse(folder, table.load()["t"])
-    except (QuantError, ValueError, KeyError, OSError) as problem:
-        print(f"error: quant post: {problem}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main(argv, analyse, lambda: table.load()["t"], QuantError, "quant")
 
 
 if __name__ == "__main__":

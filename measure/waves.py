@@ -62,3 +62,22 @@ def crossing(time, wave, level, start, stop, rising):
             a, b = inside[index], inside[index + 1]
             return time[a] + (level - wave[a]) * (time[b] - time[a]) / (wave[b] - wave[a])
     return None
+
+
+def post_main(argv, analyse, t_table, error, label):
+    """The shared entry of a post script: the run folder (argument or $SIGNOFF_DIR), the
+    figures of analyse(folder, t_table) printed as `name = value`; exit 1 on any failure."""
+    import os
+    import sys
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
+        return 1
+    try:
+        figures = analyse(folder, t_table())
+    except (error, ValueError, KeyError, OSError) as problem:
+        print(f"error: {label} post: {problem}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

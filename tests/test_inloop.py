@@ -43,30 +43,21 @@ def test_all_right_gives_zero(tmp_path):
                        "codes_used": len({sum(right_bits(v2(n))) for n in range(21, 26)})}
 
 
-def test_known_wrong_decisions_in_both_orders(tmp_path):
-    # Cycle 22: V2 3 mV above threshold 9 but T(8) = 0 (wrong, 3 mV);
-    # cycle 24: V2 1 mV below threshold 5 but T(5) = 1 (wrong, 1 mV).
-    v2 = {22: THR[8] + 3e-3, 24: THR[5] - 1e-3}
+@pytest.mark.parametrize("order", [(8, +3e-3, 5, -1e-3), (5, -1e-3, 8, +3e-3)])
+def test_known_wrong_decisions_in_both_orders(tmp_path, order):
+    # Comparator 8 decides 0 with V2 3 mV above its threshold (wrong by 3 mV); comparator 5
+    # decides 1 with V2 1 mV below its own (wrong by 1 mV); in cycles 22 and 24, either way.
+    first_i, first_d, second_i, second_d = order
+    faults = {22: (first_i, first_d), 24: (second_i, second_d)}
+    v2 = {n: THR[i] + d for n, (i, d) in faults.items()}
+
     def bits(n):
         b = right_bits(v2.get(n, 0.0))
-        if n == 22:
-            b[8] = 0
-        if n == 24:
-            b[5] = 1
+        if n in faults:
+            i, d = faults[n]
+            b[i] = int(d < 0)
         return b
-    figures = inloop.analyse(write_run(tmp_path / "a", lambda n: v2.get(n, 0.0), bits), T_TABLE)
-    assert figures["wrong_side_mv"] == pytest.approx(3.0, abs=1e-6)
-    assert figures["wrong_side_count"] == 2
-    # The same two faults with the larger one last.
-    v2 = {22: THR[5] - 1e-3, 24: THR[8] + 3e-3}
-    def bits2(n):
-        b = right_bits(v2.get(n, 0.0))
-        if n == 22:
-            b[5] = 1
-        if n == 24:
-            b[8] = 0
-        return b
-    figures = inloop.analyse(write_run(tmp_path / "b", lambda n: v2.get(n, 0.0), bits2), T_TABLE)
+    figures = inloop.analyse(write_run(tmp_path / "run", lambda n: v2.get(n, 0.0), bits), T_TABLE)
     assert figures["wrong_side_mv"] == pytest.approx(3.0, abs=1e-6)
     assert figures["wrong_side_count"] == 2
 
