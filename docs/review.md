@@ -12,16 +12,16 @@ items are on the pending list (signoff/pending) where they gate a row.
 | R2 | input capacitor and DAC units are different capacitors | merged sampling in ip/int1.sp and ip/int2.sp (X sampled on the DAC arrays; Cs2 of DAC2's unit cell); loop_dc at ss_cold and ff_hot (cap high, cap low) | loop_dc at each corner in the README's table |
 | R3 | equal coupling per element bends the atanh levels | layout/dac1_array.tcl: an identical bottom-plate stub in every unit, the tracks under the bottom plates and m2 VSS strips, the trunks under an m3 VSS plane outside the array, m4 VSS shields between the columns; the dac1 bench prints cin_spread_pct and nonprop_max_ff (each differential element weight less its share n_i / N); signoff/dac1_array.toml judges the extracted array with no mismatch (rows dac1_array_level_sys <= 0.05 %FS, dac1_array_nonprop <= 0.2 fF) | `signoff run signoff/dac1_array.toml` (2026-12-23, extracted): nonprop_max_ff 0.0647 fF, level_err_pct 0.0023 / 0.0026 / 0.0031 %FS at ss_cold / tt / ff_hot, cin_spread_pct 0.034 at tt; before the m4 shields the same bench read 0.350 fF (docs/failures.md). dac1_level_error on the extracted array (`signoff sim signoff/adamod.toml dac1 --corner C -j 2`, 30 samples): 0.0205 / 0.0201 / 0.0209 %FS (3 sigma) at tt / ss_cold / ff_hot: met |
 | R4 | switched-capacitor nodes have no DC operating point | benches/ota1.sp and benches/ota2.sp: bench-only 1 GOhm paths to values a clocked transient of the same deck settles to, the operating window printed and gated (rows ota1_out_cm_phi1/phi2, ota2_out_cm_phi1/phi2: within 0.1 V of VCM), and a case with every path at 10 GOhm (dcpath_shift_deg, dcpath_shift_db); the loop deck starts from a supply ramp and prints each OTA's output common mode at cycle 20 | run at every corner by signoff (README table) |
-| R5 | comparators fired at PHI1's fall leave no time before PHI2D | CLKC rises a few ns into PHI1 (ip/clkgen.sp), SR latches hold T through PHI2, complements by inverters in the DAC switch drivers; the comparator bench at ss_cold with a 10 uV input (row comparator_resolve) | comparator row in the README's table |
+| R5 | comparators fired at PHI1's fall leave no time before PHI2D | CLKC rises about 145 ns after PHI1D (tt; ip/clkgen.sp, design review Q5), SR latches hold T through PHI2, complements by inverters in the DAC switch drivers; the comparator bench at ss_cold with a 10 uV input (row comparator_resolve) | comparator row in the README's table |
 | R6 | CI time | time of every bench and the CI wall time in the README; KLU and a 25 ns maximum step in the loop deck; the planted fault aimed at the short ota1 bench; the model's bisection is for the model, not built yet | measured (README); the model part open |
 | R7 | the noise budget did not add up | the model's dr row with each noise term printed | open: the model is not built yet (pending: adamod:spec:dr) |
 | R8 | a = 0.9 fails qnoise_gain on its own statistic | design/levels/study.py chooses a and N on the row's statistic (dense grid, two bins, 2^16 records, ten seeded draws); a = 0.96, N = 139 in design/levels/levels.json | the study's table and margins in docs/levels.md (ideal model: qnoise_gain 3.50 dB at its least point); the qnoise_gain row needs the model with block figures (pending) |
 | R9 | the start-up figure passes a dead bias | measure/settle.py: last time outside 5 %, no value outside the current window or with the start-up branch on; fast and slow ramps; tests/test_settle.py (dead bias, late settling, garbled input) | startup_bias in the README's table |
 | 2-1 | phase margin taken only in the integrating phase | ota1 and ota2 benches: loop gains in PHI1 and PHI2, each with that phase's switch states and loads, differential and common mode; the row takes the lower | run at every corner by signoff |
-| Q3 | OTA1's in-band noise is four times its budget | ip/ota1.sp resized for flicker (low-threshold pair 120/1, sources 140/2, sinks 48/8, a replica for the CMFB level, 0.5 pF CMFB caps); benches/ota1.sp prints noise_uvrms, a .noise estimate of OTA1 open loop at its PHI2 operating point, 20 Hz-20 kHz, and checks that poly resistors make noise (noise_res_ratio); row ota1_noise (max 7 uVrms). `signoff sim signoff/adamod.toml ota1 --corner tt/ss_cold/ff_hot`, 2026-12-23, schematic: 4.47 / 3.86 / 5.28 uVrms (30.5 / 27.2 / 33.7 before), every other OTA1 row met, 78.1 uA at tt | met at every corner on the schematic; the model's dr with each noise term is still open (pending: adamod:spec:dr) |
-| Q6 | gain and bandwidth figures ignore the sign | benches/ota1.sp and benches/ota2.sp read the gain and unity-gain frequency only when the open-loop transfer's real part at 10 Hz is positive; a second fault entry (ota1_crossed_drains_gain, fails = spec:ota1_gain). The patch applied to a copy of the tree, `signoff sim signoff/adamod.toml ota1 --corner tt/ss_cold/ff_hot`, 2026-12-23: no gain_db or ugb_mhz at any corner (ota1_gain, ota1_ugb not measured), ota1_pm -96.7 / -102.8 / -97.2 deg | run on the patched copy; the clean benches print both figures at every corner |
 | Q1 | the quantizer's thresholds moved with V2's common mode | each slice samples its taps on capacitors in PHI2 and takes V2 in PHI1D, so that a two-input pair sees only the difference (ip/preamp.sp); the quant bench (benches/quant.sp) finds every threshold by a 12-step bisection with V2 from OTA2 at its own common mode and 0.1 V either way, at every corner (row quant_thr_err, 5 mV), and under 30 mismatch samples at tt (benches/quant_mc.sp, row quant_thr_mismatch, 9 mV at 3 sigma); OTA2's window rows narrowed to 0.85-0.95 V; the loop's post script counts decisions on the wrong side of their thresholds (measure/inloop.py, rows loop_wrong_side, 5 mV) | quant and loop rows in the README's table |
 | Q2 | decisions near a threshold were set by the solver | the quant benches run at reltol 1e-4 (a search at 1e-3 ended 16 mV from the thresholds: a 12-step search, quant_mc deck at tt, outside the sign-off); the staircase case of the quant bench (row quant_staircase: every slice monotonic from -8 to +8 mV in 1 mV steps); the loop deck forces a time point every nanosecond in the window where the comparators fire (without it the latches resolved inside one step and 3 of 4 cycles of a short check held wrong bits; with it every decision of a 14-cycle check matched V2 against the table, at 1.65 times the run time), and its in-loop check judges every decision; the cost is in the README's time table | quant_staircase and loop_wrong_side in the README's table |
-| Q3 | OTA1's in-band noise was four times its budget | see the entry from OTA1's redesign below | - |
+| Q3 | OTA1's in-band noise is four times its budget | ip/ota1.sp resized for flicker (low-threshold pair 120/1, sources 140/2, sinks 48/8, a replica for the CMFB level, 0.5 pF CMFB caps); benches/ota1.sp prints noise_uvrms, a .noise estimate of OTA1 open loop at its PHI2 operating point, 20 Hz-20 kHz, and checks that poly resistors make noise (noise_res_ratio); row ota1_noise (max 7 uVrms). `signoff sim signoff/adamod.toml ota1 --corner tt/ss_cold/ff_hot`, 2026-12-23, schematic: 4.47 / 3.86 / 5.28 uVrms (30.5 / 27.2 / 33.7 before), every other OTA1 row met, 78.1 uA at tt | met at every corner on the schematic; the model's dr with each noise term is still open (pending: adamod:spec:dr) |
 | Q4 | the integrators' coefficients drifted over the cap corners | Ci1 of 278 and Ci2 of 139 DAC unit cells (ip/int1.sp, ip/int2.sp, the ota2 bench likewise); int1_step prints coef (INT1) and the new int2_step prints coef_dac and coef_v1 (INT2) at every corner | int1_step and int2_step figures in the README's table and the benches' headers |
 | Q5 | the comparators fired while OTA2's CMFB kicked V2 | CLKC rises about 145 ns after PHI1D (an RC delay in ip/clkgen.sp); the quant bench drives each V2 from OTA2 with the other slices' switched load and prints v2_unsettled_mv, V2's distance at the decision from its value at the end of PHI1 | comparator_resolve and quant rows in the README's table |
+| Q6 | gain and bandwidth figures ignore the sign | benches/ota1.sp and benches/ota2.sp read the gain and unity-gain frequency only when the open-loop transfer's real part at 10 Hz is positive; a second fault entry (ota1_crossed_drains_gain, fails = spec:ota1_gain). The patch applied to a copy of the tree, `signoff sim signoff/adamod.toml ota1 --corner tt/ss_cold/ff_hot`, 2026-12-23: no gain_db or ugb_mhz at any corner (ota1_gain, ota1_ugb not measured), ota1_pm -96.7 / -102.8 / -97.2 deg | run on the patched copy; the clean benches print both figures at every corner |
+| Q-minor | the bias start-up pull-up sat in a model bin with a negative Pclm; bench headers described switches the decks no longer had | ip/bias.sp: three 0.7/20 PMOS in series, in the bin with a positive Pclm (the kit's model check passes at the three corners); startup_bias at every corner; every bench header says what its deck does and names its last run | startup_bias in the README's table |
