@@ -23,7 +23,7 @@ ADAMOD loop: the whole modulator on transistors, 200 cycles from a supply ramp, 
 .param tramp=1u
 * Cycle 1 starts at t0: the supplies ramp in tramp, and the clock starts 1 us later.
 .param t0=2u
-.param vx={nover > 0 ? vover : vin} tover={t0 + nover*tclk}
+.param tover={t0 + nover*tclk}
 .param ncyc=200
 .param tstop={t0+ncyc*tclk}
 * Cycle 21 starts at t21 (power is averaged from there); tc20 is mid-PHI2 of cycle 20.
@@ -54,9 +54,11 @@ VCMS vcm_s 0 PWL(0 0 {tramp} {vcm})
 RCM vcm_s vcm 5
 * The input: a differential level of vin * FS about VCM (vover before tover), from a 100 Ohm
 * source per side.
-VIP vinp_s 0 PWL(0 0 {tramp} {vcm+vx*fs/2} {tover} {vcm+vx*fs/2} {tover+10n} {vcm+vin*fs/2})
+VIP vinp_s 0 PWL(0 0 {tramp} {vcm+(nover > 0 ? vover : vin)*fs/2} {tover} {vcm+(nover > 0 ? vover : vin)*fs/2}
++ {tover+10n} {vcm+vin*fs/2})
 RIP vinp_s vinp 100
-VIN vinn_s 0 PWL(0 0 {tramp} {vcm-vx*fs/2} {tover} {vcm-vx*fs/2} {tover+10n} {vcm-vin*fs/2})
+VIN vinn_s 0 PWL(0 0 {tramp} {vcm-(nover > 0 ? vover : vin)*fs/2} {tover} {vcm-(nover > 0 ? vover : vin)*fs/2}
++ {tover+10n} {vcm-vin*fs/2})
 RIN vinn_s vinn 100
 * Clock: 1.28 MHz, 1 ns edges, 50 Ohm source; high (PHI1) in the first half of each cycle.
 VCK clk_s 0 PULSE(0 {vdd} {t0} 1n 1n {tclk/2-1n} {tclk})

@@ -2,7 +2,7 @@
 the sign-off's three corners leave out, and an overload run, outside the sign-off.
 
     python3 crossings/run.py [-j CORES] [--only loop|overload] [--corners A,B,...]
-                             [--doc docs/crossings.md]
+                             [--doc docs/crossings.md] [--report]
 
 It runs, through the project's sign-off command (`signoff sim`, one ngspice thread a run,
 the runs in parallel, fixed seeds):
@@ -17,7 +17,9 @@ the rows that judge them in the sign-off, and every line that signoff printed ab
 so that a failure is recorded with its reason.  Each run's folder is build/crossings/NAME.
 A run that gave no figure shows "no value"; it is a failure, never a pass.  --corners runs
 only the corners named; the table still lists every corner of the configuration, and a
-corner left out shows "not run".
+corner left out shows "not run".  --report runs nothing and writes the document from the
+runs already in build/crossings (each job's command is kept in build/crossings/NAME.cmd,
+its output in NAME.log).
 """
 
 import csv
@@ -42,14 +44,14 @@ def corner_names():
     return names
 
 
-def run(name, corners, extra, cores):
+def start(name, corners, extra, cores):
     out = ROOT / "build" / "crossings" / name
     command = ["signoff", "sim", CONFIG, "loop", "--corner", ",".join(corners), "--samples", "0",
                "-j", str(cores), "--out", str(out.relative_to(ROOT)), *extra]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (ROOT / "build" / "crossings").mkdir(parents=True, exist_ok=True)
-    (ROOT / "build" / "crossings" / f"{name}.log").write_text(done.stdout + done.stderr)
-    return command, done, out
+    (ROOT / "build" / "crossings" / f"{name}.cmd").write_text(" ".join(command) + "\n")
+    log = open(ROOT / "build" / "crossings" / f"{name}.log", "w")
+    return command, subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, text=True), out
 
 
 def values(out):
@@ -94,7 +96,9 @@ def main(argv):
         cores = int(args.pop(args.index("-j") + 1)); args.remove("-j")
     if "--only" in args:
         only = args.pop(args.index("--only") + 1); args.remove("--only")
-    chosen = None
+    chosen, report = None, "--report" in args
+    if report:
+        args.remove("--report")
     if "--corners" in args:
         chosen = args.pop(args.index("--corners") + 1).split(","); args.remove("--corners")
     if "--doc" in args:
@@ -103,27 +107,40 @@ def main(argv):
     if chosen and not set(chosen) <= set(corners):
         raise SystemExit(f"error: not corners of {CONFIG}: {sorted(set(chosen) - set(corners))}")
     ran = chosen or corners
+    date = datetime.date.today().isoformat()
     jobs = []
     if only in (None, "loop"):
         jobs.append(("loop", "The loop at the crossings, +0.4 FS DC", ran, ["--at", "vin=0.4"]))
     if only in (None, "overload"):
         jobs.append(("overload", "Overload at tt: 1.2 FS for 40 cycles, then 0.3 FS, judged on cycles 101-200",
                      ["tt"], OVERLOAD))
-    date = datetime.date.today().isoformat()
     lines = ["# ADAMOD at the crossings", "",
              "Written by crossings/run.py (`make crossings`) from the runs below; do not edit by hand. "
              "Every figure is from the schematic, or from the extracted layout of the drawn blocks "
              "where signoff/adamod.toml gives one (the ladder), as the sign-off's are. Outside the "
              "sign-off: CI does not run these. A failure stays in this table with its reason.", ""]
+    # Both jobs run at once; the overload job takes one core of the given ones.
+    if report:
+        folder = ROOT / "build" / "crossings"
+        started = []
+        for name, title, which, _ in jobs:
+            cmd = (folder / f"{name}.cmd").read_text().split() if (folder / f"{name}.cmd").is_file() else ["(no", "record)"]
+            if name == "loop" and "--corner" in cmd:
+                which = cmd[cmd.index("--corner") + 1].split(",")
+            started.append((name, title, which, cmd, None, folder / name))
+    else:
+        started = [(name, title, which, *start(name, which, extra, 1 if name == "overload" else max(1, cores - 1)))
+                   for name, title, which, extra in jobs]
     status = 0
-    for name, title, which, extra in jobs:
-        command, done, out = run(name, which, extra, cores)
+    for name, title, which, command, process, out in started:
+        returncode = process.wait() if process else "not recorded: written by --report"
         found = values(out)
         lines += table(title, corners if name == "loop" else which, found, which)
-        lines += ["", f"Run {date}: `{' '.join(command)}` (exit {done.returncode}). What signoff printed of the rows:", "", "```"]
-        lines += [line for line in done.stdout.splitlines() if line.startswith(("row ", "loop "))] or ["(nothing: see build/crossings/" + name + ".log)"]
+        printed = (ROOT / "build" / "crossings" / f"{name}.log").read_text(errors="replace")
+        lines += ["", f"Run {date}: `{' '.join(command)}` (exit {returncode}). What signoff printed of the rows:", "", "```"]
+        lines += [line for line in printed.splitlines() if line.startswith(("row ", "loop "))] or ["(nothing: see build/crossings/" + name + ".log)"]
         lines += ["```", ""]
-        status |= done.returncode
+        status |= returncode if isinstance(returncode, int) else 0
     doc.write_text("\n".join(lines) + "\n")
     print(f"wrote {doc}")
     return status
