@@ -204,7 +204,11 @@ docs/failures.md) set the length, and quant_mc's 30 samples (197 core-minutes) a
 quant runs (135) most of the rest.  On a 2-core machine this would not fit CI's 120 minutes.
 In the table, 'schematic' for rows whose decks hold the drawn ladder or DAC array means that
 some other cell of the deck (the switches' standard cells, say) was a schematic: the drawn
-blocks themselves are simulated from their extraction there.
+blocks themselves are simulated from their extraction there.  Two rows came after that run:
+int2_coef_dac and int2_coef_v1 (INT2's coefficients, within 0.5 %), whose bench signoff did not run there
+for want of a row; `signoff sim signoff/adamod.toml int2_step --corner tt,ss_cold,ff_hot`
+(2026-12-23, schematic) read coef_dac_err_pct -0.13 / -0.09 / -0.21 and coef_v1_err_pct
++0.25 / +0.17 / +0.41 at tt / ss_cold / ff_hot.
 
 ## Where things are
 
