@@ -22,7 +22,6 @@ runs already in build/crossings (each job's command is kept in build/crossings/N
 its output in NAME.log).
 """
 
-import csv
 import datetime
 import subprocess
 import sys
@@ -30,6 +29,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "docs"))
+import gen_results  # noqa: E402
+
 CONFIG = "crossings/crossings.toml"
 ROWS = (("loop_dc", "err_pct", "%FS", 0.5), ("loop_wrong_side", "wrong_side_mv", "mV", 5.0),
         ("power", "power_uw", "uW", 450.0))
@@ -54,19 +56,18 @@ def start(name, corners, extra, cores):
     return command, subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, text=True), out
 
 
-def values(out):
-    """{(row, corner): value} from the run's spec/values.csv (missing file: no values)."""
-    found = {}
+def values(out, corners):
+    """{(row, corner): value} from the run's spec/values.csv, read by the README's results
+    generator (a garbled line or an unknown corner is an error); a run that wrote no file
+    yet gives no values, which the table shows as "no value"."""
     path = out / "spec" / "values.csv"
-    if path.is_file():
-        with open(path, newline="") as handle:
-            for line in csv.DictReader(handle):
-                corner = (line.get("where") or "").split()[0] if line.get("where") else ""
-                try:
-                    found[(line["row"], corner)] = float(line["value"])
-                except (TypeError, ValueError):
-                    continue
-    return found
+    if not path.is_file():
+        return {}
+    try:
+        rows = gen_results.read_values(path, corners=set(corners))
+    except gen_results.ResultsError as problem:
+        raise SystemExit(f"error: {problem}") from None
+    return {(row, corner): points[0][0] for row, by_corner in rows.items() for corner, points in by_corner.items()}
 
 
 def table(title, corners, found, ran):
@@ -117,7 +118,7 @@ def main(argv):
     lines = ["# ADAMOD at the crossings", "",
              "Written by crossings/run.py (`make crossings`) from the runs below; do not edit by hand. "
              "Every figure is from the schematic, or from the extracted layout of the drawn blocks "
-             "where signoff/adamod.toml gives one (the ladder), as the sign-off's are. Outside the "
+             "where signoff/adamod.toml gives one (the ladder and the first DAC's array), as the sign-off's are. Outside the "
              "sign-off: CI does not run these. A failure stays in this table with its reason.", ""]
     # Both jobs run at once; the overload job takes one core of the given ones.
     if report:
@@ -134,7 +135,7 @@ def main(argv):
     status = 0
     for name, title, which, command, process, out in started:
         returncode = process.wait() if process else "not recorded: written by --report"
-        found = values(out)
+        found = values(out, corners + ["tt"])
         lines += table(title, corners if name == "loop" else which, found, which)
         printed = (ROOT / "build" / "crossings" / f"{name}.log").read_text(errors="replace")
         lines += ["", f"Run {date}: `{' '.join(command)}` (exit {returncode}). What signoff printed of the rows:", "", "```"]

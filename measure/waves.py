@@ -4,7 +4,9 @@ Each takes the calling script's own exception class, so that every failure names
 script that met it; a missing, short or garbled input always raises.
 """
 
+import os
 import re
+import sys
 
 import numpy as np
 
@@ -67,8 +69,6 @@ def crossing(time, wave, level, start, stop, rising):
 def post_main(argv, analyse, t_table, error, label):
     """The shared entry of a post script: the run folder (argument or $SIGNOFF_DIR), the
     figures of analyse(folder, t_table) printed as `name = value`; exit 1 on any failure."""
-    import os
-    import sys
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("error: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)

@@ -23,3 +23,15 @@ def test_table_judges_each_corner():
 def test_corner_names_read_from_the_configuration():
     names = run.corner_names()
     assert "tt_1v71_0c" in names and len(names) == len(set(names)) == 12
+
+
+def test_values_read_through_the_results_reader_and_garbled_fails(tmp_path):
+    import pytest
+    spec = tmp_path / "spec"
+    spec.mkdir()
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\nloop_dc,tt_1v71_0c vin=0.4,0.2,%FS,schematic\n")
+    assert run.values(tmp_path, ["tt_1v71_0c"]) == {("loop_dc", "tt_1v71_0c"): 0.2}
+    assert run.values(tmp_path / "none", ["tt"]) == {}
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\nloop_dc,tt_1v71_0c,x,%FS,schematic\n")
+    with pytest.raises(SystemExit):
+        run.values(tmp_path, ["tt_1v71_0c"])
