@@ -1,7 +1,7 @@
 // ADAMOD real-number loop model (architecture, section Signal flow).
 //
-//   V1[n+1] = g1 V1[n] + 1/2 (X[n] - Y1[n])
-//   V2[n+1] = g2 V2[n] + 2k (X[n] + V1[n] - Y2[n])
+//   V1[n+1] = g1 V1[n] + c1 1/2 (X[n] - Y1[n])
+//   V2[n+1] = g2 V2[n] + c2 2k (X[n] + V1[n] - Y2[n])
 //   T_i[n]  = (V2[n]/k > t_i + o_i),  i = 0..14       (15 comparators, thermometer code)
 //   Ym[n]   = sum_i w_m,i (2 T_i[n] - 1),  m = 1, 2    (each DAC driven by the thermometer code)
 //
@@ -9,16 +9,21 @@
 // thresholds (the table's t_(i+1), or measured ones), o_i the comparator offsets, both in
 // units of V2/k; w_m,i = C_i / sum C of DAC m, so that with the drawn counts
 // Ym = L_j for a code with j ones.  g1, g2 are the integrators' leak (1 for infinite OTA
-// gain).  The input is a sine (amplitude A, bin b of the record) plus white Gaussian noise
-// of standard deviation sigma per sample (input-referred thermal noise).
+// gain), c1, c2 their coefficients relative to the table's 1/2 and 2k (capacitor ratios,
+// finite gain and settling; 1 when ideal).  The input is a DC level d plus a sine
+// (amplitude A, bin b of the record) plus white Gaussian noise of standard deviation sigma
+// per sample (input-referred thermal noise).
 //
 // Every record is read from the parameter file (+params=FILE) and its codes written to
 // +out=FILE: one line per record, "<code per sample as one hex digit> <peak |V2/k|>",
-// where the code is the number of ones of T (what the decoder's ones count gives).
-// A missing or garbled parameter file stops the run with $fatal.
+// where the code is the number of ones of T (what the decoder's ones count gives).  With
+// +therm=FILE the thermometer code itself is written too, one line per record of one
+// 4-digit hex word T[14:0] per sample (bit i is comparator i; bubbles where the offsets
+// break the thresholds' order).  A missing or garbled parameter file stops the run with
+// $fatal.
 //
 // Parameter file: the number of records, then per record (whitespace separated):
-//   nsamp nwarm A b seed sigma k g1 g2   t[15]   o[15]   w1[15]   w2[15]
+//   nsamp nwarm d A b seed sigma k g1 g2 c1 c2   t[15]   o[15]   w1[15]   w2[15]
 `timescale 1ns/1ps
 module adamod_loop;
   localparam int M = 15;
@@ -26,10 +31,10 @@ module adamod_loop;
   real th[0:M-1], y1c[0:M], y2c[0:M];   // effective thresholds; DAC outputs of codes with j ones
   integer lo, hi, mid;
   bit sorted;
-  bit [63:0] codes16;   // 16 codes, written together
-  real amp, sigma, k, g1, g2, x, v1, v2, v1n, y1, y2, peak, v2k;
-  integer nsamp, nwarm, bin, seed, nrec, r, n, i, ones, fin, fout, got;
-  string pfile, ofile;
+  bit [14:0] therm;
+  real dc, amp, sigma, k, g1, g2, c1, c2, x, v1, v2, v1n, y1, y2, peak, v2k;
+  integer nsamp, nwarm, bin, seed, nrec, r, n, i, ones, fin, fout, ftherm, got;
+  string pfile, ofile, tfile;
   localparam real TWO_PI = 6.283185307179586;
 
   // Reads one real; a short or garbled file is fatal, never a silent zero.
@@ -49,12 +54,18 @@ module adamod_loop;
     if (fin == 0) $fatal(1, "adamod_loop: cannot open %s", pfile);
     fout = $fopen(ofile, "w");
     if (fout == 0) $fatal(1, "adamod_loop: cannot write %s", ofile);
+    ftherm = 0;
+    if ($value$plusargs("therm=%s", tfile)) begin
+      ftherm = $fopen(tfile, "w");
+      if (ftherm == 0) $fatal(1, "adamod_loop: cannot write %s", tfile);
+    end
     rdi(nrec);
     if (nrec < 1) $fatal(1, "adamod_loop: %s: no records", pfile);
     for (r = 0; r < nrec; r = r + 1) begin
-      rdi(nsamp); rdi(nwarm); rd(amp); rdi(bin); rdi(seed); rd(sigma); rd(k); rd(g1); rd(g2);
-      if (nsamp < 16 || nsamp % 16 != 0 || nwarm < 0 || k <= 0.0)
-        $fatal(1, "adamod_loop: record %0d: bad sizes (nsamp a multiple of 16)", r);
+      rdi(nsamp); rdi(nwarm); rd(dc); rd(amp); rdi(bin); rdi(seed); rd(sigma); rd(k);
+      rd(g1); rd(g2); rd(c1); rd(c2);
+      if (nsamp < 1 || nwarm < 0 || k <= 0.0)
+        $fatal(1, "adamod_loop: record %0d: bad sizes (nsamp >= 1, nwarm >= 0, k > 0)", r);
       for (i = 0; i < M; i = i + 1) rd(t[i]);
       for (i = 0; i < M; i = i + 1) rd(o[i]);
       for (i = 0; i < M; i = i + 1) rd(w1[i]);
@@ -78,7 +89,7 @@ module adamod_loop;
       for (n = -nwarm; n < nsamp; n = n + 1) begin
         // quantizer on the held V2, and both DACs driven by its thermometer code
         v2k = v2 / k;
-        if (sorted) begin
+        if (sorted && ftherm == 0) begin
           // four comparisons: the count of thresholds below v2k (th[15] taken as +inf)
           ones = 0;
           if (v2k > th[7]) ones = 8;
@@ -88,28 +99,33 @@ module adamod_loop;
           y1 = y1c[ones]; y2 = y2c[ones];
         end else begin
           ones = 0; y1 = 0.0; y2 = 0.0;
-          for (i = 0; i < M; i = i + 1)
-            if (v2k > th[i]) begin
+          for (i = 0; i < M; i = i + 1) begin
+            therm[i] = (v2k > th[i]);
+            if (therm[i]) begin
               ones = ones + 1; y1 = y1 + w1[i]; y2 = y2 + w2[i];
             end else begin
               y1 = y1 - w1[i]; y2 = y2 - w2[i];
             end
+          end
         end
-        x = amp * $sin(TWO_PI * bin * n / nsamp);
+        x = dc + amp * $sin(TWO_PI * bin * n / nsamp);
         if (sigma > 0.0) x = x + sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
         if (n >= 0) begin
           $fwrite(fout, "%h", ones[3:0]);
+          if (ftherm != 0) $fwrite(ftherm, "%h", therm);
           if (v2k > peak) peak = v2k;
           if (-v2k > peak) peak = -v2k;
         end
         // the two delaying integrators
-        v1n = g1 * v1 + 0.5 * (x - y1);
-        v2 = g2 * v2 + 2.0 * k * (x + v1 - y2);
+        v1n = g1 * v1 + c1 * 0.5 * (x - y1);
+        v2 = g2 * v2 + c2 * 2.0 * k * (x + v1 - y2);
         v1 = v1n;
       end
       $fwrite(fout, " %0.6f\n", peak);
+      if (ftherm != 0) $fwrite(ftherm, "\n");
     end
     $fclose(fout);
+    if (ftherm != 0) $fclose(ftherm);
     $fclose(fin);
     $finish;
   end

@@ -1,7 +1,7 @@
 """Runs the real-number loop model (model/adamod_loop.sv) in Icarus.
 
-A record is one run of the loop: a sine of amplitude A (FS units) at an integer bin of an
-nsamp-point record, white input noise sigma (FS units per sample, seeded), the ladder
+A record is one run of the loop: a DC level dc plus a sine of amplitude A (FS units) at an
+integer bin of an nsamp-point record, white input noise sigma (FS units per sample, seeded), the ladder
 thresholds t_i and comparator offsets o_i (V2/k units), and the element weights of both
 DACs (C_i / sum C).  run(records) splits them over at most `procs` vvp processes, each
 with its own parameter file, and returns (codes, peak |V2/k|) per record, in order.
@@ -38,6 +38,9 @@ class Record:
     k: float = 0.5
     g1: float = 1.0
     g2: float = 1.0
+    c1: float = 1.0
+    c2: float = 1.0
+    dc: float = 0.0
     nsamp: int = 1 << 16
     nwarm: int = 256
 
@@ -46,8 +49,9 @@ class Record:
         for name, v in (("t", self.t), ("o", self.o), ("w1", self.w1), ("w2", w2)):
             if len(v) != M:
                 raise ValueError(f"record: {name} needs {M} values, has {len(v)}")
-        head = [self.nsamp, self.nwarm, repr(float(self.amp)), int(self.bin), int(self.seed),
-                repr(float(self.sigma)), repr(float(self.k)), repr(float(self.g1)), repr(float(self.g2))]
+        head = [self.nsamp, self.nwarm, repr(float(self.dc)), repr(float(self.amp)), int(self.bin),
+                int(self.seed), repr(float(self.sigma)), repr(float(self.k)), repr(float(self.g1)),
+                repr(float(self.g2)), repr(float(self.c1)), repr(float(self.c2))]
         body = [repr(float(x)) for x in list(self.t) + list(self.o) + list(self.w1) + list(w2)]
         return " ".join(str(x) for x in head + body)
 
@@ -67,6 +71,42 @@ def run_file(params, out):
                           capture_output=True, text=True)
     if proc.returncode != 0 or "FATAL" in proc.stdout + proc.stderr:
         raise RuntimeError(f"model failed on {params}:\n{proc.stdout}{proc.stderr}")
+
+
+def read_therm(path, counts):
+    """Thermometer words of a +therm file: one array of 15-bit ints a record, of the sizes in
+    counts.  A garbled line, a wrong length or a missing record raises."""
+    lines = Path(path).read_text().splitlines()
+    if len(lines) != len(counts):
+        raise ValueError(f"{path}: {len(lines)} records, expected {len(counts)}")
+    out = []
+    for lineno, (line, count) in enumerate(zip(lines, counts), 1):
+        if len(line) != 4 * count or any(c not in "0123456789abcdef" for c in line):
+            raise ValueError(f"{path}:{lineno}: not {count} words of 4 hex digits")
+        words = [int(line[i:i + 4], 16) for i in range(0, len(line), 4)]
+        if max(words) >= 1 << M:
+            raise ValueError(f"{path}:{lineno}: a word wider than {M} bits")
+        out.append(words)
+    return out
+
+
+def run_therm(records, workdir):
+    """One vvp run with +therm: (codes, peak) and the thermometer words of each record.
+    The files stay in workdir (model.txt, codes.txt, therm.txt)."""
+    if not records:
+        raise ValueError("run_therm: no records")
+    vvp = compile_model()
+    workdir = Path(workdir)
+    params, out, therm = workdir / "model.txt", workdir / "codes.txt", workdir / "therm.txt"
+    params.write_text(f"{len(records)}\n" + "\n".join(r.line() for r in records) + "\n")
+    proc = subprocess.run(["vvp", "-n", str(vvp), f"+params={params}", f"+out={out}",
+                           f"+therm={therm}"], capture_output=True, text=True)
+    if proc.returncode != 0 or "FATAL" in proc.stdout + proc.stderr:
+        raise RuntimeError(f"model failed on {params}:\n{proc.stdout}{proc.stderr}")
+    got = read_codes(out)
+    if len(got) != len(records):
+        raise RuntimeError(f"model wrote {len(got)} records of {len(records)}")
+    return got, read_therm(therm, [r.nsamp for r in records])
 
 
 def run(records, procs=3):
