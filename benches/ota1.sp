@@ -51,6 +51,8 @@ ADAMOD ota1 bench: OTA1 closed as in INT1, open-loop gain, loop gains in both ph
 *                     gain_db when every DC path is made 10 GOhm
 *   gain_db, ugb_mhz and dcpath_shift_db are printed only for a transfer in phase at 10 Hz
 *   noise_uvrms       OTA1's input-referred noise in 20 Hz-20 kHz, uVrms (.noise estimate)
+*   noise_white_nv    the same noise's white floor, nV/sqrt(Hz): its rms over 1-2 MHz over
+*                     sqrt(1 MHz) (.noise estimate; the loop model folds it into the band)
 *   noise_pair_uvrms, noise_src_uvrms, noise_sink_uvrms, noise_ncas_uvrms, noise_pcas_uvrms
 *                     the shares of one device of each side (input pair XM1, PMOS source
 *                     XM3, NMOS sink XM9, NMOS and PMOS cascodes XM7, XM5), uVrms
@@ -208,6 +210,7 @@ let res = vector(24)
 * nz: in-band input noise, total and by device; nres: poly and ideal resistor noise, R
 let nz = vector(6)
 let nres = vector(3)
+let nwhite = 0
 * inv: how many of the four open-loop runs gave an inverted transfer (wrong polarity)
 let inv = 0
 let opv = vector(8)
@@ -376,6 +379,11 @@ let {$rp}.nz[2] = inoise_total.m.xota.xm9.msky130_fd_pr__nfet_01v8
 let {$rp}.nz[3] = inoise_total.m.xota.xm3.msky130_fd_pr__pfet_01v8
 let {$rp}.nz[4] = inoise_total.m.xota.xm7.msky130_fd_pr__nfet_01v8
 let {$rp}.nz[5] = inoise_total.m.xota.xm5.msky130_fd_pr__pfet_01v8
+* The white floor of the same input-referred noise: its rms over 1-2 MHz over sqrt(1 MHz),
+* the density that sampling folds into the band (the loop model's folded term).
+setplot $rp
+noise v(v1p,v1n) volp lin 11 1meg 2meg 1
+let {$rp}.nwhite = inoise_total / sqrt(1e6)
 * Do the kit's poly resistors make noise in .noise? A res_high_po of the bias core's size
 * (XRT, bench-only, fed by a noiseless 1 uA source) against an ideal resistor of the same
 * value (RRI): noise_res_ratio, the ratio of their noise powers, is 1 if they do, 0 if not.
@@ -450,6 +458,8 @@ print fc_phi1_mhz fc_phi2_mhz fc_cm_phi1_mhz fc_cm_phi2_mhz
 print out_cm_v cmfb_v out_cm_phi1_v cmfb_phi1_v sum_cm_v ota_ua
 print dcpath_shift_deg
 print tsw_kohm
+let noise_white_nv = nwhite*1e9
+print noise_white_nv
 print noise_uvrms noise_pair_uvrms noise_sink_uvrms noise_src_uvrms noise_ncas_uvrms noise_pcas_uvrms
 print noise_res_ratio noise_res_kohm
 .endc

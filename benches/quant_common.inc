@@ -9,9 +9,11 @@
 .param tper=781.25n tramp=1u tc0=2u
 * Search step dsrch, made by a current into a 1 nF hold capacitor in a 100 ns window
 * 100 ns into CLK's low half; the first window follows the first decision (cycle 3).
-.param dsrch=16m csrch=1n twin=100n
+* nsrch decisions a slice (at most 12): the bracket after the last is dsrch / 2^(nsrch-1)
+* wide, 0.125 mV with 8 (4 uV with 12, at 1.4 times the run time).
+.param dsrch=16m csrch=1n twin=100n nsrch=8
 .param tsrch={tc0 + 3.5*tper + 100n}
-.param tsend={tc0 + 13.5*tper + 250n}
+.param tsend={tc0 + (nsrch + 1.5)*tper + 250n}
 .param gsrch={(1 - mode)*dsrch*csrch/twin} tsrch0={tsrch - 200n}
 * The run starts from a supply ramp (every node at 0 V, so the operating point is trivial),
 * the clock from tc0; the bias and the OTA2s settle in cycles 0 to 2.  The search's start:
@@ -19,9 +21,10 @@
 * in each later PHI2.
 .param ton={tc0 + 2.5*tper + 100n}
 .param nstair={mode*17}
-.param ncyc={15 + mode*6}
-* Decisions judged: cycles 3 .. 14 (search) or 3 .. 19 (staircase).
-.param nfirst=3 ndec={12 + mode*5}
+.param ndec={(1 - mode)*nsrch + mode*17}
+.param ncyc={ndec + 3 + mode}
+* Decisions judged: cycles 3 .. nsrch + 2 (search) or 3 .. 19 (staircase).
+.param nfirst=3
 .param tstop={tc0 + (ncyc + 0.6)*tper}
 .csparam tper={tper}
 .csparam tc0={tc0}

@@ -19,7 +19,8 @@
 // where the code is the number of ones of T (what the decoder's ones count gives).  With
 // +therm=FILE the thermometer code itself is written too, one line per record of one
 // 4-digit hex word T[14:0] per sample (bit i is comparator i; bubbles where the offsets
-// break the thresholds' order).  A missing or garbled parameter file stops the run with
+// break the thresholds' order); with +v2=FILE, V2/k at each decision (one line per record,
+// space separated).  A missing or garbled parameter file stops the run with
 // $fatal.
 //
 // Parameter file: the number of records, then per record (whitespace separated):
@@ -33,8 +34,8 @@ module adamod_loop;
   bit sorted;
   bit [14:0] therm;
   real dc, amp, sigma, k, g1, g2, c1, c2, x, v1, v2, v1n, y1, y2, peak, v2k;
-  integer nsamp, nwarm, bin, seed, nrec, r, n, i, ones, fin, fout, ftherm, got;
-  string pfile, ofile, tfile;
+  integer nsamp, nwarm, bin, seed, nrec, r, n, i, ones, fin, fout, ftherm, fv2, got;
+  string pfile, ofile, tfile, vfile;
   localparam real TWO_PI = 6.283185307179586;
 
   // Reads one real; a short or garbled file is fatal, never a silent zero.
@@ -58,6 +59,11 @@ module adamod_loop;
     if ($value$plusargs("therm=%s", tfile)) begin
       ftherm = $fopen(tfile, "w");
       if (ftherm == 0) $fatal(1, "adamod_loop: cannot write %s", tfile);
+    end
+    fv2 = 0;
+    if ($value$plusargs("v2=%s", vfile)) begin
+      fv2 = $fopen(vfile, "w");
+      if (fv2 == 0) $fatal(1, "adamod_loop: cannot write %s", vfile);
     end
     rdi(nrec);
     if (nrec < 1) $fatal(1, "adamod_loop: %s: no records", pfile);
@@ -113,6 +119,7 @@ module adamod_loop;
         if (n >= 0) begin
           $fwrite(fout, "%h", ones[3:0]);
           if (ftherm != 0) $fwrite(ftherm, "%h", therm);
+          if (fv2 != 0) $fwrite(fv2, "%0.7f ", v2k);
           if (v2k > peak) peak = v2k;
           if (-v2k > peak) peak = -v2k;
         end
@@ -123,9 +130,11 @@ module adamod_loop;
       end
       $fwrite(fout, " %0.6f\n", peak);
       if (ftherm != 0) $fwrite(ftherm, "\n");
+      if (fv2 != 0) $fwrite(fv2, "\n");
     end
     $fclose(fout);
     if (ftherm != 0) $fclose(ftherm);
+    if (fv2 != 0) $fclose(fv2);
     $fclose(fin);
     $finish;
   end

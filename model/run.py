@@ -21,6 +21,7 @@ SOURCE = ROOT / "model" / "adamod_loop.sv"
 BUILD = ROOT / "build" / "model"
 sys.path.insert(0, str(ROOT))
 from measure.spectrum import read_codes  # noqa: E402
+import numpy as np  # noqa: E402
 
 M = 15
 
@@ -90,23 +91,35 @@ def read_therm(path, counts):
     return out
 
 
-def run_therm(records, workdir):
-    """One vvp run with +therm: (codes, peak) and the thermometer words of each record.
-    The files stay in workdir (model.txt, codes.txt, therm.txt)."""
+def run_therm(records, workdir, v2=False):
+    """One vvp run with +therm: (codes, peak) and the thermometer words of each record, and
+    with v2=True also V2/k at each decision (an array a record).  The files stay in workdir
+    (model.txt, codes.txt, therm.txt, v2.txt)."""
     if not records:
         raise ValueError("run_therm: no records")
     vvp = compile_model()
     workdir = Path(workdir)
     params, out, therm = workdir / "model.txt", workdir / "codes.txt", workdir / "therm.txt"
     params.write_text(f"{len(records)}\n" + "\n".join(r.line() for r in records) + "\n")
-    proc = subprocess.run(["vvp", "-n", str(vvp), f"+params={params}", f"+out={out}",
-                           f"+therm={therm}"], capture_output=True, text=True)
+    cmd = ["vvp", "-n", str(vvp), f"+params={params}", f"+out={out}", f"+therm={therm}"]
+    if v2:
+        cmd.append(f"+v2={workdir / 'v2.txt'}")
+    proc = subprocess.run(cmd, capture_output=True, text=True)
     if proc.returncode != 0 or "FATAL" in proc.stdout + proc.stderr:
         raise RuntimeError(f"model failed on {params}:\n{proc.stdout}{proc.stderr}")
     got = read_codes(out)
     if len(got) != len(records):
         raise RuntimeError(f"model wrote {len(got)} records of {len(records)}")
-    return got, read_therm(therm, [r.nsamp for r in records])
+    words = read_therm(therm, [r.nsamp for r in records])
+    if not v2:
+        return got, words
+    lines = (workdir / "v2.txt").read_text().splitlines()
+    if len(lines) != len(records):
+        raise RuntimeError(f"model wrote V2 for {len(lines)} records of {len(records)}")
+    v2k = [np.array([float(x) for x in line.split()]) for line in lines]
+    if any(len(v) != r.nsamp for v, r in zip(v2k, records)):
+        raise RuntimeError("model wrote a V2 record of the wrong length")
+    return got, words, v2k
 
 
 def run(records, procs=3):

@@ -1,0 +1,118 @@
+"""ADAMOD loop bench (command): the whole modulator on transistors, then the loop model on the
+same input and cycles at the same corner.
+
+1. benches/loop.sp (200 cycles from a supply ramp, the decoder by d_cosim in Icarus), composed
+   with the corner's header and netlist (model/blocks.py) and run in $SIGNOFF_DIR on one
+   ngspice thread, its input from signoff's parameters (SIGNOFF_VIN, and SIGNOFF_VOVER,
+   SIGNOFF_NOVER, SIGNOFF_NFIRST for the overload run of `make crossings`).  Its figures:
+   the deck's own (power_uw, ota1_cm_c20, ota2_cm_c20), measure.loopdc's (err_pct, mean_fs,
+   cycles_used) and measure.inloop's (wrong_side_mv, wrong_side_count, decisions, codes_used).
+2. The block simulations of the model bench (model/params.py) in $SIGNOFF_DIR/blocks, and the
+   model (model/adamod_loop.sv) on the DC input vin for the same judged cycles, after as many
+   warm-up cycles as the transistor run discards: model_mean_fs, and
+   model_gap_pct = |model_mean_fs - mean_fs| x 100 (% of FS), the row model_agreement.  Beside
+   it, the model's in-loop threshold figure as measure.inloop judges the transistors':
+   model_wrong_side_mv and model_wrong_side_count, its decisions on the wrong side of the
+   table's thresholds (V2 = k FS V2/k at each decision), and model_codes_used.
+   An overload run (nover > 0) has no DC input: it prints no model figures, and says so.
+A failed simulation, post script or model run exits 1.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "design" / "levels"))
+import table  # noqa: E402
+import run as loopmodel  # noqa: E402
+import blocks  # noqa: E402
+from params import FS, K, block_parameters, loop_record  # noqa: E402
+from measure import inloop, loopdc  # noqa: E402
+from measure.spectrum import decode  # noqa: E402
+
+DECK = "benches/loop.sp"
+COSIM = ROOT / "build" / "rtl" / "adamod_dec_cosim.vvp"
+AT = ("vin", "vover", "nover", "nfirst")
+
+
+def deck_params(env):
+    """The deck's .params that signoff sets for this run (SIGNOFF_VIN ...)."""
+    return {name: env[f"SIGNOFF_{name.upper()}"] for name in AT if env.get(f"SIGNOFF_{name.upper()}")}
+
+
+def run_transistors(corner, params):
+    """The loop deck in corner.folder; returns the figures that it and its post scripts print."""
+    if not COSIM.is_file():
+        raise blocks.BlockError(f"{COSIM} is missing (make cosim)")
+    folder = Path(corner.folder)
+    sp = blocks.compose(DECK, corner, folder / "run.sp", params)
+    # d_cosim reads its simulation from a short path in the run folder, as signoff's runs do.
+    link = folder / "cosim.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(COSIM)
+    text = sp.read_text().replace(str(COSIM), "./cosim.vvp")
+    if "./cosim.vvp" not in text:
+        raise blocks.BlockError(f"{DECK}: no d_cosim of {COSIM.name}")
+    sp.write_text(text)
+    got = blocks.run_ngspice(sp, folder, "loop")
+    tab = table.load()
+    error, mean_fs, count = loopdc.err_pct(folder, tab["N"])
+    got.update({"err_pct": error, "mean_fs": mean_fs, "cycles_used": count})
+    got.update(inloop.analyse(folder, tab["t"]))
+    return got
+
+
+def run_model(corner, tab, vin, nfirst, ncyc):
+    """(model mean in FS, its wrong-side figure in V, its count, codes used) at DC input vin."""
+    sub = blocks.Corner(corner.header, corner.netlist, corner.temp, corner.vdd, corner.seed,
+                        corner.name, Path(corner.folder) / "blocks")
+    sub.folder.mkdir(parents=True, exist_ok=True)
+    p, _ = block_parameters(sub, tab)
+    rec = loop_record(p, tab, amp=0.0, bin=0, dc=vin, nsamp=ncyc - nfirst + 1, nwarm=nfirst - 1)
+    res, words, v2k = loopmodel.run_therm([rec], sub.folder, v2=True)
+    codes = res[0][0]
+    bits = np.array([[(w >> i) & 1 == 1 for i in range(15)] for w in words[0]])
+    v2 = v2k[0] * K * FS
+    largest, count = inloop.wrong_side(v2, bits, K * FS * np.asarray(tab["t"], float))
+    mean = float(np.mean(decode(codes, tab["L"])))
+    return mean, largest, count, len(set(codes.tolist())), p
+
+
+def main():
+    try:
+        corner = blocks.Corner.from_env()
+        params = deck_params(os.environ)
+        got = run_transistors(corner, params)
+        for name, value in got.items():
+            print(f"{name} = {value:.6g}")
+        if float(params.get("nover", 0)) > 0:
+            print("# an overload run (nover > 0): no DC input, so no model figures")
+            return 0
+        tab = table.load()
+        run = loopdc.run_values((Path(corner.folder) / "run.log").read_text(errors="replace"))
+        ncyc, nfirst = int(round(run["loop_ncyc"])), int(round(run["loop_first"]))
+        mean, largest, count, used, p = run_model(corner, tab, run["loop_vin"], nfirst, ncyc)
+    except (blocks.BlockError, loopdc.LoopError, inloop.InLoopError, RuntimeError, ValueError,
+            KeyError, OSError) as e:
+        print(f"error: loop bench: {e}", file=sys.stderr)
+        return 1
+    for name in ("ota1_gain_db", "ota2_gain_db", "c1", "c2", "g1", "g2", "thr_err_max_mv", "v2_cm_v"):
+        value, source = p[name]
+        print(f"model_{name} = {value:.6g}")
+        print(f"#   model_{name}: {source}")
+    print(f"model_mean_fs = {mean:.6g}")
+    print(f"model_gap_pct = {abs(mean - got['mean_fs']) * 100:.6g}")
+    print(f"model_wrong_side_mv = {largest * 1e3:.6g}")
+    print(f"model_wrong_side_count = {count}")
+    print(f"model_codes_used = {used}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

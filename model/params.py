@@ -1,0 +1,137 @@
+"""The loop model's parameters from the block simulations of one corner and sample
+(the model bench, benches/model.py, and the loop bench, benches/loop.py, share them).
+
+block_parameters(corner, tab) runs the block decks (model/blocks.py) and returns every
+parameter of model/adamod_loop.sv with its source, and the thermal noise terms; the
+equations are in benches/model.py's docstring.  loop_record() and uniform_record() make
+model records with them.
+"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "model"))
+import blocks  # noqa: E402
+import run as loopmodel  # noqa: E402
+from measure import thresholds  # noqa: E402
+
+K = 0.5
+FS = 1.0
+OSR = 32
+TCLK = 781.25e-9
+T_SETTLE = 0.45 * TCLK           # PHI2 less the gaps and the delayed phases' edges
+KB = 1.380649e-23
+B1, B2 = 0.5, 2.0                # sampling over integrating capacitance, INT1 and INT2
+CI1_CELLS, CI2_CELLS = 278, 139  # ip/int1.sp (XCIP), ip/int2.sp (XCIP)
+BINS = [61, 263]                 # 1.19 kHz and 5.14 kHz in a 2^16 record at 1.28 MHz
+AMPS_DB = list(range(-60, -19, 2))
+NSAMP, NWARM = 1 << 16, 256
+NSRCH = 8                        # decisions a slice: 16 mV / 2^7 = 0.125 mV at the last step
+# The architecture's noise budget (section Budgets), V^2 in band, for the printout.
+BUDGET = {"ktc_int1": 1.7e-10, "ota1_inband": 0.8e-10, "ota1_folded": 0.8e-10,
+          "int2_ktc": 0.3e-10, "qnoise_m60": 2.2e-10}
+
+
+def integrator(gain_db, ugb_mhz, b, ratio):
+    """(leak g, coefficient factor c) of a delaying SC integrator (module docstring)."""
+    a = 10 ** (gain_db / 20)
+    beta = 1 / (1 + b)
+    settle = 1 - math.exp(-2 * math.pi * ugb_mhz * 1e6 * beta * T_SETTLE)
+    g = (1 + 1 / a) / (1 + (1 + b) / a)
+    c = ratio * settle / (1 + (1 + b) / a)
+    return g, c
+
+
+def weights(fig, name):
+    c = np.array([fig[f"cel{i}_ff"] for i in range(15)])
+    if not np.all(c > 0):
+        raise blocks.BlockError(f"{name}: an element weight is not positive: {c}")
+    return c
+
+
+def block_parameters(corner, tab):
+    """Every parameter of the model at this corner and sample, from the block simulations."""
+    sim = blocks.simulate
+    o1, _ = sim("benches/ota1.sp", corner, "ota1",
+                need=("gain_db", "ugb_mhz", "noise_uvrms", "noise_white_nv"))
+    o2, _ = sim("benches/ota2.sp", corner, "ota2", need=("gain_db", "ugb_mhz", "out_cm_phi1_v"))
+    cel = [f"cel{i}_ff" for i in range(15)]
+    d1, _ = sim("benches/dac1.sp", corner, "dac1", need=cel + ["ctot_p_pf", "ctot_n_pf"])
+    d2, _ = sim("benches/dac2.sp", corner, "dac2", need=cel + ["ctot_p_pf", "ctot_n_pf"])
+    uc, _ = sim("benches/unitcap.sp", corner, "unitcap", need=("cu1_ff", "cu2_ff"))
+    v2cm = o2["out_cm_phi1_v"]
+    _, qdir = sim("benches/quant_mc.sp", corner, "quant",
+                  params={"v2cm_mc": f"{v2cm:.6g}", "nsrch": NSRCH})
+    qf = thresholds.analyse(qdir, tab["t"])
+    err_v = np.array([qf[f"thr{j}_err_mv"] for j in range(15)]) * 1e-3
+    c1 = weights(d1, "dac1")
+    c2 = weights(d2, "dac2")
+    # INT1's input and DAC charge over Ci1, against the table's 1/2 (c_i holds both sides).
+    r1 = (c1.sum() / 2) / (CI1_CELLS * uc["cu1_ff"]) / B1
+    r2 = (c2.sum() / 2) / (CI2_CELLS * uc["cu2_ff"]) / 1.0
+    g1, k1 = integrator(o1["gain_db"], o1["ugb_mhz"], B1, r1)
+    g2, k2 = integrator(o2["gain_db"], o2["ugb_mhz"], B2, r2)
+    temp_k = corner.temp + 273.15
+    ctot1 = (d1["ctot_p_pf"] + d1["ctot_n_pf"]) / 2 * 1e-12
+    ctot2 = (d2["ctot_p_pf"] + d2["ctot_n_pf"]) / 2 * 1e-12
+    s_w = (o1["noise_white_nv"] * 1e-9) ** 2
+    noise = {
+        "ktc_int1": 4 * KB * temp_k / (ctot1 * OSR),
+        "ota1_inband": (o1["noise_uvrms"] * 1e-6) ** 2,
+        "ota1_folded": s_w * (math.pi / 2) * (1 / (1 + B1)) * o1["ugb_mhz"] * 1e6 / OSR,
+        "int2_ktc": 4 * KB * temp_k * 2 / (ctot2 * OSR) * (math.pi / OSR) ** 2 / 3,
+    }
+    p = {
+        "ota1_gain_db": (o1["gain_db"], "schematic: benches/ota1.sp gain_db (AC)"),
+        "ota1_ugb_mhz": (o1["ugb_mhz"], "schematic: benches/ota1.sp ugb_mhz (AC)"),
+        "ota1_noise_uvrms": (o1["noise_uvrms"], "schematic: benches/ota1.sp noise_uvrms, a .noise estimate (no periodic noise analysis)"),
+        "ota1_noise_white_nv": (o1["noise_white_nv"], "schematic: benches/ota1.sp noise_white_nv, a .noise estimate"),
+        "ota2_gain_db": (o2["gain_db"], "schematic: benches/ota2.sp gain_db (AC)"),
+        "ota2_ugb_mhz": (o2["ugb_mhz"], "schematic: benches/ota2.sp ugb_mhz (AC)"),
+        "v2_cm_v": (v2cm, "schematic: benches/ota2.sp out_cm_phi1_v (transient)"),
+        "dac1_ctot_pf": (ctot1 * 1e12, "extracted: benches/dac1.sp ctot_p_pf, ctot_n_pf (AC)"),
+        "dac2_ctot_pf": (ctot2 * 1e12, "schematic: benches/dac2.sp ctot_p_pf, ctot_n_pf (AC)"),
+        "cu1_ff": (uc["cu1_ff"], "schematic: benches/unitcap.sp (Ci1 = 278 cells)"),
+        "cu2_ff": (uc["cu2_ff"], "schematic: benches/unitcap.sp (Ci2 = 139 cells)"),
+        "ratio1": (r1, "extracted over schematic: (sum c_i / 2) / (278 cu1) / (1/2)"),
+        "ratio2": (r2, "schematic: (sum c_i / 2) / (139 cu2)"),
+        "g1": (g1, "model: leak of INT1 from ota1_gain_db"),
+        "c1": (k1, "model: INT1's coefficient factor from ratio1, ota1_gain_db, ota1_ugb_mhz"),
+        "g2": (g2, "model: leak of INT2 from ota2_gain_db"),
+        "c2": (k2, "model: INT2's coefficient factor from ratio2, ota2_gain_db, ota2_ugb_mhz"),
+        "thr_err_max_mv": (float(np.max(np.abs(err_v))) * 1e3,
+                           f"extracted ladder, schematic slices: benches/quant_mc.sp bisection, {NSRCH} decisions a slice, V2 common mode v2_cm_v"),
+    }
+    for j in range(15):
+        p[f"thr{j}_err_mv"] = (err_v[j] * 1e3, "as thr_err_max_mv")
+    for j in range(15):
+        p[f"w1_{j}"] = (c1[j] / c1.sum(), "extracted: benches/dac1.sp cel_ff (AC)")
+    for j in range(15):
+        p[f"w2_{j}"] = (c2[j] / c2.sum(), "schematic: benches/dac2.sp cel_ff (AC)")
+    for name, v in noise.items():
+        p[f"{name}_v2"] = (v, "model from the figures above (module docstring)")
+    return p, noise
+
+
+def loop_record(p, tab, **kw):
+    """A model record with this corner's block parameters."""
+    t = list(np.asarray(tab["t"], float) + np.array([p[f"thr{j}_err_mv"][0] for j in range(15)]) * 1e-3 / (K * FS))
+    w1 = [p[f"w1_{j}"][0] for j in range(15)]
+    w2 = [p[f"w2_{j}"][0] for j in range(15)]
+    return loopmodel.Record(t=t, w1=w1, w2=w2, g1=p["g1"][0], g2=p["g2"][0], c1=p["c1"][0],
+                            c2=p["c2"][0], k=K, **kw)
+
+
+def uniform_record(p, **kw):
+    """Uniform 4-bit levels, same FS, midpoint thresholds moved by the same errors."""
+    lev = [(2 * j - 15) / 15 for j in range(16)]
+    t = [(lev[j] + lev[j + 1]) / 2 + p[f"thr{j}_err_mv"][0] * 1e-3 / (K * FS) for j in range(15)]
+    return loopmodel.Record(t=t, w1=[1 / 15] * 15, k=K, g1=p["g1"][0], g2=p["g2"][0],
+                            c1=p["c1"][0], c2=p["c2"][0], **kw)
+
+

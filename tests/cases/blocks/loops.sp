@@ -1,0 +1,3 @@
+ADAMOD test deck for model/blocks.py: includes itself, which must fail
+.include loops.sp
+.end
