@@ -124,6 +124,23 @@ let pin = -(v(vdda)*i(VDDA) + v(vddd)*i(VDDD) + v(vrefp)*i(VRP) + v(vrefn)*i(VRN
 meas tran pavg avg pin from=$&t21 to=$&tstop
 let power_uw = pavg*1e6
 print power_uw
+* The same power pin by pin (the datasheet's breakdown), over the same cycles.
+let p_vdda = -v(vdda)*i(VDDA)
+let p_vddd = -v(vddd)*i(VDDD)
+let p_vrefp = -v(vrefp)*i(VRP)
+let p_vrefn = -v(vrefn)*i(VRN)
+let p_vcm = -v(vcm)*i(VCMS)
+meas tran pa_vdda avg p_vdda from=$&t21 to=$&tstop
+meas tran pa_vddd avg p_vddd from=$&t21 to=$&tstop
+meas tran pa_vrefp avg p_vrefp from=$&t21 to=$&tstop
+meas tran pa_vrefn avg p_vrefn from=$&t21 to=$&tstop
+meas tran pa_vcm avg p_vcm from=$&t21 to=$&tstop
+let power_vdda_uw = pa_vdda*1e6
+let power_vddd_uw = pa_vddd*1e6
+let power_vrefp_uw = pa_vrefp*1e6
+let power_vrefn_uw = pa_vrefn*1e6
+let power_vcm_uw = pa_vcm*1e6
+print power_vdda_uw power_vddd_uw power_vrefp_uw power_vrefn_uw power_vcm_uw
 * Each OTA's output common mode, mid-PHI2 of cycle 20.
 let v1cm = (v(xdut.v1p) + v(xdut.v1n))/2
 let v2cm = (v(xdut.v2p) + v(xdut.v2n))/2

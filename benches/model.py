@@ -38,6 +38,7 @@ with its source; every figure comes from the model.  A failed simulation, a miss
 or a failed model run exits 1.
 """
 
+import json
 import math
 import sys
 from pathlib import Path
@@ -54,7 +55,7 @@ import blocks  # noqa: E402
 from params import (AMPS_DB, BINS, BUDGET, FS, K, NSAMP, NWARM, OSR, block_parameters,  # noqa: E402
                     loop_record, uniform_record)
 from measure import thresholds  # noqa: E402
-from measure.spectrum import analyse, decode  # noqa: E402
+from measure.spectrum import analyse, decode, psd  # noqa: E402
 
 
 def say(name, value, source):
@@ -67,6 +68,43 @@ def amp(db):
     return 10 ** (db / 20)
 
 
+CURVE_DB = list(range(-90, 1, 6))      # the datasheet's SNDR and SNR against input level
+
+
+def records(p, tab, sigma, seed, curves):
+    """The model's records by group: (name, levels that decode it, records)."""
+    base = dict(nsamp=NSAMP, nwarm=NWARM)
+    uni_levels = [(2 * j - 15) / 15 for j in range(16)]
+    groups = [
+        ("qnoise", tab["L"], [loop_record(p, tab, amp=amp(db), bin=b, seed=1, **base)
+                              for b in BINS for db in AMPS_DB]),
+        ("uniform", uni_levels, [uniform_record(p, amp=amp(db), bin=b, seed=1, **base)
+                                 for b in BINS for db in AMPS_DB]),
+        ("dr", tab["L"], [loop_record(p, tab, amp=amp(-60), bin=b, seed=100 + seed, sigma=sigma, **base)
+                          for b in BINS]),
+        ("sndr", tab["L"], [loop_record(p, tab, amp=amp(-3), bin=b, seed=200 + seed, sigma=sigma, **base)
+                            for b in BINS]),
+    ]
+    if curves:
+        groups.append(("curve", tab["L"], [loop_record(p, tab, amp=amp(db), bin=BINS[0], seed=300 + i,
+                                                       sigma=sigma, **base) for i, db in enumerate(CURVE_DB)]))
+        groups.append(("curve_uniform", uni_levels, [uniform_record(p, amp=amp(db), bin=BINS[0], seed=300 + i,
+                                                                    sigma=sigma, **base)
+                                                     for i, db in enumerate(CURVE_DB)]))
+    return groups
+
+
+def write_curves(folder, got, codes):
+    """curves.json for the datasheet's plots (docs/gen_plots.py): SNDR and SNR against level,
+    drawn and uniform levels, and the spectra of the -60 and -3 dBFS records (first bin)."""
+    out = {"level_dbfs": CURVE_DB, "bin": BINS[0], "nsamp": NSAMP, "fs_hz": 1.28e6}
+    for name in ("curve", "curve_uniform"):
+        out[name] = {"sndr_db": [f["sndr_db"] for f in got[name]], "snr_db": [f["snr_db"] for f in got[name]]}
+    for name, (c, levels) in codes.items():
+        out[f"spectrum_{name}"] = [round(10 * math.log10(max(x, 1e-30) / 0.5), 2) for x in psd(decode(c, levels))]
+    (Path(folder) / "curves.json").write_text(json.dumps(out))
+
+
 def main():
     try:
         corner = blocks.Corner.from_env()
@@ -75,34 +113,29 @@ def main():
         p, noise = block_parameters(corner, tab)
         thermal = sum(noise.values())
         sigma = math.sqrt(thermal * OSR) / FS
-        base = dict(nsamp=NSAMP, nwarm=NWARM)
-        recs = []
-        for b in BINS:                                   # qnoise: drawn, then uniform
-            for db in AMPS_DB:
-                recs.append(loop_record(p, tab, amp=amp(db), bin=b, seed=1, **base))
-        for b in BINS:
-            for db in AMPS_DB:
-                recs.append(uniform_record(p, amp=amp(db), bin=b, seed=1, **base))
-        for b in BINS:                                   # dr and sndr, with thermal noise
-            recs.append(loop_record(p, tab, amp=amp(-60), bin=b, seed=100 + seed, sigma=sigma, **base))
-        for b in BINS:
-            recs.append(loop_record(p, tab, amp=amp(-3), bin=b, seed=200 + seed, sigma=sigma, **base))
-        results = loopmodel.run(recs, procs=1)
+        groups = records(p, tab, sigma, seed, curves=not corner.seed)
+        flat = [r for _, _, recs in groups for r in recs]
+        results = loopmodel.run(flat, procs=1)
+        got, codes, i = {}, {}, 0
+        for name, levels, recs in groups:
+            res = results[i:i + len(recs)]
+            got[name] = [analyse(decode(c, levels), r.bin) for r, (c, _) in zip(recs, res)]
+            if name in ("dr", "sndr"):
+                codes[{"dr": "m60", "sndr": "m3"}[name]] = (res[0][0], levels)
+            if name == "sndr":
+                peak = max(pk for _, pk in res)
+            i += len(recs)
+        if not corner.seed:
+            write_curves(corner.folder, got, codes)
     except (blocks.BlockError, thresholds.QuantError, RuntimeError, ValueError, KeyError, OSError) as e:
         print(f"error: model bench: {e}", file=sys.stderr)
         return 1
-    n = len(AMPS_DB) * len(BINS)
-    uni_levels = [(2 * j - 15) / 15 for j in range(16)]
-    drawn = [analyse(decode(c, tab["L"]), r.bin) for r, (c, _) in zip(recs[:n], results[:n])]
-    uni = [analyse(decode(c, uni_levels), r.bin) for r, (c, _) in zip(recs[n:2 * n], results[n:2 * n])]
-    dr = [analyse(decode(c, tab["L"]), r.bin) for r, (c, _) in zip(recs[2 * n:2 * n + 2], results[2 * n:2 * n + 2])]
-    sn = [analyse(decode(c, tab["L"]), r.bin) for r, (c, _) in zip(recs[2 * n + 2:], results[2 * n + 2:])]
-    gain = np.array([10 * math.log10(u["noise"] / d["noise"]) for u, d in zip(uni, drawn)])
+    gain = np.array([10 * math.log10(u["noise"] / d["noise"]) for u, d in zip(got["uniform"], got["qnoise"])])
     worst = int(np.argmin(gain))
     print(f"# model bench at {corner.name}, seed {corner.seed or 'none (nominal)'}")
     for name, (value, source) in p.items():
         say(name, value, source)
-    q60 = max(d["noise"] for d, r in zip(drawn, recs) if abs(r.amp - amp(-60)) < 1e-12) * FS ** 2
+    q60 = max(f["noise"] for f, db in zip(got["qnoise"], AMPS_DB * len(BINS)) if db == -60) * FS ** 2
     print("# noise budget, input-referred in 20 Hz-20 kHz (V^2): model figure / architecture budget")
     for name, v in list(noise.items()) + [("qnoise_m60", q60)]:
         print(f"#   {name:12s} {v:.3g} / {BUDGET[name]:.3g}")
@@ -112,9 +145,11 @@ def main():
     say("qnoise_gain_db", float(gain[worst]),
         f"model: least of {gain.size} records, at {AMPS_DB[worst % len(AMPS_DB)]} dBFS, bin {BINS[worst // len(AMPS_DB)]}")
     say("qnoise_median_db", float(np.median(gain)), "model: median of the same records")
-    say("dr_db", 60 + min(f["snr_db"] for f in dr), "model: 60 dB + the least SNR of a -60 dBFS tone at two bins, thermal noise included")
-    say("sndr_db", min(f["sndr_db"] for f in sn), "model: the least SNDR of a -3 dBFS tone at two bins, thermal noise included")
-    say("peak_v2k", max(pk for _, pk in results[2 * n + 2:]), "model: largest |V2/k| of the -3 dBFS records")
+    say("dr_db", 60 + min(f["snr_db"] for f in got["dr"]),
+        "model: 60 dB + the least SNR of a -60 dBFS tone at two bins, thermal noise included")
+    say("sndr_db", min(f["sndr_db"] for f in got["sndr"]),
+        "model: the least SNDR of a -3 dBFS tone at two bins, thermal noise included")
+    say("peak_v2k", peak, "model: largest |V2/k| of the -3 dBFS records")
     return 0
 
 

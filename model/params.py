@@ -26,8 +26,7 @@ OSR = 32
 TCLK = 781.25e-9
 T_SETTLE = 0.45 * TCLK           # PHI2 less the gaps and the delayed phases' edges
 KB = 1.380649e-23
-B1, B2 = 0.5, 2.0                # sampling over integrating capacitance, INT1 and INT2
-CI1_CELLS, CI2_CELLS = 278, 139  # ip/int1.sp (XCIP), ip/int2.sp (XCIP)
+INT1, INT2 = ROOT / "ip" / "int1.sp", ROOT / "ip" / "int2.sp"
 BINS = [61, 263]                 # 1.19 kHz and 5.14 kHz in a 2^16 record at 1.28 MHz
 AMPS_DB = list(range(-60, -19, 2))
 NSAMP, NWARM = 1 << 16, 256
@@ -35,6 +34,17 @@ NSRCH = 8                        # decisions a slice: 16 mV / 2^7 = 0.125 mV at 
 # The architecture's noise budget (section Budgets), V^2 in band, for the printout.
 BUDGET = {"ktc_int1": 1.7e-10, "ota1_inband": 0.8e-10, "ota1_folded": 0.8e-10,
           "int2_ktc": 0.3e-10, "qnoise_m60": 2.2e-10}
+
+
+def cells(path, name):
+    """The unit-cell count (m) of instance name in a parent's netlist (ip/int1.sp: XCIP)."""
+    import re
+    for line in Path(path).read_text().splitlines():
+        if line.split()[:1] == [name]:
+            m = re.search(r"\bm=(\d+)", line)
+            if m:
+                return int(m.group(1))
+    raise blocks.BlockError(f"{path}: no instance {name} with m=N")
 
 
 def integrator(gain_db, ugb_mhz, b, ratio):
@@ -71,11 +81,15 @@ def block_parameters(corner, tab):
     err_v = np.array([qf[f"thr{j}_err_mv"] for j in range(15)]) * 1e-3
     c1 = weights(d1, "dac1")
     c2 = weights(d2, "dac2")
-    # INT1's input and DAC charge over Ci1, against the table's 1/2 (c_i holds both sides).
-    r1 = (c1.sum() / 2) / (CI1_CELLS * uc["cu1_ff"]) / B1
-    r2 = (c2.sum() / 2) / (CI2_CELLS * uc["cu2_ff"]) / 1.0
-    g1, k1 = integrator(o1["gain_db"], o1["ugb_mhz"], B1, r1)
-    g2, k2 = integrator(o2["gain_db"], o2["ugb_mhz"], B2, r2)
+    ci1, ci2, cs2 = cells(INT1, "XCIP"), cells(INT2, "XCIP"), cells(INT2, "XCSP")
+    # Each integrator's DAC charge over its Ci (c_i holds both sides), against the table's
+    # 1/2 (INT1) and 2k = 1 (INT2); b: the sampling capacitance on the summing node over Ci.
+    r1 = (c1.sum() / 2) / (ci1 * uc["cu1_ff"]) / 0.5
+    r2 = (c2.sum() / 2) / (ci2 * uc["cu2_ff"]) / (2 * K)
+    b1 = tab["N"] / ci1
+    b2 = (tab["N"] + cs2) / ci2
+    g1, k1 = integrator(o1["gain_db"], o1["ugb_mhz"], b1, r1)
+    g2, k2 = integrator(o2["gain_db"], o2["ugb_mhz"], b2, r2)
     temp_k = corner.temp + 273.15
     ctot1 = (d1["ctot_p_pf"] + d1["ctot_n_pf"]) / 2 * 1e-12
     ctot2 = (d2["ctot_p_pf"] + d2["ctot_n_pf"]) / 2 * 1e-12
@@ -83,7 +97,7 @@ def block_parameters(corner, tab):
     noise = {
         "ktc_int1": 4 * KB * temp_k / (ctot1 * OSR),
         "ota1_inband": (o1["noise_uvrms"] * 1e-6) ** 2,
-        "ota1_folded": s_w * (math.pi / 2) * (1 / (1 + B1)) * o1["ugb_mhz"] * 1e6 / OSR,
+        "ota1_folded": s_w * (math.pi / 2) * (1 / (1 + b1)) * o1["ugb_mhz"] * 1e6 / OSR,
         "int2_ktc": 4 * KB * temp_k * 2 / (ctot2 * OSR) * (math.pi / OSR) ** 2 / 3,
     }
     p = {
@@ -96,10 +110,13 @@ def block_parameters(corner, tab):
         "v2_cm_v": (v2cm, "schematic: benches/ota2.sp out_cm_phi1_v (transient)"),
         "dac1_ctot_pf": (ctot1 * 1e12, "extracted: benches/dac1.sp ctot_p_pf, ctot_n_pf (AC)"),
         "dac2_ctot_pf": (ctot2 * 1e12, "schematic: benches/dac2.sp ctot_p_pf, ctot_n_pf (AC)"),
-        "cu1_ff": (uc["cu1_ff"], "schematic: benches/unitcap.sp (Ci1 = 278 cells)"),
-        "cu2_ff": (uc["cu2_ff"], "schematic: benches/unitcap.sp (Ci2 = 139 cells)"),
-        "ratio1": (r1, "extracted over schematic: (sum c_i / 2) / (278 cu1) / (1/2)"),
-        "ratio2": (r2, "schematic: (sum c_i / 2) / (139 cu2)"),
+        "cu1_ff": (uc["cu1_ff"], "schematic: benches/unitcap.sp"),
+        "cu2_ff": (uc["cu2_ff"], "schematic: benches/unitcap.sp"),
+        "ci1_cells": (ci1, "schematic: ip/int1.sp XCIP m"),
+        "ci2_cells": (ci2, "schematic: ip/int2.sp XCIP m"),
+        "cs2_cells": (cs2, "schematic: ip/int2.sp XCSP m"),
+        "ratio1": (r1, "extracted over schematic: (sum c_i / 2) / (ci1_cells cu1) / (1/2)"),
+        "ratio2": (r2, "schematic: (sum c_i / 2) / (ci2_cells cu2) / 2k"),
         "g1": (g1, "model: leak of INT1 from ota1_gain_db"),
         "c1": (k1, "model: INT1's coefficient factor from ratio1, ota1_gain_db, ota1_ugb_mhz"),
         "g2": (g2, "model: leak of INT2 from ota2_gain_db"),

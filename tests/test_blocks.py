@@ -94,3 +94,14 @@ def test_integrator_leak_and_coefficient():
     # slow settling: 1 MHz with beta 2/3 over 0.45 T leaves exp(-2 pi 1e6 (2/3) 351.6e-9)
     _, c4 = params.integrator(200.0, 1.0, 0.5, 1.0)
     assert c4 == pytest.approx(1 - 2.718281828 ** (-2 * 3.14159265 * 1e6 * (2 / 3) * 0.45 * 781.25e-9), rel=1e-6)
+
+
+def test_cells_reads_an_instance_count(tmp_path):
+    assert params.cells(params.INT1, "XCIP") == 278
+    assert params.cells(params.INT2, "XCSP") == 139
+    f = tmp_path / "x.sp"
+    f.write_text("XCIPX a b cap m=5\nXCIP a b cap w=1\n")
+    with pytest.raises(blocks.BlockError):
+        params.cells(f, "XCIP")          # no m= on the named instance
+    with pytest.raises(blocks.BlockError):
+        params.cells(f, "XCSP")
