@@ -8,6 +8,10 @@
 #                              (layout/plot_layout.py, KLayout's Python module)
 #   make test                  pytest of the project's measurement and generator code
 #   make sim BENCH=ota1 CORNER=tt   one bench at one corner (signoff sim)
+#   make logic                 the decoder's self-checking bench and reset test in Icarus
+#                              (benches/logic/run.py; run folder build/logic)
+#   make flow                  the decoder through the stock OpenROAD flow (flow/run.sh; run
+#                              folder build/flow)
 #   make signoff               the whole sign-off run (signoff run), as CI runs it
 #   make crossings             outside CI: the loop at the crossings of process, supply and
 #                              temperature that CI's corners leave out, and an overload run;
@@ -27,7 +31,7 @@ COSIM := build/rtl/adamod_dec_cosim.vvp
 LADDER_GDS := build/layout/ladder.gds
 DAC1_GDS := build/layout/dac1_array.gds
 
-.PHONY: all build levels cosim layout layout-png test sim signoff crossings clean
+.PHONY: all build levels cosim layout layout-png test sim logic flow signoff crossings clean
 
 all: build
 
@@ -76,6 +80,12 @@ test:
 
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+logic:
+	$(PYTHON) benches/logic/run.py --workdir build/logic
+
+flow:
+	bash flow/run.sh
 
 signoff: build
 	signoff run $(CONFIG)

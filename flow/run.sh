@@ -10,7 +10,8 @@
 # Run folder: $SIGNOFF_DIR when signoff runs it, else build/flow (emptied first).  A failed
 # flow step, or a report that is missing or unreadable, fails the script.
 #
-# Usage: flow/run.sh            (from anywhere; FLOW_HOME and PDK_ROOT from the environment)
+# Usage: flow/run.sh     (from anywhere; FLOW_HOME and PDK_ROOT from the environment, default
+#                        /opt/orfs/flow and /opt/pdk; FLOW_CORES threads, default 1)
 set -euo pipefail
 ROOT="$(cd "$(dirname "$0")/.." && pwd)"
 FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"

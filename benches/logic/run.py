@@ -1,15 +1,17 @@
 """The decoder's command bench (signoff bench `logic`): the self-checking bench and the
 reset test of rtl/adamod_dec.sv, both in Icarus.
 
-The benches live beside the loop model's inputs (benches/, with the decks) and not under
-rtl/, which holds only what is synthesised; this script is the command that signoff runs.
+The two Icarus benches sit in benches/logic/, with the project's other benches, and not
+under rtl/, which holds only what the flow synthesises; this script is the command that
+signoff runs.
 
 Stimulus, generated each run with fixed seeds (written to the run folder, $SIGNOFF_DIR, or
 build/logic by hand):
   - the real-number loop model's thermometer words (model/adamod_loop.sv through
-    model.run.run_therm): four records of 4096 samples, sines and a DC level, each with
-    comparator offsets of sigma 0.04 (V2/k units) that break the thresholds' order, so
-    that the words hold real bubbles; fewer than MIN_MODEL_BUBBLES of them fails the run;
+    model.run.run_therm): four records of 4096 samples (three sines and a DC level, with
+    white input noise of 0.002 FS), each with comparator offsets of sigma 0.04 (V2/k
+    units) that break the thresholds' order, so that the words hold real bubbles; fewer
+    than MIN_MODEL_BUBBLES words with bubbles fails the run;
   - hand-written words: every clean thermometer code, a lone 0 at every place among 1s, a
     lone 1 at every place among 0s, two bubbles, alternating bits, all zeros and all ones;
   - every one of the 2^15 words, in a fixed shuffled order;

@@ -101,6 +101,54 @@ operating point, mean + 3 sigma of 30 mismatch draws: 0.619 mV at tt, ss_cold an
 holds it (ladder, quant, quant_mc, loop) simulate the extraction; the comparator bench
 takes its two taps from sources through the ladder's resistance instead.
 
+## Logic: the decoder's bench, reset test and flow
+
+The decoder, rtl/adamod_dec.sv, takes the thermometer code on CLK's fall, corrects bubbles
+by counting ones and looks the count up in the 16-entry table of N L_j.  Two command benches
+judge it, with no analog corner (their rows sit at tt):
+
+- `logic` (benches/logic/run.py, `make logic`): the self-checking bench
+  (benches/logic/adamod_dec_tb.sv) and the reset test (benches/logic/adamod_dec_reset_tb.sv),
+  both in Icarus.  The stimulus is made each run with fixed seeds: 16384 thermometer words of
+  the real-number loop model (four records with comparator offsets of sigma 0.04 V2/k that
+  break the thresholds' order: 713 words with bubbles), hand-written bubbles (a lone 0 at
+  every place among 1s, a lone 1 among 0s, all zeros, all ones), every one of the 2^15
+  words, and resets.  Each cycle's code and y are checked twice (before CLK's fall: the
+  previous value; after it: the new one) against an expectation computed in Python from
+  design/levels/levels.json alone.  `failures` (row logic_bench) counts the mismatches and
+  the cycles not checked.  The reset test starts with clk, rst_n and the code unknown, pulls
+  rst_n low before the clock's first edge, runs the clock with the code unknown, releases the
+  reset, resets again in mid-run with the code unknown, and counts every x or z output bit,
+  eight samples a cycle from the first reset on (`unknown_outputs`, row logic_reset).
+- `flow` (flow/run.sh, flow/config.mk, flow/constraint.sdc, `make flow`): the stock
+  OpenROAD-flow-scripts flow on sky130hd, from the RTL to the routed and extracted block,
+  run in the run folder ($SIGNOFF_DIR, or build/flow), at corners slow (ss, 1.60 V, -40 C)
+  and fast (ff, 1.95 V, -40 C), both past the specification's supply and temperature
+  ranges, with set_timing_derate 0.95 / 1.05 on every delay.  The clock is CLK at 781.25 ns;
+  the code is taken as settled 320 ns after CLK rises (the comparators' 300 ns budget and
+  20 ns for the phases) and the outputs leave 20% of the period to the next stage.
+  flow/reports.py reads the flow's reports: `violations` (detailed-routing DRC plus
+  antenna), `setup_slack_ns` and `hold_slack_ns` (worst over both corners).
+- The planted fault tests/faults/logic_highest_one.patch turns the count into a transition
+  encoder that takes the highest 1; signoff's fault run expects logic_bench to fail.
+
+`signoff sim signoff/adamod.toml logic` and `signoff sim signoff/adamod.toml flow`
+(2026-12-23, RTL and the routed block of that run):
+
+| figure | value | row |
+|---|---|---|
+| logic.failures | 0 of 98786 checks in 49393 cycles | logic_bench (<= 0), met |
+| logic.unknown_outputs | 0 in 20053 samples of 2507 cycles | logic_reset (<= 0), met |
+| flow.violations | 0 (DRC 0, antenna 0) | flow_violations (<= 0), met |
+| flow.setup_slack_ns | 60.72 (corner slow, therm to y) | flow_setup_slack (>= 0), met |
+| flow.hold_slack_ns | 0.56 (corner fast, y's register to its output) | flow_hold_slack (>= 0), met |
+
+The bench took 5 s and the flow 111 s (one thread).  On the same routed block with both
+corners loaded, OpenSTA gave setup 60.72 / 68.26 ns and hold 2.01 / 0.56 ns at slow / fast,
+and 61.26 / 68.40 and 2.13 / 0.61 ns without the derate (a check by hand, not a bench).
+With the fault patch applied to a copy, the same `signoff sim ... logic` printed
+failures = 67358 (1425 of them on the model's words, 430 on the hand-written ones).
+
 ## Results
 
 The table is made from one whole `signoff run signoff/adamod.toml` by docs/gen_results.py
@@ -177,6 +225,9 @@ Time of each bench in that run (one ngspice thread a run, so the sum over its ru
 - For the drawn blocks (the ladder and the first DAC's array): Magic 8.3 (with the kit's
   sky130A device generators) draws and extracts, Netgen matches, KLayout runs the kit's DRC
   deck; KLayout's Python module plots.
+- For the decoder's flow: OpenROAD-flow-scripts at $FLOW_HOME (/opt/orfs/flow) with OpenROAD,
+  Yosys (its slang front end reads the SystemVerilog) and KLayout (the flow's GDS), and
+  /usr/bin/time, which the flow's steps call.
 
 ## Build, test, simulate
 
@@ -186,6 +237,8 @@ Time of each bench in that run (one ngspice thread a run, so the sum over its ru
     make layout-png                 # docs/ladder.png and docs/dac1_array.png from the GDS
     make test                       # the test command: pytest of the measurement and generator code
     make sim BENCH=ota1 CORNER=tt   # one bench at one corner (signoff sim)
+    make logic                      # the decoder's bench and reset test in Icarus (build/logic)
+    make flow                       # the decoder through the OpenROAD flow (build/flow)
     make signoff                    # the whole sign-off run, as CI runs it
     make crossings CORES=6          # outside CI: the loop at the 12 crossings that CI's corners
                                     # leave out, and an overload run; writes docs/crossings.md
@@ -217,7 +270,8 @@ for want of a row; `signoff sim signoff/adamod.toml int2_step --corner tt,ss_col
 | ip/ | one block a file: hand-written SPICE subcircuits (leaf cells and the parents int1, int2, quant, adamod) |
 | design/levels/ | the level table and its generators (DAC arrays, ladder, look-up table), and the levels study |
 | rtl/ | adamod_dec.sv, the decoder, and its generated look-up table |
-| benches/ | plain ngspice decks, one a bench; benches/cosim/ wraps the decoder for d_cosim |
+| flow/ | the decoder's OpenROAD flow: run.sh, config.mk, constraint.sdc, and reports.py, the reader of its reports |
+| benches/ | plain ngspice decks, one a bench; benches/cosim/ wraps the decoder for d_cosim; benches/logic/ holds the decoder's Icarus benches and their command |
 | layout/ | Magic scripts of the drawn blocks: dac1_array.tcl (the first DAC's array: common centroid, dummy ring, shielded trunks; placement.py checks its placement) and ladder.tcl (the reference ladder, mirrored halves); plot_layout.py draws a GDS to a PNG |
 | measure/ | post scripts of the benches (loop error, the loop's wrong-side decisions, the quantizer's thresholds, start-up settling, spectra), with tests in tests/ |
 | model/ | the real-number SystemVerilog loop and its runner |

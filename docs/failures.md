@@ -321,3 +321,22 @@ Each entry names what was seen, in which run, the cause found and the fix made.
   5 ns still left single bits 4 to 7 mV on the wrong side.  The in-loop check judges every
   decision of the sign-off runs.  The quant benches, which have no XSPICE instance, run at
   reltol 1e-4 (a search at 1e-3 ended 16 mV from every threshold).
+
+## The decoder's flow stopped in synthesis
+- Seen: flow/run.sh (the stock OpenROAD flow, sky130hd) stopped in its first Yosys step
+  with "rtl/adamod_dec.sv:29: ERROR: syntax error, unexpected TOK_ID".
+- Cause: the flow reads its sources with Yosys's Verilog-2005 front end by default, which
+  does not take the decoder's SystemVerilog (`for (int i = 0; ...)` in the ones count).
+- Fix: SYNTH_HDL_FRONTEND = slang in flow/config.mk (the slang front end is built into this
+  Yosys); the RTL is unchanged.
+
+## The first reset test did not see a register without reset
+- Seen: with the decoder's y register stripped of its reset (a copy made by hand to test the
+  reset test), the reset test still printed unknown_outputs = 0.
+- Cause: the test ran the clock for two cycles with rst_n and the code unknown before
+  pulling rst_n low.  In RTL simulation an unknown code reaches the look-up table's case
+  statement, which matches no entry and gives its default, 0: y became a known 0 before the
+  reset, and the missing reset never showed.
+- Fix: the test pulls rst_n low while the clock is still unknown, before its first edge, and
+  then runs the clock with the code unknown.  The copy without y's reset then printed
+  unknown_outputs = 297; the decoder as it is prints 0.
