@@ -115,7 +115,7 @@ def main():
         sigma = math.sqrt(thermal * OSR) / FS
         groups = records(p, tab, sigma, seed, curves=not corner.seed)
         flat = [r for _, _, recs in groups for r in recs]
-        results = loopmodel.run(flat, procs=1)
+        results = loopmodel.run(flat, procs=1, workdir=corner.folder)
         got, codes, i = {}, {}, 0
         for name, levels, recs in groups:
             res = results[i:i + len(recs)]

@@ -57,9 +57,13 @@ class Record:
         return " ".join(str(x) for x in head + body)
 
 
-def compile_model():
-    BUILD.mkdir(parents=True, exist_ok=True)
-    vvp = BUILD / "adamod_loop.vvp"
+def compile_model(dest=None):
+    """The compiled model: dest/adamod_loop.vvp, compiled there (a run folder of its own, so
+    that parallel runs never share one file), or build/model's, recompiled when older than
+    the source."""
+    folder = BUILD if dest is None else Path(dest)
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = folder / "adamod_loop.vvp"
     if not vvp.exists() or vvp.stat().st_mtime < SOURCE.stat().st_mtime:
         subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(SOURCE)], check=True)
     return vvp
@@ -97,8 +101,8 @@ def run_therm(records, workdir, v2=False):
     (model.txt, codes.txt, therm.txt, v2.txt)."""
     if not records:
         raise ValueError("run_therm: no records")
-    vvp = compile_model()
     workdir = Path(workdir)
+    vvp = compile_model(workdir)
     params, out, therm = workdir / "model.txt", workdir / "codes.txt", workdir / "therm.txt"
     params.write_text(f"{len(records)}\n" + "\n".join(r.line() for r in records) + "\n")
     cmd = ["vvp", "-n", str(vvp), f"+params={params}", f"+out={out}", f"+therm={therm}"]
@@ -122,19 +126,20 @@ def run_therm(records, workdir, v2=False):
     return got, words, v2k
 
 
-def run(records, procs=3):
-    """Codes and peak |V2/k| of each record, by at most procs parallel vvp runs."""
+def run(records, procs=3, workdir=None):
+    """Codes and peak |V2/k| of each record, by at most procs parallel vvp runs (the model
+    compiled into workdir, when given)."""
     if not records:
         raise ValueError("run: no records")
-    compile_model()
+    vvp = compile_model(workdir)
     procs = max(1, min(procs, 3, len(records)))
     chunks = [records[i::procs] for i in range(procs)]
-    with tempfile.TemporaryDirectory(dir=BUILD) as tmp:
+    with tempfile.TemporaryDirectory(dir=vvp.parent) as tmp:
         running = []
         for c, chunk in enumerate(chunks):
             params, out = Path(tmp) / f"p{c}.txt", Path(tmp) / f"o{c}.txt"
             params.write_text(f"{len(chunk)}\n" + "\n".join(r.line() for r in chunk) + "\n")
-            cmd = ["vvp", "-n", str(BUILD / "adamod_loop.vvp"), f"+params={params}", f"+out={out}"]
+            cmd = ["vvp", "-n", str(vvp), f"+params={params}", f"+out={out}"]
             running.append((subprocess.Popen(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                              text=True), out, len(chunk)))
         results = []
