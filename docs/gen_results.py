@@ -87,14 +87,85 @@ def limit_text(row):
 
 
 def run_minutes(spec_folder):
-    """{bench: (runs, minutes)} from each run's deck and log times."""
+    """{bench: (runs, minutes)} from each run's start and end: a deck's run.sp to the last of
+    run.log and post.log, a command's command.log.cmd to command.log."""
     found = {}
     for bench in sorted(p for p in Path(spec_folder).iterdir() if p.is_dir()):
-        runs = [p for p in bench.iterdir() if (p / "run.sp").is_file() and (p / "run.log").is_file()]
-        if runs:
-            seconds = sum((run / "run.log").stat().st_mtime - (run / "run.sp").stat().st_mtime for run in runs)
-            found[bench.name] = (len(runs), max(seconds, 0.0) / 60)
+        seconds, count = 0.0, 0
+        for run in bench.iterdir():
+            if (run / "run.sp").is_file() and (run / "run.log").is_file():
+                ends = [(run / name).stat().st_mtime for name in ("run.log", "post.log") if (run / name).is_file()]
+                seconds += max(ends) - (run / "run.sp").stat().st_mtime
+                count += 1
+            elif (run / "command.log.cmd").is_file() and (run / "command.log").is_file():
+                seconds += (run / "command.log").stat().st_mtime - (run / "command.log.cmd").stat().st_mtime
+                count += 1
+        if count:
+            found[bench.name] = (count, max(seconds, 0.0) / 60)
     return found
+
+
+def source_of(row, nets):
+    """Where a row's figure comes from, in the specification's words."""
+    bench = row["figure"].split(".")[0]
+    if bench == "model":
+        return "model (its parameters from block simulations; first DAC and ladder extracted)"
+    if row["figure"] == "loop.model_gap_pct":
+        return "model against transistors (schematic, drawn blocks extracted)"
+    if bench == "dac1":
+        return "extracted array"
+    if bench == "ladder":
+        return "extracted ladder"
+    if bench in ("logic", "flow"):
+        return {"logic": "RTL in Icarus", "flow": "routed logic (OpenROAD, sky130hd)"}[bench]
+    return "transistors: " + (", ".join(sorted(nets)) or "-")
+
+
+def datasheet_rows(folder, configs, pending_text):
+    """The datasheet's table: each row's figure at its worst corner, the margin and source."""
+    values = read_values(Path(folder) / "spec" / "values.csv")
+    pending = {line.split()[0].split(":")[-1] for line in pending_text.splitlines()
+               if line.strip() and not line.startswith("#") and line.split()[0].count(":") == 2}
+    lines = ["| row | limit | figure (worst corner) | worst corner | margin | source | stands |",
+             "|---|---|---|---|---|---|---|"]
+    for name, row in rows_of(configs):
+        points = [(v, w, n, c) for c, pts in values.get(name, {}).items() for v, w, n in pts]
+        if not points:
+            lines.append(f"| {name} | {limit_text(row)} | - | - | - | - | "
+                         f"{'pending' if name in pending else 'no figure'} |")
+            continue
+        value, where, net = worst([(v, w, n) for v, w, n, _ in points], row)
+        margins = []
+        if "min" in row:
+            margins.append(value - row["min"])
+        if "max" in row:
+            margins.append(row["max"] - value)
+        margin = min(margins)
+        met = margin >= 0
+        stands = ("stretch, " if row.get("stretch") else "") + (
+            "pending" if name in pending else "met" if met else "missed")
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        lines.append(f"| {name} | {limit_text(row)} | {value:.4g}{unit} | {where} | {margin:+.3g}{unit} | "
+                     f"{source_of(row, {n for _, _, n, _ in points})} | {stands} |")
+    return "\n".join(lines)
+
+
+def power_by_pin(folder, point="tt_vin_0.4"):
+    """{pin: uW} and the total, from the loop run at point (its command.log)."""
+    log = Path(folder) / "spec" / "loop" / point / "command.log"
+    if not log.is_file():
+        raise ResultsError(f"{log} is missing")
+    got = {}
+    for line in log.read_text(errors="replace").splitlines():
+        m = re.match(r"^(power(?:_\w+)?_uw) = ([-+0-9.eE]+)$", line.strip())
+        if m:
+            got[m.group(1)] = float(m.group(2))
+    pins = ("vdda", "vddd", "vrefp", "vrefn", "vcm")
+    missing = [f"power_{p}_uw" for p in pins if f"power_{p}_uw" not in got] + \
+        ([] if "power_uw" in got else ["power_uw"])
+    if missing:
+        raise ResultsError(f"{log}: no " + ", ".join(missing))
+    return {p: got[f"power_{p}_uw"] for p in pins}, got["power_uw"]
 
 
 def section(folder, configs, pending_text, label):

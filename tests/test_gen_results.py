@@ -68,3 +68,27 @@ def test_missed_row(tmp_path):
     path.write_text(path.read_text().replace("51.5", "49.9"))
     text = gen.section(tmp_path / "run", CONFIGS, "", "a test run")
     assert table_line(text, "ota1_gain").endswith("| missed |")
+
+
+def test_datasheet_rows_margin_and_worst_corner():
+    text = gen.datasheet_rows(CASE, CONFIGS, "")
+    gain = table_line(text, "ota1_gain").split(" | ")
+    # the least of 67.2 (tt) and 51.5 (ss_cold) against a min of 50: margin +1.5 at ss_cold
+    assert gain[2] == "51.5 dB" and gain[3] == "ss_cold" and gain[4] == "+1.5 dB"
+    dac = table_line(text, "dac1_level_error").split(" | ")
+    assert dac[2] == "0.0224 %FS" and dac[4] == "+0.0776 %FS" and dac[5] == "extracted array"
+    assert table_line(text, "dr").endswith("| no figure |")
+    assert table_line(gen.datasheet_rows(CASE, CONFIGS, "adamod:spec:dr  why\n"), "dr").endswith("| pending |")
+
+
+def test_power_by_pin(tmp_path):
+    run = tmp_path / "spec" / "loop" / "tt_vin_0.4"
+    run.mkdir(parents=True)
+    run.joinpath("command.log").write_text(
+        "power_uw = 334.0\npower_vdda_uw = 250.5\npower_vddd_uw = 60.0\npower_vrefp_uw = 20.0\n"
+        "power_vrefn_uw = -1.5\npower_vcm_uw = 5.0\n")
+    pins, total = gen.power_by_pin(tmp_path)
+    assert total == 334.0 and pins["vdda"] == 250.5 and pins["vrefn"] == -1.5
+    run.joinpath("command.log").write_text("power_uw = 334.0\npower_vdda_uw = 250.5\n")
+    with pytest.raises(gen.ResultsError):
+        gen.power_by_pin(tmp_path)
