@@ -146,7 +146,7 @@ def main():
         f"model: least of {gain.size} records, at {AMPS_DB[worst % len(AMPS_DB)]} dBFS, bin {BINS[worst // len(AMPS_DB)]}")
     say("qnoise_median_db", float(np.median(gain)), "model: median of the same records")
     say("dr_db", 60 + min(f["snr_db"] for f in got["dr"]),
-        "model: 60 dB + the least SNR of a -60 dBFS tone at two bins, thermal noise included")
+        "model: 60 dB + the least SNR of a -60 dBFS tone at two bins, thermal noise included (the OTA terms are .noise estimates: ngspice has no periodic noise analysis)")
     say("sndr_db", min(f["sndr_db"] for f in got["sndr"]),
         "model: the least SNDR of a -3 dBFS tone at two bins, thermal noise included")
     say("peak_v2k", peak, "model: largest |V2/k| of the -3 dBFS records")

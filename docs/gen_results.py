@@ -168,6 +168,41 @@ def power_by_pin(folder, point="tt_vin_0.4"):
     return {p: got[f"power_{p}_uw"] for p in pins}, got["power_uw"]
 
 
+def log_figures(path, names):
+    """{name: value} of `name = number` lines in one run log; a missing name is an error."""
+    if not Path(path).is_file():
+        raise ResultsError(f"{path} is missing")
+    got = {}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        m = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if m and m.group(1) in names:
+            got[m.group(1)] = float(m.group(2))
+    missing = [n for n in names if n not in got]
+    if missing:
+        raise ResultsError(f"{path}: no " + ", ".join(missing))
+    return got
+
+
+def power_by_block(folder, total_uw, vdd=1.8, slices=15):
+    """[(block, uW, source)] at tt from the block benches of the run, and the rest of the
+    loop run's total (bias, DAC switch drivers, logic, and what the benches leave out)."""
+    spec = Path(folder) / "spec"
+    o1 = log_figures(spec / "ota1" / "tt" / "run.log", ["ota_ua"])["ota_ua"]
+    o2 = log_figures(spec / "ota2" / "tt" / "run.log", ["ota_ua"])["ota_ua"]
+    lad = log_figures(spec / "ladder" / "tt" / "run.log", ["ladder_uw"])["ladder_uw"]
+    comp = log_figures(spec / "comparator" / "tt" / "run.log", ["comp_uw", "preamp_uw", "clkgen_uw"])
+    rows = [("OTA1 (with its CMFB)", o1 * vdd, "ota1 bench: ota_ua x VDDA"),
+            ("OTA2 (with its CMFB)", o2 * vdd, "ota2 bench: ota_ua x VDDA"),
+            ("ladder", lad, "ladder bench: ladder_uw"),
+            (f"{slices} slice preamps", comp["preamp_uw"] * slices, f"comparator bench: preamp_uw x {slices}"),
+            (f"{slices} StrongARM latches", comp["comp_uw"] * slices, f"comparator bench: comp_uw x {slices}"),
+            ("clock generator", comp["clkgen_uw"], "comparator bench: clkgen_uw (one slice's load)")]
+    rest = total_uw - sum(uw for _, uw, _ in rows)
+    rows.append(("the rest: bias, DAC switches and drivers, decoder, loads the benches leave out",
+                 rest, "loop run's total less the above"))
+    return rows
+
+
 def section(folder, configs, pending_text, label):
     folder = Path(folder)
     report_path = folder / "report.json"

@@ -92,3 +92,19 @@ def test_power_by_pin(tmp_path):
     run.joinpath("command.log").write_text("power_uw = 334.0\npower_vdda_uw = 250.5\n")
     with pytest.raises(gen.ResultsError):
         gen.power_by_pin(tmp_path)
+
+
+def test_power_by_block(tmp_path):
+    spec = tmp_path / "spec"
+    for bench, text in (("ota1", "ota_ua = 80\n"), ("ota2", "ota_ua = 40\n"), ("ladder", "ladder_uw = 9\n"),
+                        ("comparator", "comp_uw = 0.5\npreamp_uw = 4\nclkgen_uw = 25\n")):
+        (spec / bench / "tt").mkdir(parents=True)
+        (spec / bench / "tt" / "run.log").write_text(text)
+    rows = gen.power_by_block(tmp_path, 400.0)
+    got = {name: uw for name, uw, _ in rows}
+    assert got["OTA1 (with its CMFB)"] == pytest.approx(144.0)
+    assert got["15 slice preamps"] == pytest.approx(60.0)
+    assert rows[-1][1] == pytest.approx(400 - (144 + 72 + 9 + 60 + 7.5 + 25))
+    (spec / "ladder" / "tt" / "run.log").write_text("ladder_ua = 9\n")
+    with pytest.raises(gen.ResultsError):
+        gen.power_by_block(tmp_path, 400.0)

@@ -1,0 +1,38 @@
+"""docs/gen_datasheet.py: the datasheet's generated sections."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("gen_datasheet", ROOT / "docs" / "gen_datasheet.py")
+ds = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(ds)
+
+
+def test_replace_keeps_the_rest():
+    begin, end = ds.marker("rows")
+    text = f"head\n{begin}\nold\n{end}\ntail\n"
+    out = ds.replace(text, "rows", "new")
+    assert out.startswith("head\n") and out.endswith("tail\n") and "new" in out and "old" not in out
+
+
+def test_replace_needs_its_markers():
+    begin, end = ds.marker("rows")
+    with pytest.raises(ds.gen.ResultsError):
+        ds.replace("no markers", "rows", "x")
+    with pytest.raises(ds.gen.ResultsError):
+        ds.replace(f"{end}\n{begin}\n", "rows", "x")
+
+
+def test_noise_section_needs_every_corner(tmp_path):
+    run = tmp_path / "spec" / "model" / "tt"
+    run.mkdir(parents=True)
+    run.joinpath("command.log").write_text("ktc_int1_v2 = 1e-10\n")
+    with pytest.raises(ds.gen.ResultsError):
+        ds.noise_section(tmp_path, "a test run")
+
+
+def test_main_needs_a_label(tmp_path):
+    assert ds.main(["gen_datasheet.py", str(tmp_path)]) == 1
