@@ -6,13 +6,14 @@ the sign-off's three corners leave out, and an overload run, outside the sign-of
 
 It runs, through the project's sign-off command (`signoff sim`, one ngspice thread a run,
 the runs in parallel, fixed seeds):
-  loop      benches/loop.sp at every corner of crossings/crossings.toml, +0.4 FS DC,
+  loop      the loop bench (benches/loop.py: benches/loop.sp, then the loop model on the
+            same input with that corner's block figures) at every corner of crossings/crossings.toml, +0.4 FS DC,
             200 cycles, the first 20 discarded (as loop_dc);
   overload  benches/loop.sp at tt: 1.2 FS for the first 40 cycles, then 0.3 FS, judged
             on the last 100 cycles (nfirst = 101): the loop must come back and meet
             loop_dc's 0.5 % FS there;
 and writes docs/crossings.md: the command, the date, a table of the judged figures
-(loop.err_pct, loop.wrong_side_mv, loop.power_uw) at each corner against the limits of
+(loop.err_pct, loop.wrong_side_mv, loop.power_uw, loop.model_gap_pct) at each corner against the limits of
 the rows that judge them in the sign-off, and every line that signoff printed about a row,
 so that a failure is recorded with its reason.  Each run's folder is build/crossings/NAME.
 A run that gave no figure shows "no value"; it is a failure, never a pass.  --corners runs
@@ -34,7 +35,10 @@ import gen_results  # noqa: E402
 
 CONFIG = "crossings/crossings.toml"
 ROWS = (("loop_dc", "err_pct", "%FS", 0.5), ("loop_wrong_side", "wrong_side_mv", "mV", 5.0),
-        ("power", "power_uw", "uW", 450.0))
+        ("power", "power_uw", "uW", 450.0), ("model_agreement", "model_gap_pct", "%FS", 0.5))
+# The overload run has no DC input throughout: the loop bench prints no model figures for it,
+# and power is judged at +0.4 FS only.
+OVERLOAD_ROWS = ROWS[:2]
 OVERLOAD = ["--at", "vin=0.3", "--at", "vover=1.2", "--at", "nover=40", "--at", "nfirst=101"]
 
 
@@ -70,15 +74,15 @@ def values(out, corners):
     return {(row, corner): points[0][0] for row, by_corner in rows.items() for corner, points in by_corner.items()}
 
 
-def table(title, corners, found, ran):
-    lines = [f"### {title}", "", "| corner | " + " | ".join(f"{row} ({unit}, limit {limit:g})" for row, _, unit, limit in ROWS) + " | stands |",
-             "|---|" + "---|" * (len(ROWS) + 1)]
+def table(title, corners, found, ran, rows=ROWS):
+    lines = [f"### {title}", "", "| corner | " + " | ".join(f"{row} ({unit}, limit {limit:g})" for row, _, unit, limit in rows) + " | stands |",
+             "|---|" + "---|" * (len(rows) + 1)]
     for corner in corners:
         if corner not in ran:
-            lines.append(f"| {corner} | " + " | ".join(["not run"] * len(ROWS)) + " | not run |")
+            lines.append(f"| {corner} | " + " | ".join(["not run"] * len(rows)) + " | not run |")
             continue
         cells, ok = [], True
-        for row, _, _, limit in ROWS:
+        for row, _, _, limit in rows:
             value = found.get((row, corner))
             if value is None:
                 cells.append("no value")
@@ -136,7 +140,8 @@ def main(argv):
     for name, title, which, command, process, out in started:
         returncode = process.wait() if process else "not recorded: written by --report"
         found = values(out, corners + ["tt"])
-        lines += table(title, corners if name == "loop" else which, found, which)
+        lines += table(title, corners if name == "loop" else which, found, which,
+                       ROWS if name == "loop" else OVERLOAD_ROWS)
         printed = (ROOT / "build" / "crossings" / f"{name}.log").read_text(errors="replace")
         lines += ["", f"Run {date}: `{' '.join(command)}` (exit {returncode}). What signoff printed of the rows:", "", "```"]
         lines += [line for line in printed.splitlines() if line.startswith(("row ", "loop "))] or ["(nothing: see build/crossings/" + name + ".log)"]
