@@ -101,6 +101,45 @@ operating point, mean + 3 sigma of 30 mismatch draws: 0.619 mV at tt, ss_cold an
 holds it (ladder, quant, quant_mc, loop) simulate the extraction; the comparator bench
 takes its two taps from sources through the ladder's resistance instead.
 
+## The loop model and its agreement with the transistors
+
+The rows dr, qnoise_gain and sndr_peak judge the real-number loop model (model/adamod_loop.sv,
+run in Icarus), whose parameters come from block simulations of the same corner and
+mismatch sample; model_agreement compares it with the transistors.
+
+- `model` (benches/model.py, a command bench): in its run folder it simulates, each on one
+  ngspice thread through signoff's corner header and netlist (model/blocks.py composes the
+  decks as signoff does): OTA1 (benches/ota1.sp: gain, UGB, in-band noise and its white
+  floor, .noise estimates), OTA2 (benches/ota2.sp: gain, UGB, V2's common mode), both
+  DACs' element charges by AC (benches/dac1.sp on the extracted array, benches/dac2.sp),
+  the integrators' unit cells (benches/unitcap.sp; Ci1 and Ci2 are counted from
+  ip/int1.sp and ip/int2.sp), and the quantizer's thresholds by the bisection of
+  benches/quant_mc.sp on the extracted ladder with the sample's mismatch, V2's common mode
+  where OTA2 holds it. model/params.py turns them into the model's leaks, coefficients,
+  thresholds, DAC weights and thermal noise (kT/C of both integrators at the corner's
+  temperature and extracted capacitance, OTA1's in-band noise and its folded white floor),
+  each printed with its source. The model then runs 2^16-sample records: qnoise_gain_db is
+  the least, over -60..-20 dBFS in 2 dB steps at two tone bins, of uniform 4-bit levels'
+  in-band noise less the drawn levels' (no thermal noise; the uniform quantizer gets the
+  same threshold errors); dr_db is 60 dB plus the least SNR of a -60 dBFS tone at two bins;
+  sndr_db the least SNDR at -3 dBFS. The nominal run at each corner also writes the
+  datasheet's curves (curves.json; docs/gen_plots.py). A run costs about 5 minutes of one
+  core, 4 of them the bisection.
+- `loop` (benches/loop.py, a command bench): the whole modulator (benches/loop.sp), then the
+  same block simulations and the model on the same DC input and cycles: model_gap_pct
+  (row model_agreement) is the difference of the two mean decoded outputs in % of FS, and
+  model_wrong_side_mv beside loop.wrong_side_mv gives both loops' in-loop threshold figure.
+- The planted fault int1_ci_half (tests/faults/int1_ci_half.patch: Ci1 drawn as 139 cells
+  in place of 278) doubles INT1's coefficient; the model leaves its stable range and dr
+  falls to 7.6 dB at tt (`signoff sim signoff/adamod.toml model --corner tt --samples 0` on
+  a patched copy, 2026-12-23).
+
+`signoff sim signoff/adamod.toml model --corner tt,ss_cold,ff_hot --samples 0`
+(2026-12-23, nominal, drawn blocks extracted, others schematic): dr_db 89.52 / 90.23 /
+88.47 dB at tt / ss_cold / ff_hot; at tt qnoise_gain_db 3.45 dB (least at -24 dBFS) and
+sndr_db 79.26 dB. The sign-off run's figures, with the rows' mismatch samples, are in the
+table below and in docs/datasheet.md.
+
 ## Logic: the decoder's bench, reset test and flow
 
 The decoder, rtl/adamod_dec.sv, takes the thermometer code on CLK's fall, corrects bubbles

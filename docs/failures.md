@@ -340,3 +340,26 @@ Each entry names what was seen, in which run, the cause found and the fix made.
 - Fix: the test pulls rst_n low while the clock is still unknown, before its first edge, and
   then runs the clock with the code unknown.  The copy without y's reset then printed
   unknown_outputs = 297; the decoder as it is prints 0.
+
+## The model bench's quantizer deck lost the ladder's tap fractions
+- Seen: the first model bench run stopped in its quantizer bisection with "Undefined
+  parameter [ladder_f0]" (the bench deck's threshold parameters lt0..lt14 are built from
+  them).
+- Cause: model/blocks.py composed the deck by leaving out the whole file of every leaf cell
+  that signoff's netlist holds; ip/ladder.sp also defines the tap fractions as .params
+  outside its subcircuit, and signoff's own deck runs keep those lines.
+- Fix: a leaf cell's file is inlined without its subcircuits only, its other lines kept, and
+  a leaf file with no such subcircuit is an error (tests/test_blocks.py).
+
+## OTA1's open-loop gain falls under mismatch in its bench (seen, not yet explained)
+- Seen: in the model bench's ten mismatch samples at tt (`signoff sim signoff/adamod.toml
+  model --corner tt`, 2026-12-23, schematic OTA1), the ota1 deck's gain_db ran from 38.5 to
+  73.4 dB (sigma 11 dB) and OTA2's from 29.1 to 62.9 dB, against 75.4 and 65.1 dB nominal;
+  ota1_gain is judged on the nominal run only, as the specification's row has no samples.
+- What it does: the model takes each sample's gain as its leak (g1 down to 0.994, g2 to
+  0.937 in the worst samples) and every model row was still met in those samples
+  (qnoise_gain 3.34 dB at least, sndr 75.8 dB, dr 88.3 dB).
+- Not yet known: whether the loss is the bench's (its 1 GOhm operating-point paths hold the
+  output, not the input offset, so an offset of a few mV may push a cascode out of
+  saturation at the AC operating point) or the circuit's with its integrator closed; the
+  int1_step bench under mismatch would tell.  It stays open here.
