@@ -16,10 +16,10 @@ ADAMOD quant: every threshold of the quantizer by bisection, V2 from OTA2 at its
 *
 * mode = 0, the search: V2 of slice j starts at the table's threshold k t_(j+1) FS, and
 * after each of the first nsrch - 1 decisions moves by dsrch / 2^n toward the threshold (down
-* after T = 1, up after T = 0), n = 0..nsrch-2, so that nsrch = 6 decisions
+* after T = 1, up after T = 0), n = 0..nsrch-2, so that nsrch = 7 decisions
 * (benches/quant_common.inc) bracket it within dsrch / 32 (0.5 mV, so the figure is within
 * 0.25 mV of the threshold; reach +/- 2 dsrch = 32 mV, beyond which no bracket forms and
-* the figure fails).  The runs below used 12 decisions (a 16 uV bracket), at 1.6 times the
+* the figure fails).  The runs below used 12 decisions (a 16 uV bracket), at 1.5 times the
 * run time.
 * mode = 1, the staircase (design review Q2): every V2 steps from its table threshold
 * - 8 mV to + 8 mV in 1 mV steps, one a cycle; a slice whose decisions are not one run of 0s

@@ -1,7 +1,7 @@
 ADAMOD quant_mc: every threshold of the quantizer by bisection under mismatch, V2 from a source
 * The same search as benches/quant.sp (the shared body is benches/quant_common.inc: the 15
 * slices of the quantizer on the real ladder with the bias block and clkgen, each slice with
-* its own V2, nsrch = 6 decisions a slice), for the mismatch samples at tt, where what moves a
+* its own V2, nsrch = 7 decisions a slice), for the mismatch samples at tt, where what moves a
 * threshold is the sample's own offsets (the slice's pair, latch and capacitors, and the
 * ladder's units), not OTA2's dynamics, which benches/quant.sp judges at every corner.
 * Here each V2 comes from a bench source through OTA2's estimated output impedance (2 kOhm

@@ -30,7 +30,7 @@ INT1, INT2 = ROOT / "ip" / "int1.sp", ROOT / "ip" / "int2.sp"
 BINS = [61, 263]                 # 1.19 kHz and 5.14 kHz in a 2^16 record at 1.28 MHz
 AMPS_DB = list(range(-60, -19, 2))
 NSAMP, NWARM = 1 << 16, 256
-NSRCH = 6                        # decisions a slice, as the quant benches: a 0.5 mV bracket
+NSRCH = 7                        # decisions a slice, as the quant benches: a 0.5 mV bracket
 # The architecture's noise budget (section Budgets), V^2 in band, for the printout.
 BUDGET = {"ktc_int1": 1.7e-10, "ota1_inband": 0.8e-10, "ota1_folded": 0.8e-10,
           "int2_ktc": 0.3e-10, "qnoise_m60": 2.2e-10}

@@ -13,7 +13,7 @@ items are on the pending list (signoff/pending) where they gate a row.
 | R3 | equal coupling per element bends the atanh levels | layout/dac1_array.tcl: an identical bottom-plate stub in every unit, the tracks under the bottom plates and m2 VSS strips, the trunks under an m3 VSS plane outside the array, m4 VSS shields between the columns; the dac1 bench prints cin_spread_pct and nonprop_max_ff (each differential element weight less its share n_i / N); signoff/dac1_array.toml judges the extracted array with no mismatch (rows dac1_array_level_sys <= 0.05 %FS, dac1_array_nonprop <= 0.2 fF) | `signoff run signoff/dac1_array.toml` (2026-12-23, extracted): nonprop_max_ff 0.0647 fF, level_err_pct 0.0023 / 0.0026 / 0.0031 %FS at ss_cold / tt / ff_hot, cin_spread_pct 0.034 at tt; before the m4 shields the same bench read 0.350 fF (docs/failures.md). dac1_level_error on the extracted array (`signoff sim signoff/adamod.toml dac1 --corner C -j 2`, 30 samples): 0.0205 / 0.0201 / 0.0209 %FS (3 sigma) at tt / ss_cold / ff_hot: met |
 | R4 | switched-capacitor nodes have no DC operating point | benches/ota1.sp and benches/ota2.sp: bench-only 1 GOhm paths to values a clocked transient of the same deck settles to, the operating window printed and gated (rows ota1_out_cm_phi1/phi2, ota2_out_cm_phi1/phi2: within 0.1 V of VCM), and a case with every path at 10 GOhm (dcpath_shift_deg, dcpath_shift_db); the loop deck starts from a supply ramp and prints each OTA's output common mode at cycle 20 | run at every corner by signoff (README table) |
 | R5 | comparators fired at PHI1's fall leave no time before PHI2D | CLKC rises about 145 ns after PHI1D (tt; ip/clkgen.sp, design review Q5), SR latches hold T through PHI2, complements by inverters in the DAC switch drivers; the comparator bench at ss_cold with a 10 uV input (row comparator_resolve) | comparator row in the README's table |
-| R6 | CI time | time of every bench and the CI wall time in the README; the model's threshold search is the quant benches' bisection (benches/quant_mc.sp), all 15 slices at once, 8 decisions a slice (a 0.125 mV bracket), one run per corner and sample; KLU and a 25 ns maximum step in the loop deck; faults aimed at short rows (ota1 rows; the model's dr for int1_ci_half; logic_bench) | measured (README): the model bench costs about 5 core-minutes a run, 4 of them the bisection; CI stays over the 30 minutes aimed at (README) |
+| R6 | CI time | time of every bench and the CI wall time in the README; the model's threshold search is the quant benches' bisection (benches/quant_mc.sp), all 15 slices at once, 7 decisions a slice (a 0.5 mV bracket), one run per corner and sample; KLU and a 25 ns maximum step in the loop deck; faults aimed at short rows (ota1 rows; the model's dr for int1_ci_half; logic_bench) | measured (README): the model bench costs about 5 core-minutes a run, 4 of them the bisection; CI stays over the 30 minutes aimed at (README) |
 | R7 | the noise budget did not add up | benches/model.py and model/params.py: kT/C of both integrators at the corner's temperature and the extracted DAC1 capacitance, OTA1's in-band noise and its folded white floor (.noise estimates), INT2's shaped kT/C, each printed in V^2 against the architecture's budget; dr (model) at every corner | `signoff sim signoff/adamod.toml model --corner tt,ss_cold,ff_hot --samples 0` (2026-12-23): dr 89.52 / 90.23 / 88.47 dB; at tt kT/C 1.21e-10, OTA1 in band 2.0e-11, OTA1 folded 1.63e-10 (over its 0.8e-10 budget: a white floor of 14.2 nV/rtHz), quantization at -60 dBFS 2.37e-10 V^2; the sign-off run's figures in the datasheet |
 | R8 | a = 0.9 fails qnoise_gain on its own statistic | design/levels/study.py chose a = 0.96, N = 139 on the row's statistic (dense grid, two bins, 2^16 records, ten seeded draws); the model bench keeps that statistic (21 levels of -60..-20 dBFS, two bins, 2^16 records) with the extracted ladder's thresholds under each sample's mismatch from the bisection | `signoff sim signoff/adamod.toml model --corner tt` (2026-12-23, 10 samples): qnoise_gain 3.34 dB at the least sample (limit 3), 3.45 nominal; the sign-off run's figures at three corners in the README's table |
 | R9 | the start-up figure passes a dead bias | measure/settle.py: last time outside 5 %, no value outside the current window or with the start-up branch on; fast and slow ramps; tests/test_settle.py (dead bias, late settling, garbled input) | startup_bias in the README's table |
