@@ -3,9 +3,12 @@ signoff/adamod.toml: the table of every row (figure at its worst corner, margin,
 power by pin and by block at tt, and the model's noise budget at each corner.
 
     python3 docs/gen_datasheet.py [RUN_FOLDER] --label TEXT [--datasheet docs/datasheet.md]
+                                  [--readme README.md]
 
 Each section lies between a marker pair "<!-- NAME: generated ... -->" and "<!-- end of NAME
--->" (NAME: rows, power, noise); everything else in the file is left as written.  A missing
+-->" (NAME: glance, rows, power, noise); everything else in the file is left as written.
+The glance table (the specification's binding rows and the main function) is written into
+both the datasheet and the README, so that the two agree.  A missing
 or garbled input, or a missing marker, is an error (exit 1).  The readers are those of
 docs/gen_results.py.
 """
@@ -38,6 +41,17 @@ def replace(text, name, body):
     return text[:text.index(begin)] + begin + "\n\n" + body + "\n\n" + text[text.index(end):]
 
 
+GLANCE = ("dr", "qnoise_gain", "sndr_peak", "ota1_gain", "ota1_ugb", "dac1_level_error", "power",
+          "loop_dc", "loop_dc_typical", "model_agreement")
+
+
+def glance_section(folder, configs, pending_text, label):
+    """The binding rows and the main function, as in the rows table (same reader)."""
+    table = gen.datasheet_rows(folder, configs, pending_text).splitlines()
+    keep = table[:2] + [line for line in table[2:] if line.split(" | ")[0].lstrip("| ") in GLANCE]
+    return f"From {label}:\n\n" + "\n".join(keep)
+
+
 def power_section(folder, label):
     pins, total = gen.power_by_pin(folder)
     lines = [f"From {label}, the loop run at tt, +0.4 FS DC, cycles 21-200 (transistors):", "",
@@ -67,7 +81,9 @@ def noise_section(folder, label):
 
 def main(argv):
     args = list(argv[1:])
-    sheet, label = ROOT / "docs" / "datasheet.md", None
+    sheet, label, readme = ROOT / "docs" / "datasheet.md", None, ROOT / "README.md"
+    if "--readme" in args:
+        readme = Path(args.pop(args.index("--readme") + 1)); args.remove("--readme")
     if "--datasheet" in args:
         sheet = Path(args.pop(args.index("--datasheet") + 1)); args.remove("--datasheet")
     if "--label" in args:
@@ -79,11 +95,16 @@ def main(argv):
     try:
         configs = [ROOT / "signoff" / "adamod.limits.toml", ROOT / "signoff" / "adamod.toml"]
         text = sheet.read_text()
-        rows = f"From {label}.\n\n" + gen.datasheet_rows(folder, configs, (ROOT / "signoff" / "pending").read_text())
+        pending = (ROOT / "signoff" / "pending").read_text()
+        glance = glance_section(folder, configs, pending, label)
+        rows = f"From {label}.\n\n" + gen.datasheet_rows(folder, configs, pending)
+        text = replace(text, "glance", glance)
         text = replace(text, "rows", rows)
         text = replace(text, "power", power_section(folder, label))
         text = replace(text, "noise", noise_section(folder, label))
+        front = replace(readme.read_text(), "glance", glance)
         sheet.write_text(text)
+        readme.write_text(front)
     except (gen.ResultsError, OSError) as problem:
         print(f"error: gen_datasheet: {problem}", file=sys.stderr)
         return 1

@@ -36,3 +36,11 @@ def test_noise_section_needs_every_corner(tmp_path):
 
 def test_main_needs_a_label(tmp_path):
     assert ds.main(["gen_datasheet.py", str(tmp_path)]) == 1
+
+
+def test_glance_keeps_only_its_rows():
+    case = ROOT / "tests" / "cases" / "results_run"
+    configs = [ROOT / "signoff" / "adamod.limits.toml", ROOT / "signoff" / "adamod.toml"]
+    text = ds.glance_section(case, configs, "", "a test run")
+    names = [line.split(" | ")[0].lstrip("| ") for line in text.splitlines()[4:]]
+    assert "ota1_gain" in names and "dac1_level_error" in names and "ota1_out_cm_phi2" not in names
