@@ -19,6 +19,7 @@ A failed simulation, post script or model run exits 1.
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -45,25 +46,93 @@ def deck_params(env):
     return {name: env[f"SIGNOFF_{name.upper()}"] for name in AT if env.get(f"SIGNOFF_{name.upper()}")}
 
 
+# The solver's time points around the comparators' decisions (design review Q2): the deck's
+# VBRK source forces a point every nanosecond from 100 to 210 ns after each CLK rise, the
+# window where CLKC rises at any corner.  A short probe run of the same deck (PROBE_CYCLES)
+# measures when CLKC rises at this corner, and the sign-off run puts the points only from
+# WINDOW_BEFORE before to WINDOW_AFTER after that instant (docs/failures.md).
+PROBE_CYCLES = 4
+WINDOW_BEFORE, WINDOW_AFTER = 8e-9, 22e-9
+
+
+def prepare(deck_text, folder):
+    """The composed deck with d_cosim's simulation linked into folder (a short path)."""
+    link = folder / "cosim.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(COSIM)
+    text = deck_text.replace(str(COSIM), "./cosim.vvp")
+    if "./cosim.vvp" not in text:
+        raise blocks.BlockError(f"{DECK}: no d_cosim of {COSIM.name}")
+    return text
+
+
+def clkc_delay(folder):
+    """CLKC's rise through vdd/2 after CLK's rise, in the probe's last two cycles (s); the two
+    must agree within 1 ns."""
+    run = inloop.run_values((folder / "run.log").read_text(errors="replace"), inloop.RUN_NAMES,
+                            inloop.InLoopError)
+    time, data = inloop.read_columns(folder / "loop_v2.txt", 2 + inloop.SLICES, inloop.InLoopError)
+    t0, tclk, ncyc = run["loop_t0"], run["loop_tclk"], int(round(run["loop_ncyc"]))
+    delays = []
+    for cycle in (ncyc - 1, ncyc):
+        start = t0 + (cycle - 1) * tclk
+        rise = inloop.crossing(time, data[:, 0], run["loop_vdd"] / 2, start, start + tclk, True)
+        if rise is None:
+            raise blocks.BlockError(f"probe: CLKC does not rise in cycle {cycle}")
+        delays.append(rise - start)
+    if abs(delays[0] - delays[1]) > 1e-9:
+        raise blocks.BlockError(f"probe: CLKC's delay moved from {delays[0]:.4g} to {delays[1]:.4g} s")
+    return max(delays)
+
+
+def window_source(delay, tclk):
+    """The VBRK line: a point every nanosecond in [delay - WINDOW_BEFORE, delay + WINDOW_AFTER]
+    of each cycle, repeated from t0 as the deck's own."""
+    first = round((delay - WINDOW_BEFORE) * 1e9)
+    last = round((delay + WINDOW_AFTER) * 1e9)
+    if first < 5 or last * 1e-9 > tclk / 2 - 5e-9:
+        raise blocks.BlockError(f"CLKC's delay {delay:.4g} s puts the window outside PHI1")
+    points = ["0 0"] + [f"{n}n {(n - first + 1) % 2}" for n in range(first, last + 1)] + [f"{tclk * 1e9:.2f}n 0"]
+    return "VBRK brk_s 0 PWL(" + " ".join(points) + ") r=0 td={t0}"
+
+
+def replace_vbrk(text, line):
+    lines = text.splitlines()
+    start = next((i for i, l in enumerate(lines) if l.startswith("VBRK ")), None)
+    if start is None:
+        raise blocks.BlockError(f"{DECK}: no VBRK source")
+    end = start + 1
+    while end < len(lines) and lines[end].startswith("+"):
+        end += 1
+    return "\n".join(lines[:start] + [line] + lines[end:]) + "\n"
+
+
 def run_transistors(corner, params):
     """The loop deck in corner.folder; returns the figures that it and its post scripts print."""
     if not COSIM.is_file():
         raise blocks.BlockError(f"{COSIM} is missing (make cosim)")
     folder = Path(corner.folder)
+    probe = folder / "probe"
+    probe.mkdir(exist_ok=True)
+    # The probe's own cycles: the power and cycle-20 figures move into them (not reported).
+    t0, tclk_p = 2e-6, 781.25e-9
+    sp = blocks.compose(DECK, corner, probe / "run.sp",
+                        dict(params, ncyc=PROBE_CYCLES, nfirst=2, t21=f"{t0 + 2 * tclk_p:.6g}",
+                             tc20=f"{t0 + 2.75 * tclk_p:.6g}"))
+    text = sp.read_text()
+    if ".param t0=2u" not in text or ".param tclk=781.25n" not in text:
+        raise blocks.BlockError(f"{DECK}: the probe expects t0 = 2u and tclk = 781.25n")
+    sp.write_text(prepare(text, probe))
+    blocks.run_ngspice(sp, probe, "loop probe")
+    delay = clkc_delay(probe)
     sp = blocks.compose(DECK, corner, folder / "run.sp", params)
-    # d_cosim reads its simulation from a short path in the run folder, as signoff's runs do.
-    link = folder / "cosim.vvp"
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(COSIM)
-    text = sp.read_text().replace(str(COSIM), "./cosim.vvp")
-    if "./cosim.vvp" not in text:
-        raise blocks.BlockError(f"{DECK}: no d_cosim of {COSIM.name}")
-    sp.write_text(text)
+    tclk = float(re.search(r"\.param tclk=([0-9.]+)n", sp.read_text()).group(1)) * 1e-9
+    sp.write_text(replace_vbrk(prepare(sp.read_text(), folder), window_source(delay, tclk)))
     got = blocks.run_ngspice(sp, folder, "loop")
     tab = table.load()
     error, mean_fs, count = loopdc.err_pct(folder, tab["N"])
-    got.update({"err_pct": error, "mean_fs": mean_fs, "cycles_used": count})
+    got.update({"err_pct": error, "mean_fs": mean_fs, "cycles_used": count, "clkc_delay_ns": delay * 1e9})
     got.update(inloop.analyse(folder, tab["t"]))
     return got
 

@@ -1,0 +1,58 @@
+"""benches/loop.py: the comparators' window of time points, from a probe run's CLKC."""
+
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import loop  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "loop_window"
+
+
+def test_clkc_delay_known_answer(tmp_path):
+    shutil.copytree(CASE, tmp_path / "run")
+    assert loop.clkc_delay(tmp_path / "run") == pytest.approx(150e-9, abs=1e-12)
+
+
+def test_clkc_delay_fails_on_a_moving_or_missing_edge(tmp_path):
+    shutil.copytree(CASE, tmp_path / "run")
+    path = tmp_path / "run" / "loop_v2.txt"
+    lines = path.read_text().splitlines()
+    # cycle 4's rise (its two samples about 150 ns after 4.34375 us) 5 ns later
+    out = [lines[0]]
+    for line in lines[1:]:
+        words = line.split()
+        t = float(words[0])
+        if 4.34375e-6 + 148e-9 < t < 4.34375e-6 + 152e-9:
+            words[0] = f"{t + 5e-9:.9e}"
+        out.append(" ".join(words))
+    path.write_text("\n".join(out) + "\n")
+    with pytest.raises(loop.blocks.BlockError):
+        loop.clkc_delay(tmp_path / "run")
+    (tmp_path / "run" / "loop_v2.txt").unlink()
+    with pytest.raises(loop.inloop.InLoopError):
+        loop.clkc_delay(tmp_path / "run")
+
+
+def test_window_source_points():
+    line = loop.window_source(150e-9, 781.25e-9)
+    body = line[line.index("(") + 1:line.index(")")].split()
+    pairs = list(zip(body[0::2], body[1::2]))
+    assert pairs[0] == ("0", "0") and pairs[-1] == ("781.25n", "0")
+    inner = pairs[1:-1]
+    assert inner[0] == ("142n", "1") and inner[-1] == ("172n", "1") and len(inner) == 31
+    assert line.endswith("r=0 td={t0}")
+    with pytest.raises(loop.blocks.BlockError):
+        loop.window_source(380e-9, 781.25e-9)       # the window would run past PHI1
+
+
+def test_replace_vbrk_takes_the_continuations():
+    text = "R1 a b 1\nVBRK brk_s 0 PWL(0 0 1n 1\n+ 2n 0) r=0\nRBRK brk_s 0 1k\n"
+    out = loop.replace_vbrk(text, "VBRK new")
+    assert out == "R1 a b 1\nVBRK new\nRBRK brk_s 0 1k\n"
+    with pytest.raises(loop.blocks.BlockError):
+        loop.replace_vbrk("R1 a b 1\n", "VBRK new")
