@@ -9,7 +9,10 @@ stay), with the .params given set to
 new values, and `set num_threads=1` at the top of its .control section.  simulate() runs
 ngspice on it in a folder of its own and returns the figures that it printed
 ("name = number"); a non-zero exit, an error line or a figure missing that the caller
-needs raises BlockError.  Nothing is cached: each call simulates.
+needs raises BlockError.  Nothing is cached: each call simulates.  ngspice reads signoff's
+own start-up file through SPICE_USERINIT_DIR, which signoff sets for a command bench (among
+its lines: ngbehavior=hsa and ng_nomodcheck); run by hand without it, the same decks parse
+and check models otherwise (docs/failures.md).
 """
 
 import os

@@ -363,3 +363,14 @@ Each entry names what was seen, in which run, the cause found and the fix made.
   output, not the input offset, so an offset of a few mV may push a cascode out of
   saturation at the AC operating point) or the circuit's with its integrator closed; the
   int1_step bench under mismatch would tell.  It stays open here.
+
+## A composed loop deck run by hand stopped in BSIM4's parameter check
+- Seen: the loop deck composed by benches/loop.py, run by hand at ss_cold (outside signoff),
+  stopped at once with "Fatal: Pclm = -0.187 is not positive" for a pfet_01v8_hvt of a delay
+  cell in clkgen; a copy of the sign-off run's own ss_cold deck, run the same way, stopped
+  the same way.
+- Cause: signoff starts ngspice with a start-up file of its own (SPICE_USERINIT_DIR, set for
+  decks and command benches alike) that holds `set ng_nomodcheck` and `set ngbehavior=hsa`;
+  run by hand, ngspice checked the kit's binned model at 0 C and stopped.
+- Fix: none in the design; benches run by hand outside signoff get the same start-up file
+  (its lines are in signoff's run folders, build/signoff/NAME/spice).
