@@ -102,6 +102,15 @@ RY0 ya0 0 1meg
 * the run time).  With a point every 2 ns (or 5 ns) single bits still came out 4 to 7 mV on
 * the wrong side.  The in-loop check (loop.wrong_side_mv) judges every decision of the run,
 * so a CLKC outside the window would show there.
+* The loop bench (benches/loop.py) runs this deck twice: a 4-cycle probe with the window
+* below, which measures when CLKC rises at the corner, then the sign-off run with VBRK's
+* points only from 8 ns before to 22 ns after that instant (31 points a cycle in place of 111).
+* In 30-cycle copies (2026-12-23, one thread each) the time points fell from 19548 to 8987
+* (tt), 20171 to 8934 (ss_cold) and 20178 to 8819 (ff_hot); at ff_hot every decision of
+* cycles 3-30 was the same as with the full window, at ss_cold every one up to cycle 17,
+* where V2 came within 0.3 mV of a threshold and the two runs parted, and at tt the runs
+* parted from cycle 3 on (from V2 = 0 at start-up, on the middle threshold); no decision of
+* either was on the wrong side of its threshold by more than 0.13 mV.
 VBRK brk_s 0 PWL(0 0 100n 1 101n 0 102n 1 103n 0 104n 1 105n 0 106n 1 107n 0 108n 1 
 + 109n 0 110n 1 111n 0 112n 1 113n 0 114n 1 115n 0 116n 1 117n 0 118n 1 119n 0 120n 1 
 + 121n 0 122n 1 123n 0 124n 1 125n 0 126n 1 127n 0 128n 1 129n 0 130n 1 131n 0 132n 1 

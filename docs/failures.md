@@ -321,6 +321,12 @@ Each entry names what was seen, in which run, the cause found and the fix made.
   5 ns still left single bits 4 to 7 mV on the wrong side.  The in-loop check judges every
   decision of the sign-off runs.  The quant benches, which have no XSPICE instance, run at
   reltol 1e-4 (a search at 1e-3 ended 16 mV from every threshold).
+- Cost, and a later fix of it: ngspice cuts its step to a tenth of the distance to the next
+  breakpoint after each one, so the 1 ns grid cost about 4.5 time points a nanosecond over
+  the whole window, 76 % of a run's points.  The loop bench now measures CLKC's delay in a
+  4-cycle probe run of the same deck and keeps the 1 ns points only from 8 ns before to
+  22 ns after it: 30-cycle copies took 2.2 times fewer points at each corner, with the same
+  decisions where V2 was not within a fraction of a mV of a threshold (benches/loop.sp).
 
 ## The decoder's flow stopped in synthesis
 - Seen: flow/run.sh (the stock OpenROAD flow, sky130hd) stopped in its first Yosys step
