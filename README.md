@@ -49,7 +49,7 @@ Y = L(Q(V2/k)), k = 0.5; a = 0.96, N = 139 unit capacitors per DAC side
   two taps on its own 206 fF capacitors in PHI2, gate nodes held at VCM, and takes V2 in
   PHI1D, so a two-input preamp sees alpha ((V2P - V2N) - (TAP(i) - TAP(14-i))) and only a
   common mode, which it rejects (ip/preamp.sp). The quant bench (benches/quant.sp) finds all
-  15 thresholds by a 12-step bisection with each V2 driven by OTA2 itself; with V2's common
+  15 thresholds by bisection (7 decisions a slice since the runs below, which used 12) with each V2 driven by OTA2 itself; with V2's common
   mode where OTA2 puts it and 0.1 V either way, the largest error was 1.73 mV at ss_cold,
   1.21 at tt, 0.77 at ff_hot (`signoff sim ... quant --corner tt,ss_cold,ff_hot`,
   2026-12-23, extracted ladder, other blocks schematic), against 5 mV; the sign-off run's
@@ -66,8 +66,11 @@ Y = L(Q(V2/k)), k = 0.5; a = 0.96, N = 139 unit capacitors per DAC side
   point every nanosecond in the window where CLKC rises: without it the latches, firing far
   from any source breakpoint, resolved inside one time step and 3 of 4 cycles of a short
   check held wrong bits; with it every decision of a 14-cycle check was right, at 1.65
-  times the run time (xtrtol = 1 or reltol 1e-4 did the same at 2.7 times). The loop's post
-  script judges every decision of the sign-off runs (rows loop_wrong_side).
+  times the run time (xtrtol = 1 or reltol 1e-4 did the same at 2.7 times). The loop bench
+  now measures CLKC's delay at its corner in a 4-cycle probe run and keeps those points only
+  from 8 ns before to 22 ns after it, 2.2 times fewer time points in 30-cycle copies at each
+  corner (benches/loop.sp). The loop bench judges every decision of the sign-off runs
+  (rows loop_wrong_side).
 - Integrator coefficients (Q4). Ci1 is 278 and Ci2 139 of their DAC's unit cells, so the
   coefficients are count ratios at every cap corner; INT2's one-transfer bench
   (benches/int2_step.sp) reads coef_dac 0.9987 and coef_v1 1.0025 at tt (schematic).

@@ -43,7 +43,7 @@ opens the README):
 | VREFP, VREFN | analog in | 1.4 V and 0.4 V at every corner, low impedance (benches: 5 Ohm); they charge the DAC arrays each cycle |
 | VCM | analog in | 0.9 V (benches: 5 Ohm) |
 | CLK | digital in | 1.28 MHz, 50 % duty, 0 to VDDD, edges about 1 ns (benches: 50 Ohm source) |
-| T0..T14 | digital out | the quantizer's thermometer code, bit i = comparator i (1 when V2 is above threshold i); valid from about 150-190 ns after CLK's rise until the next CLK rise (held by SR latches through PHI2) |
+| T0..T14 | digital out | the quantizer's thermometer code, bit i = comparator i (1 when V2 is above threshold i); valid from about 120-200 ns after CLK's rise (CLKC fires 117 ns after it at ff_hot, 150 at tt, 192 at ss_cold) until the next CLK rise (held by SR latches through PHI2) |
 | VDDA | supply | 1.71 to 1.89 V, OTAs, bias, preamps |
 | VDDD | supply | same range as VDDA, clock generator, latches, switch drivers |
 | VSS | ground | ground and substrate |
