@@ -16,11 +16,12 @@ ADAMOD quant: every threshold of the quantizer by bisection, V2 from OTA2 at its
 *
 * mode = 0, the search: V2 of slice j starts at the table's threshold k t_(j+1) FS, and
 * after each of the first nsrch - 1 decisions moves by dsrch / 2^n toward the threshold (down
-* after T = 1, up after T = 0), n = 0..nsrch-2, so that nsrch = 7 decisions
-* (benches/quant_common.inc) bracket it within dsrch / 32 (0.5 mV, so the figure is within
-* 0.25 mV of the threshold; reach +/- 2 dsrch = 32 mV, beyond which no bracket forms and
-* the figure fails).  The runs below used 12 decisions (a 16 uV bracket), at 1.5 times the
-* run time.
+* after T = 1, up after T = 0), n = 0..nsrch-2, so that nsrch = 12 decisions bracket it
+* within dsrch / 1024 (16 uV; reach +/- 2 dsrch = 32 mV, beyond which no bracket forms and
+* the figure fails).  Here 12, not the 7 of quant_mc: slice 7's table threshold is 0 V, where
+* its first decision is a tie that can come out against the next moves, and the search must
+* win back the first 16 mV step; with 7 decisions it could not, at ff_hot with dcm = -0.1
+* (docs/failures.md).
 * mode = 1, the staircase (design review Q2): every V2 steps from its table threshold
 * - 8 mV to + 8 mV in 1 mV steps, one a cycle; a slice whose decisions are not one run of 0s
 * then one run of 1s is counted.
@@ -46,6 +47,7 @@ ADAMOD quant: every threshold of the quantizer by bisection, V2 from OTA2 at its
 * are the solver's.
 .include ../ip/tgate.sp
 .include ../ip/ladder.sp
+.param nsrch=12
 .include quant_common.inc
 * ---- One slice with its own V2 (bench-only fixture around the IP's cells) ---------------
 .subckt qfix REFP REFN T PHI1D PHI1DB PHI2 PHI2D PHI2DB CLKC BP1 BP1B BP2 BP2B

@@ -9,11 +9,11 @@
 .param tper=781.25n tramp=1u tc0=2u
 * Search step dsrch, made by a current into a 1 nF hold capacitor in a 100 ns window
 * 100 ns into CLK's low half; the first window follows the first decision (cycle 3).
-* nsrch decisions a slice (at most 12): the last move is dsrch / 2^(nsrch-2), the width of
-* the final bracket: 0.5 mV with 7, so the figure is within 0.25 mV of the threshold (16 uV
-* with 12, at 1.5 times the run time: each decision is a clock cycle, and the bias and the
-* OTA2s settle in the three before).
-.param dsrch=16m csrch=1n twin=100n nsrch=7
+* nsrch decisions a slice (at most 12; each deck sets it before including this file): the
+* last move is dsrch / 2^(nsrch-2), the width of the final bracket: 0.5 mV with 7 (the figure
+* within 0.25 mV of the threshold), 16 uV with 12 at 1.5 times the run time (each decision is
+* a clock cycle, and the bias and the OTA2s settle in the three before).
+.param dsrch=16m csrch=1n twin=100n
 .param tsrch={tc0 + 3.5*tper + 100n}
 .param tsend={tc0 + (nsrch + 1.5)*tper + 250n}
 .param gsrch={(1 - mode)*dsrch*csrch/twin} tsrch0={tsrch - 200n}

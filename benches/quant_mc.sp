@@ -19,6 +19,7 @@ ADAMOD quant_mc: every threshold of the quantizer by bisection under mismatch, V
 * the 30 samples' figure is in the README's table (the sign-off run).
 .include ../ip/tgate.sp
 .include ../ip/ladder.sp
+.param nsrch=7
 .include quant_common.inc
 .param v2cm_mc=0.903
 * ---- One slice with its own V2 from a source (bench-only fixture around the IP's cells) ---

@@ -380,3 +380,15 @@ Each entry names what was seen, in which run, the cause found and the fix made.
   run by hand, ngspice checked the kit's binned model at 0 C and stopped.
 - Fix: none in the design; benches run by hand outside signoff get the same start-up file
   (its lines are in signoff's run folders, build/signoff/NAME/spice).
+
+## The quant bench's search lost slice 7 with 7 decisions
+- Seen: in the sign-off run of `bash .ci/run` on a clean clone of b36241a (2026-12-23), the
+  OTA2-driven quant bench at ff_hot with dcm = -0.1 printed "slice 7: no bracket: every
+  decision is 1", so quant_thr_err had no figure there; the other eight searches, quant_mc's
+  30 samples and the model bench's 33 runs (source-driven V2, 7 decisions) all bracketed.
+- Cause: slice 7's table threshold is 0 V, where the search starts, so its first decision is
+  a tie: it came out 1 and V2 still moved up 16 mV, and the later moves (8, 4, 2, 1 and
+  0.5 mV down) never took V2 back below the threshold (about 0 V) within 7 decisions.  With
+  12 decisions the same run had closed the bracket at 0.02 mV (sign-off run of 3a25fdc).
+- Fix: the quant bench keeps 12 decisions (benches/quant.sp); quant_mc and the model keep 7,
+  where no run lost a slice.
