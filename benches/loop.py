@@ -19,7 +19,6 @@ A failed simulation, post script or model run exits 1.
 """
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -34,6 +33,7 @@ import run as loopmodel  # noqa: E402
 import blocks  # noqa: E402
 from params import FS, K, block_parameters, loop_record  # noqa: E402
 from measure import inloop, loopdc  # noqa: E402
+from measure.waves import crossing, read_columns, run_values  # noqa: E402
 from measure.spectrum import decode  # noqa: E402
 
 DECK = "benches/loop.sp"
@@ -68,22 +68,22 @@ def prepare(deck_text, folder):
 
 
 def clkc_delay(folder):
-    """CLKC's rise through vdd/2 after CLK's rise, in the probe's last two cycles (s); the two
-    must agree within 1 ns."""
-    run = inloop.run_values((folder / "run.log").read_text(errors="replace"), inloop.RUN_NAMES,
-                            inloop.InLoopError)
-    time, data = inloop.read_columns(folder / "loop_v2.txt", 2 + inloop.SLICES, inloop.InLoopError)
+    """(CLKC's rise through vdd/2 after CLK's rise, the clock period) in s, from the probe's last
+    two cycles; the two delays must agree within 1 ns."""
+    run = run_values((folder / "run.log").read_text(errors="replace"), inloop.RUN_NAMES,
+                     inloop.InLoopError)
+    time, data = read_columns(folder / "loop_v2.txt", 2 + inloop.SLICES, inloop.InLoopError)
     t0, tclk, ncyc = run["loop_t0"], run["loop_tclk"], int(round(run["loop_ncyc"]))
     delays = []
     for cycle in (ncyc - 1, ncyc):
         start = t0 + (cycle - 1) * tclk
-        rise = inloop.crossing(time, data[:, 0], run["loop_vdd"] / 2, start, start + tclk, True)
+        rise = crossing(time, data[:, 0], run["loop_vdd"] / 2, start, start + tclk, True)
         if rise is None:
             raise blocks.BlockError(f"probe: CLKC does not rise in cycle {cycle}")
         delays.append(rise - start)
     if abs(delays[0] - delays[1]) > 1e-9:
         raise blocks.BlockError(f"probe: CLKC's delay moved from {delays[0]:.4g} to {delays[1]:.4g} s")
-    return max(delays)
+    return max(delays), tclk
 
 
 def window_source(delay, tclk):
@@ -116,18 +116,12 @@ def run_transistors(corner, params):
     probe = folder / "probe"
     probe.mkdir(exist_ok=True)
     # The probe's own cycles: the power and cycle-20 figures move into them (not reported).
-    t0, tclk_p = 2e-6, 781.25e-9
     sp = blocks.compose(DECK, corner, probe / "run.sp",
-                        dict(params, ncyc=PROBE_CYCLES, nfirst=2, t21=f"{t0 + 2 * tclk_p:.6g}",
-                             tc20=f"{t0 + 2.75 * tclk_p:.6g}"))
-    text = sp.read_text()
-    if ".param t0=2u" not in text or ".param tclk=781.25n" not in text:
-        raise blocks.BlockError(f"{DECK}: the probe expects t0 = 2u and tclk = 781.25n")
-    sp.write_text(prepare(text, probe))
+                        dict(params, ncyc=PROBE_CYCLES, nfirst=2, t21="{t0+2*tclk}", tc20="{t0+2.75*tclk}"))
+    sp.write_text(prepare(sp.read_text(), probe))
     blocks.run_ngspice(sp, probe, "loop probe")
-    delay = clkc_delay(probe)
+    delay, tclk = clkc_delay(probe)
     sp = blocks.compose(DECK, corner, folder / "run.sp", params)
-    tclk = float(re.search(r"\.param tclk=([0-9.]+)n", sp.read_text()).group(1)) * 1e-9
     sp.write_text(replace_vbrk(prepare(sp.read_text(), folder), window_source(delay, tclk)))
     got = blocks.run_ngspice(sp, folder, "loop")
     tab = table.load()

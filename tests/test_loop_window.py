@@ -15,7 +15,9 @@ CASE = ROOT / "tests" / "cases" / "loop_window"
 
 def test_clkc_delay_known_answer(tmp_path):
     shutil.copytree(CASE, tmp_path / "run")
-    assert loop.clkc_delay(tmp_path / "run") == pytest.approx(150e-9, abs=1e-12)
+    delay, tclk = loop.clkc_delay(tmp_path / "run")
+    assert delay == pytest.approx(150e-9, abs=1e-12)
+    assert tclk == pytest.approx(781.25e-9, rel=1e-12)
 
 
 def test_clkc_delay_fails_on_a_moving_or_missing_edge(tmp_path):
