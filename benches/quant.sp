@@ -14,16 +14,17 @@ ADAMOD quant: every threshold of the quantizer by bisection, V2 from OTA2 at its
 * reference (its VCM pin) by dcm volts, to put V2's common mode at the ends of OTA2's window
 * (signoff's at = {dcm = ...}); the slices' own VCM and the references stay put.
 *
-* mode = 0, the search: V2 of slice j starts at the table's threshold k t_(j+1) FS, and
+* mode = 0, the search: V2 of slice j starts soff (0.1 mV) above the table's threshold
+* k t_(j+1) FS (benches/quant_common.inc), and
 * after each of the first nsrch - 1 decisions moves by dsrch / 2^n toward the threshold (down
 * after T = 1, up after T = 0), n = 0..nsrch-2, so that nsrch = 12 decisions bracket it
 * within dsrch / 1024 (16 uV; reach +/- 2 dsrch = 32 mV, beyond which no bracket forms and
-* the figure fails).  Here 12, not the 7 of quant_mc: slice 7's table threshold is 0 V, where
-* its first decision is a tie that can come out against the next moves, and the search must
-* win back the first 16 mV step; with 7 decisions it could not, at ff_hot with dcm = -0.1
-* (docs/failures.md).
+* the figure fails).  Here 12, not the 7 of quant_mc: when the search started on slice 7's
+* table threshold (0 V), its first decision was a tie that came out against the next moves
+* at ff_hot with dcm = -0.1, and 7 decisions could not win back the first 16 mV step
+* (docs/failures.md); the start now sits soff off every threshold.
 * mode = 1, the staircase (design review Q2): every V2 steps from its table threshold
-* - 8 mV to + 8 mV in 1 mV steps, one a cycle; a slice whose decisions are not one run of 0s
+* + soff - 8 mV to + 8 mV in 1 mV steps, one a cycle; a slice whose decisions are not one run of 0s
 * then one run of 1s is counted.
 * The deck writes V2 (differential, each slice), V2's common mode (slice 7), CLKC and T;
 * the post script (measure/thresholds.py) reads V2 at each CLKC rise and T just before CLKC
@@ -66,9 +67,9 @@ XTVP TP VCM BP1 BP1B VDDX VSS tgate_lvt wn=4 wp=8
 XTVN TN VCM BP1 BP1B VDDX VSS tgate_lvt wn=4 wp=8
 XTSP TP SUMN BP2 BP2B VDDX VSS tgate_lvt wn=4 wp=8
 XTSN TN SUMP BP2 BP2B VDDX VSS tgate_lvt wn=4 wp=8
-* Cb's bottom plates: V2 = thr + s + stair (differential) once ON, through 1 kOhm each.
-BBP BBPS 0 V = v(VCM) - ({thr} * v(ON) + v(S) + v(STAIR)) / 2
-BBN BBNS 0 V = v(VCM) + ({thr} * v(ON) + v(S) + v(STAIR)) / 2
+* Cb's bottom plates: V2 = thr + soff + s + stair (differential) once ON, through 1 kOhm each.
+BBP BBPS 0 V = v(VCM) - (({thr} + {soff}) * v(ON) + v(S) + v(STAIR)) / 2
+BBN BBNS 0 V = v(VCM) + (({thr} + {soff}) * v(ON) + v(S) + v(STAIR)) / 2
 RBP BBPS BBP 1k
 RBN BBNS BBN 1k
 * The search: s falls after T = 1 and rises after T = 0, by dsrch / 2^n in window n.

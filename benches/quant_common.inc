@@ -14,12 +14,18 @@
 * within 0.25 mV of the threshold), 16 uV with 12 at 1.5 times the run time (each decision is
 * a clock cycle, and the bias and the OTA2s settle in the three before).
 .param dsrch=16m csrch=1n twin=100n
+* The search starts soff above the table threshold, never on it: slice 7's table threshold
+* is 0 V, where its symmetric slice sits on its own threshold, and a first decision there
+* resolved only after CLKC fell, so the bench read one side and the search moved to the
+* other (docs/failures.md).  0.1 mV is 10 times the 10 uV that the comparator bench resolves
+* within its time (design review R5) and well inside the search's reach (2 dsrch).
+.param soff=0.1m
 .param tsrch={tc0 + 3.5*tper + 100n}
 .param tsend={tc0 + (nsrch + 1.5)*tper + 250n}
 .param gsrch={(1 - mode)*dsrch*csrch/twin} tsrch0={tsrch - 200n}
 * The run starts from a supply ramp (every node at 0 V, so the operating point is trivial),
 * the clock from tc0; the bias and the OTA2s settle in cycles 0 to 2.  The search's start:
-* V2 set to its table threshold in cycle 2's PHI2.  Staircase: -8 mV at the start, +1 mV
+* V2 set to its table threshold plus soff in cycle 2's PHI2.  Staircase: -8 mV at the start, +1 mV
 * in each later PHI2.
 .param ton={tc0 + 2.5*tper + 100n}
 .param nstair={mode*17}

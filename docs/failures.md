@@ -391,4 +391,21 @@ Each entry names what was seen, in which run, the cause found and the fix made.
   0.5 mV down) never took V2 back below the threshold (about 0 V) within 7 decisions.  With
   12 decisions the same run had closed the bracket at 0.02 mV (sign-off run of 3a25fdc).
 - Fix: the quant bench keeps 12 decisions (benches/quant.sp); quant_mc and the model keep 7,
-  where no run lost a slice.
+  where no run lost a slice.  That fix was not enough: see the next entry.
+
+## The model's source-driven search lost slice 7 at two crossings
+- Seen: the crossings run of b36241a (docs/crossings_b.md, 2026-12-23): the loop bench's model
+  part (benches/quant_mc.sp, 7 decisions) printed "slice 7: no bracket" at tt_1v89_70c
+  (every decision 1) and ss_1v89_70c (every decision 0), so those two corners had no figure.
+- Cause, read from the ss_1v89_70c run's quant.txt: V2 started exactly on slice 7's threshold
+  (0 V, the symmetric slice's own); the latch stayed metastable through CLKC's high half, T
+  read 0.01 V 2 ns before CLKC fell (decision 0), then rose to the supply in PHI2, so the
+  search, which follows T through its window, moved V2 16 mV down; every later decision
+  was 0 and no decision of the other side was left to close the bracket.  The same first
+  decision at the ff_hot quant run above was the same tie.  The move from 12 decisions to
+  7 only shortened how far the later moves could win back.
+- Fix: the search starts soff = 0.1 mV above each table threshold (benches/quant_common.inc),
+  10 times the 10 uV that the comparator bench resolves in time, in both benches and in both
+  modes.  The two runs' own composed quant_mc decks, run by hand with signoff's start-up
+  file and only that change (2026-12-23), bracketed every slice: thr7_err_mv -0.142 at both,
+  thr_err_max_mv 0.339 at both.
