@@ -109,8 +109,11 @@ RLP xinpa xinp 1m
 RLN xinna xinn 1m
 ROP xinp volp 1T
 RON xinn voln 1T
-VOLP volp vol dc 0 ac 0
-VOLN voln vol dc 0 ac 0
+VOLP volp volpx dc 0 ac 0
+VOLN voln volnx dc 0 ac 0
+* the offset servo's level (below) sets the input pins' differential DC level
+EOLP volpx vol svf 0 0.5
+EOLN volnx vol svf 0 -0.5
 VOL vol 0 dc {vcm}
 * Common-mode probe: return side = CMO (sense caps), forward side = CMI (sink gates).
 VCMP cmo cmi dc 0 ac 0
@@ -159,10 +162,25 @@ IRI 0 rti dc 1u
 RRI rti 0 22k
 
 * ---- Bench-only DC paths (R4) -------------------------------------------------------
-RDSP sump vsum 1G
-RDSN sumn vsum 1G
+RDSP sump vsump 1G
+RDSN sumn vsumn 1G
 RDCM cmo vcmo 1G
 VSUM vsum 0 dc {vcm}
+* Offset servo: under mismatch OTA1 has an input offset of some mV; with both input pins
+* at one DC level its open-loop gain put V1 on a rail (V1P - V1N 1.29 V in one
+* sample of a 30-sample run at tt), and every AC and noise figure was read at that railed
+* point.  In the modulator the loop holds V1 near VCM; here a DC-only servo does:
+* SV = -(V1P - V1N), low-passed by a noiseless 1 GOhm into 1 F (a pole near 0.16 nHz,
+* so every AC, noise and transient run sees SVF as a constant) sets the input pins'
+* differential DC level: the summing nodes' paths (ESP, ESN) in the closed-loop runs, VOL
+* (EOLP, EOLN) in the open-loop ones.  At the operating point V1P - V1N is then the
+* offset over 1 + 1/A: some mV (printed as out_diff_mv, PHI2).  At nominal the offset is
+* 0 and SVF stays 0.
+BSV sv 0 V = -(v(v1p) - v(v1n))
+RSV sv svf 1G noisy=0
+CSV svf 0 1
+ESP vsump vsum svf 0 0.5
+ESN vsumn vsum svf 0 -0.5
 * CMO's path: the switched-capacitor CMFB settles when its sense caps hold what the level
 * caps are charged to, CMO - CM(out) = VCL - VCM (VCL: OTA1's CMFB level, the node of its
 * sinks' replica, read inside the cell); the path's source follows that rule plus
@@ -214,6 +232,7 @@ let nwhite = 0
 * inv: how many of the four open-loop runs gave an inverted transfer (wrong polarity)
 let inv = 0
 let opv = vector(8)
+let vdiff = 0
 let tsw = vector(2)
 foreach pass 0 1
   * pass 0: 1 GOhm paths; pass 1: 10 GOhm paths
@@ -250,6 +269,7 @@ foreach pass 0 1
       let {$rp}.opv[4*($ph - 1) + 1] = v(cmi)
       let {$rp}.opv[4*($ph - 1) + 2] = (v(sump) + v(sumn))/2
       let {$rp}.opv[4*($ph - 1) + 3] = -i(vdda)
+      let {$rp}.vdiff = v(v1p) - v(v1n)
     end
     * open loop: input pins driven, summing nodes left on Ci1
     alter vol dc = $sx
@@ -421,6 +441,7 @@ let out_cm_v = opv[4]
 let cmfb_v = opv[5]
 let sum_cm_v = opv[6]
 let ota_ua = opv[7]*1e6
+let out_diff_mv = vdiff*1e3
 let out_cm_phi1_v = opv[0]
 let cmfb_phi1_v = opv[1]
 let d0 = abs(res[12] - res[0])
@@ -455,7 +476,7 @@ else
 end
 print pm_phi1_deg pm_phi2_deg cm_pm_phi1_deg cm_pm_phi2_deg pm_deg cm_pm_deg
 print fc_phi1_mhz fc_phi2_mhz fc_cm_phi1_mhz fc_cm_phi2_mhz
-print out_cm_v cmfb_v out_cm_phi1_v cmfb_phi1_v sum_cm_v ota_ua
+print out_cm_v cmfb_v out_cm_phi1_v cmfb_phi1_v sum_cm_v ota_ua out_diff_mv
 print dcpath_shift_deg
 print tsw_kohm
 let noise_white_nv = nwhite*1e9

@@ -99,8 +99,11 @@ RLP xinpa xinp 1m
 RLN xinna xinn 1m
 ROP xinp volp 1T
 RON xinn voln 1T
-VOLP volp vol dc 0 ac 0
-VOLN voln vol dc 0 ac 0
+VOLP volp volpx dc 0 ac 0
+VOLN voln volnx dc 0 ac 0
+* the offset servo's level (below) sets the input pins' differential DC level
+EOLP volpx vol svf 0 0.5
+EOLN volnx vol svf 0 -0.5
 VOL vol 0 dc {vcm}
 * Common-mode probe: return side = CMO (sense caps), forward side = CMI (sink gates).
 VCMP cmo cmi dc 0 ac 0
@@ -143,10 +146,26 @@ CWVN v2n 0 80f
 XPQ v2p v2n vcm vcm qap qan PHI1D PHI1DB PHI2 PHI2D PHI2DB vcm VBN vddb vddd 0 preamp m=15
 
 * ---- Bench-only DC paths (R4) -------------------------------------------------------
-RDSP sump vsum 1G
-RDSN sumn vsum 1G
+RDSP sump vsump 1G
+RDSN sumn vsumn 1G
 RDCM cmo vcmo 1G
 VSUM vsum 0 dc {vcm}
+* Offset servo: under mismatch OTA2 has an input offset of some mV; with both input pins
+* at one DC level its open-loop gain put V2 on a rail (its gain read 29.1 to 62.9 dB in the
+* model bench's 30 samples at tt, 65.1 dB at nominal; OTA1 in its bench had V1P - V1N at
+* 1.29 V), and every AC figure was read at that railed point.  In the modulator the loop
+* holds V2 near VCM; here a DC-only servo does:
+* SV = -(V2P - V2N), low-passed by a noiseless 1 GOhm into 1 F (a pole near 0.16 nHz,
+* so every AC, noise and transient run sees SVF as a constant) sets the input pins'
+* differential DC level: the summing nodes' paths (ESP, ESN) in the closed-loop runs, VOL
+* (EOLP, EOLN) in the open-loop ones.  At the operating point V2P - V2N is then the
+* offset over 1 + 1/A: some mV (printed as out_diff_mv, PHI2).  At nominal the offset is
+* 0 and SVF stays 0.
+BSV sv 0 V = -(v(v2p) - v(v2n))
+RSV sv svf 1G noisy=0
+CSV svf 0 1
+ESP vsump vsum svf 0 0.5
+ESN vsumn vsum svf 0 -0.5
 * CMO's path: the switched-capacitor CMFB settles when its sense caps hold what the level
 * caps are charged to, CMO - CM(out) = VBN - VCM; the path's source follows that rule plus
 * the small offset dcm that the transient shows (switch charge), so that the operating
@@ -193,6 +212,7 @@ let res = vector(24)
 * inv: how many of the four open-loop runs gave an inverted transfer (wrong polarity)
 let inv = 0
 let opv = vector(8)
+let vdiff = 0
 let tsw = vector(2)
 foreach pass 0 1
   * pass 0: 1 GOhm paths; pass 1: 10 GOhm paths
@@ -229,6 +249,7 @@ foreach pass 0 1
       let {$rp}.opv[4*($ph - 1) + 1] = v(cmi)
       let {$rp}.opv[4*($ph - 1) + 2] = (v(sump) + v(sumn))/2
       let {$rp}.opv[4*($ph - 1) + 3] = -i(vdda)
+      let {$rp}.vdiff = v(v2p) - v(v2n)
     end
     * open loop: input pins driven, summing nodes left on Ci2
     alter vol dc = $sx
@@ -357,6 +378,7 @@ let out_cm_v = opv[4]
 let cmfb_v = opv[5]
 let sum_cm_v = opv[6]
 let ota_ua = opv[7]*1e6
+let out_diff_mv = vdiff*1e3
 let out_cm_phi1_v = opv[0]
 let cmfb_phi1_v = opv[1]
 let d0 = abs(res[12] - res[0])
@@ -383,7 +405,7 @@ else
 end
 print pm_phi1_deg pm_phi2_deg cm_pm_phi1_deg cm_pm_phi2_deg pm_deg cm_pm_deg
 print fc_phi1_mhz fc_phi2_mhz fc_cm_phi1_mhz fc_cm_phi2_mhz
-print out_cm_v cmfb_v out_cm_phi1_v cmfb_phi1_v sum_cm_v ota_ua
+print out_cm_v cmfb_v out_cm_phi1_v cmfb_phi1_v sum_cm_v ota_ua out_diff_mv
 print dcpath_shift_deg
 print tsw_kohm
 .endc

@@ -357,18 +357,26 @@ Each entry names what was seen, in which run, the cause found and the fix made.
 - Fix: a leaf cell's file is inlined without its subcircuits only, its other lines kept, and
   a leaf file with no such subcircuit is an error (tests/test_blocks.py).
 
-## OTA1's open-loop gain falls under mismatch in its bench (seen, not yet explained)
+## The OTA benches read their gain at a railed output under mismatch
 - Seen: in the model bench's ten mismatch samples at tt (`signoff sim signoff/adamod.toml
   model --corner tt`, 2026-12-23, schematic OTA1), the ota1 deck's gain_db ran from 38.5 to
   73.4 dB (sigma 11 dB) and OTA2's from 29.1 to 62.9 dB, against 75.4 and 65.1 dB nominal;
-  ota1_gain is judged on the nominal run only, as the specification's row has no samples.
-- What it does: the model takes each sample's gain as its leak (g1 down to 0.994, g2 to
-  0.937 in the worst samples) and every model row was still met in those samples
-  (qnoise_gain 3.34 dB at least, sndr 75.8 dB, dr 88.3 dB).
-- Not yet known: whether the loss is the bench's (its 1 GOhm operating-point paths hold the
-  output, not the input offset, so an offset of a few mV may push a cascode out of
-  saturation at the AC operating point) or the circuit's with its integrator closed; the
-  int1_step bench under mismatch would tell.  It stays open here.
+  `signoff sim signoff/adamod.toml ota1 --corner tt --samples 30` gave 37.6 to 73.4 dB.
+  The model took each sample's gain as its leak (g1 down to 0.994, g2 to 0.937) and every
+  model row was still met there (qnoise_gain 3.34 dB at least, sndr 75.8 dB, dr 88.3 dB).
+- Cause: the bench's, not the circuit's.  Both input pins sat at one DC level (the summing
+  nodes' 1 GOhm paths to one source in the closed-loop runs, VOL in the open-loop ones),
+  so a sample's input offset of some mV, times the open-loop gain, put the output on a rail:
+  sample 6's composed deck, run by hand with signoff's start-up file, printed V1P - V1N =
+  1.29 V at the operating point, and every AC and noise figure was read there.  In the
+  modulator the loop holds V1 and V2 near VCM.
+- Fix: a bench-only DC servo in benches/ota1.sp and benches/ota2.sp sets the input pins'
+  differential DC level to -(VOUTP - VOUTN) through a noiseless 1 GOhm into 1 F, so that it
+  acts at the operating point only.  The same 30-sample runs (2026-12-23) then gave: OTA1
+  gain_db 71.4 to 78.9 dB, ugb_mhz 18.3 to 32.4, pm_deg 80.0 to 84.3, noise_uvrms 3.92 to
+  5.09, out_diff_mv (V1's differential at the PHI2 operating point) within +/-1.8 mV; OTA2
+  gain_db 59.1 to 71.3 dB, ugb_mhz 38.8 to 66.3, out_diff_mv within +/-7.7 mV.  The nominal
+  figures did not move (tt: OTA1 75.44 dB, 24.82 MHz; OTA2 65.07 dB).
 
 ## A composed loop deck run by hand stopped in BSIM4's parameter check
 - Seen: the loop deck composed by benches/loop.py, run by hand at ss_cold (outside signoff),
