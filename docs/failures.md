@@ -402,7 +402,7 @@ Each entry names what was seen, in which run, the cause found and the fix made.
   where no run lost a slice.  That fix was not enough: see the next entry.
 
 ## The model's source-driven search lost slice 7 at two crossings
-- Seen: the crossings run of b36241a (docs/crossings_b.md, 2026-12-23): the loop bench's model
+- Seen: the crossings run of b36241a (2026-12-23; its table was replaced by the run of the fix, docs/crossings.md): the loop bench's model
   part (benches/quant_mc.sp, 7 decisions) printed "slice 7: no bracket" at tt_1v89_70c
   (every decision 1) and ss_1v89_70c (every decision 0), so those two corners had no figure.
 - Cause, read from the ss_1v89_70c run's quant.txt: V2 started exactly on slice 7's threshold
