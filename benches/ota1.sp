@@ -59,7 +59,8 @@ ADAMOD ota1 bench: OTA1 closed as in INT1, open-loop gain, loop gains in both ph
 *   noise_res_ratio   noise power of a res_high_po over that of an ideal resistor of its
 *                     value (noise_res_kohm), 1 kHz-2 kHz: 1 when the kit's poly makes noise
 * Last run: `signoff sim signoff/adamod.toml ota1 --corner C`, C = tt / ss_cold / ff_hot,
-* 2026-12-23, schematic:
+* 2026-12-23, schematic; the sign-off run of `bash .ci/run` on a clean clone of 2526cfb
+* (2026-12-23), with the offset servo, printed the same figures (out_diff_mv 0):
 *   gain_db 75.44 / 77.41 / 71.74, ugb_mhz 24.82 / 26.10 / 25.21
 *   pm_deg 83.07 / 76.72 / 82.70 (pm_phi1_deg; pm_phi2_deg 89.79 / 96.95 / 88.59)
 *   cm_pm_deg 80.45 / 78.84 / 80.96, fc_phi1_mhz 39.9 / 48.6 / 34.9, fc_phi2_mhz 14.5 /
@@ -69,6 +70,9 @@ ADAMOD ota1 bench: OTA1 closed as in INT1, open-loop gain, loop gains in both ph
 *   noise_uvrms 4.47 / 3.86 / 5.28 (pair 1.83 / 1.74 / 1.98, source 2.02 / 1.72 / 2.42,
 *   sink 1.60 / 1.21 / 1.97), noise_res_ratio 1.000 at each
 *   dcpath_shift_deg 0.28 / 0.31 / 0.24, dcpath_shift_db 0.048 / 0.055 / 0.012
+* Under mismatch, `signoff sim signoff/adamod.toml ota1 --corner tt --samples 30`
+* (2026-12-23, with the offset servo): gain_db 71.4 to 78.9, ugb_mhz 18.3 to 32.4, pm_deg
+* 80.0 to 84.3, noise_uvrms 3.92 to 5.09, out_diff_mv within +/-1.8.
 .include ../ip/tgate.sp
 .param vcm=0.9 vrefp=1.4 vrefn=0.4
 .csparam vdd={vdd}

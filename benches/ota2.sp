@@ -46,19 +46,18 @@ ADAMOD ota2 bench: OTA2 closed as in INT2 and loaded by the quantizer, loop gain
 *   dcpath_shift_deg, dcpath_shift_db  largest |change| of the four margins and of
 *                     gain_db when every DC path is made 10 GOhm
 *   gain_db, ugb_mhz and dcpath_shift_db are printed only for a transfer in phase at 10 Hz
-* Last run: `signoff sim signoff/adamod.toml ota2 --corner C`, C = tt / ss_cold / ff_hot,
-* 2026-12-23, schematic:
-*   gain_db 65.07 / 68.40 / 60.96, ugb_mhz 47.87 / 49.26 / 48.73
-*   pm_deg 81.86 / 78.98 / 81.43 (pm_phi1_deg; pm_phi2_deg 91.93 / 99.62 / 90.52)
-*   cm_pm_deg 86.59 / 88.99 / 86.31, fc_phi1_mhz 66.9 / 79.8 / 64.5, fc_phi2_mhz 14.7 /
-*   15.3 / 14.8
-*   out_cm_v 0.910 / 0.883 / 0.938, out_cm_phi1_v 0.906 / 0.891 / 0.933
-*   ota_ua 44.2 / 40.6 / 50.3, tsw_kohm 0.58 / 1.55 / 0.37
-*   dcpath_shift_deg 0.47 / 0.40 / 0.55, dcpath_shift_db 0.001 / 0.009 / 0.030
-* The same runs with the deck's former CLKC source (it drove nothing) read out_cm_phi1_v
-* 0.880 V at ss_cold: the clocked transient's end values move by about 10 mV with its time
-* steps; gain, unity-gain frequency, margins and the PHI2 output CM moved by at most 0.3
-* deg, 0.01 dB, 0.01 MHz and 0.2 mV.
+* Last run: the sign-off run of `bash .ci/run` on a clean clone of 2526cfb (2026-12-23,
+* schematic), tt / ss_cold / ff_hot:
+*   gain_db 65.07 / 68.40 / 60.96, ugb_mhz 52.18 / 49.88 / 57.98
+*   pm_deg 86.69 / 88.45 / 85.32 (pm_phi1_deg; pm_phi2_deg 91.99 / 101.6 / 89.99)
+*   cm_pm_deg 91.46 / 96.96 / 89.74, fc_phi1_mhz 57.2 / 78.9 / 52.8, fc_phi2_mhz 16.1 /
+*   15.6 / 17.5
+*   out_cm_v 0.910 / 0.883 / 0.938, out_cm_phi1_v 0.906 / 0.880 / 0.933, out_diff_mv 0
+*   ota_ua 44.2 / 40.6 / 50.4, tsw_kohm 0.58 / 1.54 / 0.37
+*   dcpath_shift_deg 0.42 / 0.47 / 0.13, dcpath_shift_db 0.001 / 0.010 / 0.029
+* Under mismatch, `signoff sim signoff/adamod.toml ota2 --corner tt --samples 30`
+* (2026-12-23, with the offset servo): gain_db 59.1 to 71.3, ugb_mhz 38.8 to 66.3,
+* pm_deg 85.3 to 87.6, out_diff_mv within +/-7.7.
 .include ../ip/tgate.sp
 .param vcm=0.9 vrefp=1.4 vrefn=0.4
 .csparam vdd={vdd}

@@ -62,7 +62,8 @@ Y = L(Q(V2/k)), k = 0.5; a = 0.96, N = 139 unit capacitors per DAC side
   two taps on its own 206 fF capacitors in PHI2, gate nodes held at VCM, and takes V2 in
   PHI1D, so a two-input preamp sees alpha ((V2P - V2N) - (TAP(i) - TAP(14-i))) and only a
   common mode, which it rejects (ip/preamp.sp). The quant bench (benches/quant.sp) finds all
-  15 thresholds by bisection (7 decisions a slice since the runs below, which used 12) with each V2 driven by OTA2 itself; with V2's common
+  15 thresholds by bisection (12 decisions a slice, a 16 uV final bracket, starting 0.1 mV above
+  each table threshold so that no first decision is a tie) with each V2 driven by OTA2 itself; with V2's common
   mode where OTA2 puts it and 0.1 V either way, the largest error was 1.73 mV at ss_cold,
   1.21 at tt, 0.77 at ff_hot (`signoff sim ... quant --corner tt,ss_cold,ff_hot`,
   2026-12-23, extracted ladder, other blocks schematic), against 5 mV; the sign-off run's
@@ -161,11 +162,13 @@ mismatch sample; model_agreement compares it with the transistors.
   falls to 7.6 dB at tt (`signoff sim signoff/adamod.toml model --corner tt --samples 0` on
   a patched copy, 2026-12-23).
 
-`signoff sim signoff/adamod.toml model --corner tt,ss_cold,ff_hot --samples 0`
-(2026-12-23, nominal, drawn blocks extracted, others schematic): dr_db 89.52 / 90.23 /
-88.47 dB at tt / ss_cold / ff_hot; at tt qnoise_gain_db 3.45 dB (least at -24 dBFS) and
-sndr_db 79.26 dB. The sign-off run's figures, with the rows' mismatch samples, are in the
-table below and in docs/datasheet.md.
+In the sign-off run of 2526cfb (2026-12-23; drawn blocks extracted, others schematic) the
+nominal runs gave dr_db 89.54 / 89.82 / 88.57 dB and qnoise_gain_db 3.97 / 3.85 / 4.14 dB at
+tt / ss_cold / ff_hot. qnoise_gain is missed in two mismatch samples (2.29 dB at tt sample 7,
+2.14 dB at ff_hot sample 7, both at -20 dBFS, bin 263): it is on the pending list, with what
+was tried in docs/attempts/qnoise_gain.md. The figure is the least of 42 deterministic
+records and its dips are tonal: in that sample the model alone moved it by 0.37 dB when its
+parameters were rounded to 6 digits, and to 3.81 dB with the nominal DAC weights.
 
 ## Logic: the decoder's bench, reset test and flow
 
@@ -314,6 +317,12 @@ Time of each bench in that run (one ngspice thread a run, so the sum over its ru
     make signoff                    # the whole sign-off run, as CI runs it
     make crossings CORES=6          # outside CI: the loop at the 12 crossings that CI's corners
                                     # leave out, and an overload run; writes docs/crossings.md
+
+The crossings (`make crossings`, 8 cores, commit dc2cd24, 2026-12-23; schematic, extracted
+ladder and first-DAC array) met every loop row at all 12 corners and in the overload run
+(docs/crossings.md). Their least margins: power 425.7 uW at ss, 1.71 V, 0 C with the low
+RC corner (limit 450), loop_wrong_side 2.55 mV at ff, 1.89 V, 0 C (limit 5), loop_dc 0.080
+%FS (limit 0.5), model_agreement 0.088 %FS (limit 0.5).
 
 CI is `bash .ci/run`: it installs what it uses, builds from source, runs `make test`,
 prints signoff/pending and runs `signoff run` on each configuration in signoff/.

@@ -417,3 +417,15 @@ Each entry names what was seen, in which run, the cause found and the fix made.
   modes.  The two runs' own composed quant_mc decks, run by hand with signoff's start-up
   file and only that change (2026-12-23), bracketed every slice: thr7_err_mv -0.142 at both,
   thr_err_max_mv 0.339 at both.
+
+## qnoise_gain missed in two mismatch samples
+- Seen: the sign-off run of `bash .ci/run` on a clean clone of 2526cfb (2026-12-23): the model
+  bench's qnoise_gain_db was 2.14 dB at ff_hot sample 7 and 2.29 dB at tt sample 7, both at
+  -20 dBFS, bin 263, against the specification's 3 dB; the other 31 runs were met.
+- Cause: not settled.  The figure is the least of 42 deterministic records, and its dips are
+  tonal: with the model alone, the same sample gave 3.81 dB with the nominal DAC weights and
+  4.03 dB with the nominal thresholds, and 2.66 dB from its parameters rounded to 6
+  digits.  The earlier run's OTA benches read a railed gain under mismatch (above); the
+  leaks that gave the model moved these records, so its least (3.02 dB) was not a margin.
+- Fix: none yet.  The row stays on the pending list with its figure; the attempts are in
+  docs/attempts/qnoise_gain.md.

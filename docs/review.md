@@ -11,16 +11,16 @@ items are on the pending list (signoff/pending) where they gate a row.
 | R1 | DACs without a PHI1 reset feed back Y[n] - Y[n-1] | ip/int1.sp, ip/int2.sp: top plates at VCM in PHI1, summing node in PHI2; the int1_step bench (one transfer per code against L_j); loop_dc_typical at tt | int1_step and loop rows in the README's table |
 | R2 | input capacitor and DAC units are different capacitors | merged sampling in ip/int1.sp and ip/int2.sp (X sampled on the DAC arrays; Cs2 of DAC2's unit cell); loop_dc at ss_cold and ff_hot (cap high, cap low) | loop_dc at each corner in the README's table |
 | R3 | equal coupling per element bends the atanh levels | layout/dac1_array.tcl: an identical bottom-plate stub in every unit, the tracks under the bottom plates and m2 VSS strips, the trunks under an m3 VSS plane outside the array, m4 VSS shields between the columns; the dac1 bench prints cin_spread_pct and nonprop_max_ff (each differential element weight less its share n_i / N); signoff/dac1_array.toml judges the extracted array with no mismatch (rows dac1_array_level_sys <= 0.05 %FS, dac1_array_nonprop <= 0.2 fF) | `signoff run signoff/dac1_array.toml` (2026-12-23, extracted): nonprop_max_ff 0.0647 fF, level_err_pct 0.0023 / 0.0026 / 0.0031 %FS at ss_cold / tt / ff_hot, cin_spread_pct 0.034 at tt; before the m4 shields the same bench read 0.350 fF (docs/failures.md). dac1_level_error on the extracted array (`signoff sim signoff/adamod.toml dac1 --corner C -j 2`, 30 samples): 0.0205 / 0.0201 / 0.0209 %FS (3 sigma) at tt / ss_cold / ff_hot: met |
-| R4 | switched-capacitor nodes have no DC operating point | benches/ota1.sp and benches/ota2.sp: bench-only 1 GOhm paths to values a clocked transient of the same deck settles to, the operating window printed and gated (rows ota1_out_cm_phi1/phi2, ota2_out_cm_phi1/phi2: within 0.1 V of VCM), and a case with every path at 10 GOhm (dcpath_shift_deg, dcpath_shift_db); the loop deck starts from a supply ramp and prints each OTA's output common mode at cycle 20 | run at every corner by signoff (README table) |
+| R4 | switched-capacitor nodes have no DC operating point | benches/ota1.sp and benches/ota2.sp: bench-only 1 GOhm paths to values a clocked transient of the same deck settles to, the operating window printed and gated (rows ota1_out_cm_phi1/phi2, ota2_out_cm_phi1/phi2: within 0.1 V of VCM), and a case with every path at 10 GOhm (dcpath_shift_deg, dcpath_shift_db); a DC-only offset servo (1 GOhm, noiseless, into 1 F) holds the output differential at the operating point under mismatch, where an offset of some mV had put the output on a rail and the gain read 37.6 dB in one sample (docs/failures.md; out_diff_mv); the loop deck starts from a supply ramp and prints each OTA's output common mode at cycle 20 | run at every corner by signoff (README table) |
 | R5 | comparators fired at PHI1's fall leave no time before PHI2D | CLKC rises about 145 ns after PHI1D (tt; ip/clkgen.sp, design review Q5), SR latches hold T through PHI2, complements by inverters in the DAC switch drivers; the comparator bench at ss_cold with a 10 uV input (row comparator_resolve) | comparator row in the README's table |
 | R6 | CI time | time of every bench and the CI wall time in the README; the model's threshold search is the quant benches' bisection (benches/quant_mc.sp), all 15 slices at once, 7 decisions a slice (a 0.5 mV bracket), one run per corner and sample; KLU and a 25 ns maximum step in the loop deck; faults aimed at short rows (ota1 rows; the model's dr for int1_ci_half; logic_bench) | measured (README): the model bench costs about 5 core-minutes a run, 4 of them the bisection; CI stays over the 30 minutes aimed at (README) |
-| R7 | the noise budget did not add up | benches/model.py and model/params.py: kT/C of both integrators at the corner's temperature and the extracted DAC1 capacitance, OTA1's in-band noise and its folded white floor (.noise estimates), INT2's shaped kT/C, each printed in V^2 against the architecture's budget; dr (model) at every corner | `signoff sim signoff/adamod.toml model --corner tt,ss_cold,ff_hot --samples 0` (2026-12-23): dr 89.52 / 90.23 / 88.47 dB; at tt kT/C 1.21e-10, OTA1 in band 2.0e-11, OTA1 folded 1.63e-10 (over its 0.8e-10 budget: a white floor of 14.2 nV/rtHz), quantization at -60 dBFS 2.37e-10 V^2; the sign-off run's figures in the datasheet |
-| R8 | a = 0.9 fails qnoise_gain on its own statistic | design/levels/study.py chose a = 0.96, N = 139 on the row's statistic (dense grid, two bins, 2^16 records, ten seeded draws); the model bench keeps that statistic (21 levels of -60..-20 dBFS, two bins, 2^16 records) with the extracted ladder's thresholds under each sample's mismatch from the bisection | `signoff sim signoff/adamod.toml model --corner tt` (2026-12-23, 10 samples): qnoise_gain 3.34 dB at the least sample (limit 3), 3.45 nominal; the sign-off run's figures at three corners in the README's table |
+| R7 | the noise budget did not add up | benches/model.py and model/params.py: kT/C of both integrators at the corner's temperature and the extracted DAC1 capacitance, OTA1's in-band noise and its folded white floor (.noise estimates), INT2's shaped kT/C, each printed in V^2 against the architecture's budget; dr (model) at every corner | the sign-off run of 2526cfb (2026-12-23): dr 89.54 / 89.82 / 88.57 dB nominal at tt / ss_cold / ff_hot, 88.41 dB least (ff_hot sample 9; limits 84 and 88); at tt kT/C 1.21e-10, OTA1 in band 2.0e-11, OTA1 folded 1.63e-10 (over its 0.8e-10 budget: a white floor of 14.2 nV/rtHz), quantization at -60 dBFS 2.61e-10 V^2; met, the terms in the datasheet |
+| R8 | a = 0.9 fails qnoise_gain on its own statistic | design/levels/study.py chose a = 0.96, N = 139 on the row's statistic (dense grid, two bins, 2^16 records, ten seeded draws); the model bench keeps that statistic (21 levels of -60..-20 dBFS, two bins, 2^16 records) with the extracted ladder's thresholds under each sample's mismatch from the bisection | the sign-off run of 2526cfb (2026-12-23): qnoise_gain 3.97 / 3.85 / 4.14 dB nominal at tt / ss_cold / ff_hot, but 2.29 dB at tt sample 7 and 2.14 dB at ff_hot sample 7 (limit 3): missed, on the pending list with docs/attempts/qnoise_gain.md; open |
 | R9 | the start-up figure passes a dead bias | measure/settle.py: last time outside 5 %, no value outside the current window or with the start-up branch on; fast and slow ramps; tests/test_settle.py (dead bias, late settling, garbled input) | startup_bias in the README's table |
 | 2-1 | phase margin taken only in the integrating phase | ota1 and ota2 benches: loop gains in PHI1 and PHI2, each with that phase's switch states and loads, differential and common mode; the row takes the lower | run at every corner by signoff |
-| Q1 | the quantizer's thresholds moved with V2's common mode | each slice samples its taps on capacitors in PHI2 and takes V2 in PHI1D, so that a two-input pair sees only the difference (ip/preamp.sp); the quant bench (benches/quant.sp) finds every threshold by bisection (7 decisions a slice, a 0.5 mV final bracket; 12 in the first runs) with V2 from OTA2 at its own common mode and 0.1 V either way, at every corner (row quant_thr_err, 5 mV), and under 30 mismatch samples at tt (benches/quant_mc.sp, row quant_thr_mismatch, 9 mV at 3 sigma); OTA2's window rows narrowed to 0.85-0.95 V; the loop's post script counts decisions on the wrong side of their thresholds (measure/inloop.py, rows loop_wrong_side, 5 mV) | quant and loop rows in the README's table |
+| Q1 | the quantizer's thresholds moved with V2's common mode | each slice samples its taps on capacitors in PHI2 and takes V2 in PHI1D, so that a two-input pair sees only the difference (ip/preamp.sp); the quant bench (benches/quant.sp) finds every threshold by bisection (12 decisions a slice, a 16 uV final bracket, starting 0.1 mV off each table threshold so that no first decision is a tie; quant_mc and the model take 7, a 0.5 mV bracket) with V2 from OTA2 at its own common mode and 0.1 V either way, at every corner (row quant_thr_err, 5 mV), and under 30 mismatch samples at tt (benches/quant_mc.sp, row quant_thr_mismatch, 9 mV at 3 sigma); OTA2's window rows narrowed to 0.85-0.95 V; the loop's post script counts decisions on the wrong side of their thresholds (measure/inloop.py, rows loop_wrong_side, 5 mV) | quant and loop rows in the README's table |
 | Q2 | decisions near a threshold were set by the solver | the quant benches run at reltol 1e-4 (a search at 1e-3 ended 16 mV from the thresholds: a 12-step search, quant_mc deck at tt, outside the sign-off); the staircase case of the quant bench (row quant_staircase: every slice monotonic from -8 to +8 mV in 1 mV steps); the loop deck forces a time point every nanosecond around the comparators' decisions (without it the latches resolved inside one step and 3 of 4 cycles of a short check held wrong bits; with it every decision of a 14-cycle check matched V2 against the table, at 1.65 times the run time), now from 8 ns before to 22 ns after CLKC's rise as a probe run measures it at the corner (benches/loop.py), and its in-loop check judges every decision; the cost is in the README's time table | quant_staircase and loop_wrong_side in the README's table |
-| Q3 | OTA1's in-band noise is four times its budget | ip/ota1.sp resized for flicker (low-threshold pair 120/1, sources 140/2, sinks 48/8, a replica for the CMFB level, 0.5 pF CMFB caps); benches/ota1.sp prints noise_uvrms, a .noise estimate of OTA1 open loop at its PHI2 operating point, 20 Hz-20 kHz, and checks that poly resistors make noise (noise_res_ratio); row ota1_noise (max 7 uVrms). `signoff sim signoff/adamod.toml ota1 --corner tt/ss_cold/ff_hot`, 2026-12-23, schematic: 4.47 / 3.86 / 5.28 uVrms (30.5 / 27.2 / 33.7 before), every other OTA1 row met, 78.1 uA at tt | met at every corner on the schematic; the model's dr with each noise term is still open (pending: adamod:spec:dr) |
+| Q3 | OTA1's in-band noise is four times its budget | ip/ota1.sp resized for flicker (low-threshold pair 120/1, sources 140/2, sinks 48/8, a replica for the CMFB level, 0.5 pF CMFB caps); benches/ota1.sp prints noise_uvrms, a .noise estimate of OTA1 open loop at its PHI2 operating point, 20 Hz-20 kHz, and checks that poly resistors make noise (noise_res_ratio); row ota1_noise (max 7 uVrms). `signoff sim signoff/adamod.toml ota1 --corner tt/ss_cold/ff_hot`, 2026-12-23, schematic: 4.47 / 3.86 / 5.28 uVrms (30.5 / 27.2 / 33.7 before), every other OTA1 row met, 78.1 uA at tt | met at every corner on the schematic; the model's dr with each noise term met (R7) |
 | Q4 | the integrators' coefficients drifted over the cap corners | Ci1 of 278 and Ci2 of 139 DAC unit cells (ip/int1.sp, ip/int2.sp, the ota2 bench likewise); int1_step prints coef (INT1) and the new int2_step prints coef_dac and coef_v1 (INT2) at every corner: `signoff sim signoff/adamod.toml int2_step --corner tt,ss_cold,ff_hot` (2026-12-23, schematic) read coef_dac 0.9987 / 0.9991 / 0.9979 and coef_v1 1.0025 / 1.0017 / 1.0041; rows int2_coef_dac and int2_coef_v1 (0.5 %) | int2 rows checked by that run; int1_step in the README's table |
 | Q5 | the comparators fired while OTA2's CMFB kicked V2 | CLKC rises about 145 ns after PHI1D (an RC delay in ip/clkgen.sp); the quant bench drives each V2 from OTA2 with the other slices' switched load and prints v2_unsettled_mv, V2's distance at the decision from its value at the end of PHI1 | comparator_resolve and quant rows in the README's table |
 | Q6 | gain and bandwidth figures ignore the sign | benches/ota1.sp and benches/ota2.sp read the gain and unity-gain frequency only when the open-loop transfer's real part at 10 Hz is positive; a second fault entry (ota1_crossed_drains_gain, fails = spec:ota1_gain). The patch applied to a copy of the tree, `signoff sim signoff/adamod.toml ota1 --corner tt/ss_cold/ff_hot`, 2026-12-23: no gain_db or ugb_mhz at any corner (ota1_gain, ota1_ugb not measured), ota1_pm -96.7 / -102.8 / -97.2 deg | run on the patched copy; the clean benches print both figures at every corner |

@@ -1,0 +1,40 @@
+# qnoise_gain: attempts
+
+The row: in-band quantization noise at least 3 dB below that of uniform 4-bit levels with
+the same full-scale reference, for inputs from -60 to -20 dBFS (model without thermal noise,
+with extracted ladder thresholds and mismatch comparator offsets). The figure is
+model.qnoise_gain_db (benches/model.py): the least, over 21 levels of -60..-20 dBFS in 2 dB
+steps and two tone bins (61, 263), of the uniform levels' in-band noise less the drawn
+levels', in 2^16-sample records; the uniform quantizer gets the same threshold errors.
+
+## Attempt 1: the levels chosen on the row's statistic (the design as built)
+
+- What: a = 0.96, N = 139 (docs/levels.md), chosen with the ideal loop on this statistic
+  with ten seeded offset draws of 3 sigma near 8 mV: least 3.50 dB there (per-seed least
+  3.50 to 4.49). The circuit: the slices' switched-capacitor inputs (ip/preamp.sp), the
+  extracted ladder (layout/ladder.tcl), quant_thr_mismatch 3 sigma near 8 mV.
+- Run: the sign-off run of `bash .ci/run` on a clean clone of 2526cfb (2026-12-23), model
+  bench at tt, ss_cold and ff_hot, nominal and 10 mismatch samples each (schematic blocks,
+  extracted ladder and first-DAC array).
+- Result: missed. Least 2.14 dB at ff_hot sample 7 and 2.29 dB at tt sample 7, both at
+  -20 dBFS, bin 263 (medians of their 42 records 5.17 and 4.96 dB); every other run was
+  met, the next least 3.24 dB (tt sample 6); the nominal runs 3.97 / 3.85 / 4.14 dB at tt /
+  ss_cold / ff_hot. The run before it (b36241a), whose OTA benches read a railed gain under
+  mismatch (docs/failures.md) and so gave the model leaks of up to 0.6 % a cycle, had its
+  least at 3.02 dB (tt sample 10) and 3.31 dB at tt sample 7.
+- What the figure rests on (read here with the model alone, Icarus, from the parameters
+  that the run printed; `python3` scripts outside the project, 2026-12-23):
+  - Sample 7 at tt with its printed parameters (6 significant digits) gave 2.66 dB, not
+    2.29: the least over the grid moves by some tenths of a dB with changes of parameters
+    far below any circuit tolerance.
+  - The same sample with the nominal run's DAC weights in place of its own gave 3.81 dB;
+    with the nominal thresholds and its own DAC weights, 4.03 dB: the dip needs both.
+  - The sample's threshold errors scaled by 0.75 and 0.5 (a quantizer of smaller offset)
+    gave 3.31 and 3.16 dB at tt and 3.62 and 2.94 dB at ff_hot: not monotonic, so a smaller
+    comparator offset alone does not carry the row.
+- Where next: the dip sits at the top of the range (-20 dBFS) on bin 263, where the drawn
+  levels' outer steps and the first DAC's element errors meet; the candidates are a milder
+  compression (a below 0.96 raises the outer levels' density; the levels study showed a =
+  0.90 failing lower at small signals), a larger N for the DAC elements' matching, or both,
+  chosen again on this statistic with the model's block figures and mismatch samples in
+  place of the ideal loop's.
