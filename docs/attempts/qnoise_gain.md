@@ -38,3 +38,25 @@ levels', in 2^16-sample records; the uniform quantizer gets the same threshold e
   0.90 failing lower at small signals), a larger N for the DAC elements' matching, or both,
   chosen again on this statistic with the model's block figures and mismatch samples in
   place of the ideal loop's.
+
+## Attempt 2: twice the preamp's load resistance (a smaller latch share of the offset)
+
+- What: in ip/preamp.sp both loads at 340 squares' length in place of 170 (w = 0.35 um,
+  about 316 kOhm: 0.4 V drop at balance, preamp gain near 10 in place of 5, so the StrongARM
+  latch's own offset counts a tenth at V2 in place of a fifth; the output pole near 16 ns,
+  still well before CLKC). Not adopted: the design keeps 170 squares.
+
+      -XRA VDDA OUTN VSS sky130_fd_pr__res_high_po w=0.35 l=170
+      -XRB VDDA OUTP VSS sky130_fd_pr__res_high_po w=0.35 l=170
+      +XRA VDDA OUTN VSS sky130_fd_pr__res_high_po w=0.35 l=340
+      +XRB VDDA OUTP VSS sky130_fd_pr__res_high_po w=0.35 l=340
+
+- Run: that change on a clone of the project at 4f10eef, `make build`, then
+  `signoff sim signoff/adamod.toml model --corner tt,ff_hot --samples 10 -j 8` (2026-12-23;
+  the model bench's own block simulations and bisection, drawn blocks extracted).
+- Result: missed. qnoise_gain_db 2.70 dB at tt sample 7 and 2.36 dB at ff_hot sample 7
+  (2.29 and 2.14 before); the other samples 3.60 to 4.52 dB; nominal 3.27 dB at tt (3.97
+  before) and 4.14 dB at ff_hot. The samples' largest threshold errors (thr_err_max_mv)
+  were 2.6 to 5.8 mV, about what they were: the latch was not the main share of the offset.
+  The transistor rows that the change would move (comparator_resolve, quant, loop) were not
+  run.
