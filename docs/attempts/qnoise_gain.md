@@ -51,7 +51,7 @@ levels', in 2^16-sample records; the uniform quantizer gets the same threshold e
       +XRA VDDA OUTN VSS sky130_fd_pr__res_high_po w=0.35 l=340
       +XRB VDDA OUTP VSS sky130_fd_pr__res_high_po w=0.35 l=340
 
-- Run: that change on a clone of the project at 4f10eef, `make build`, then
+- Run: that change on a clone of the project at c4914ae, `make build`, then
   `signoff sim signoff/adamod.toml model --corner tt,ff_hot --samples 10 -j 8` (2026-12-23;
   the model bench's own block simulations and bisection, drawn blocks extracted).
 - Result: missed. qnoise_gain_db 2.70 dB at tt sample 7 and 2.36 dB at ff_hot sample 7
