@@ -60,3 +60,21 @@ levels', in 2^16-sample records; the uniform quantizer gets the same threshold e
   were 2.6 to 5.8 mV, about what they were: the latch was not the main share of the offset.
   The transistor rows that the change would move (comparator_resolve, quant, loop) were not
   run.
+
+## Attempt 3: a milder compression, a = 0.95 at the same N = 139
+
+- What: `python3 design/levels/table.py 0.95 139` (element counts 25 12 8 6 6 5 5 5 5 5 6 6
+  8 12 25 in place of 27 11 8 6 5 5 5 5 5 5 5 6 8 11 27; the unit counts of Ci1, Ci2 and Cs2
+  unchanged), then `make build`, which regenerated both DAC arrays, the ladder, the decoder's
+  table and the bench level blocks, and drew the two layouts again.
+- Run: on a clone of the project at ea89387, `signoff sim signoff/adamod.toml model --corner
+  tt,ff_hot --samples 10 -j 8` (2026-12-23; the model bench's own block simulations and
+  bisection, drawn blocks extracted from the new drawings).
+- Result: every one of the 22 runs met. qnoise_gain_db least 3.51 dB (ff_hot sample 6),
+  3.64 dB at tt (sample 6); sample 7 3.90 / 3.87 dB at tt / ff_hot; nominal 4.02 / 4.39 dB.
+  dr_db least 88.23 dB (ff_hot nominal; dr_stretch's 88 dB with 0.23 dB to spare, 88.57
+  with a = 0.96), sndr_db least 78.52 dB.
+- Not adopted yet: ss_cold and every transistor row that the new levels move (dac1 and the
+  extracted array's rows, the ladder and quant rows, int1_step, int2_step, the loop, the
+  layouts' DRC and LVS) were not run; the design keeps a = 0.96 until a whole sign-off run
+  with a = 0.95 stands.
