@@ -151,7 +151,7 @@ RDCM cmo vcmo 1G
 VSUM vsum 0 dc {vcm}
 * Offset servo: under mismatch OTA2 has an input offset of some mV; with both input pins
 * at one DC level its open-loop gain put V2 on a rail (its gain read 29.1 to 62.9 dB in the
-* model bench's 30 samples at tt, 65.1 dB at nominal; OTA1 in its bench had V1P - V1N at
+* model bench's ten samples at tt, 65.1 dB at nominal; OTA1 in its bench had V1P - V1N at
 * 1.29 V), and every AC figure was read at that railed point.  In the modulator the loop
 * holds V2 near VCM; here a DC-only servo does:
 * SV = -(V2P - V2N), low-passed by a noiseless 1 GOhm into 1 F (a pole near 0.16 nHz,

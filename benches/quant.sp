@@ -24,8 +24,8 @@ ADAMOD quant: every threshold of the quantizer by bisection, V2 from OTA2 at its
 * at ff_hot with dcm = -0.1, and 7 decisions could not win back the first 16 mV step
 * (docs/failures.md); the start now sits soff off every threshold.
 * mode = 1, the staircase (design review Q2): every V2 steps from its table threshold
-* + soff - 8 mV to + 8 mV in 1 mV steps, one a cycle; a slice whose decisions are not one run of 0s
-* then one run of 1s is counted.
+* + soff - 8 mV to + 8 mV in 1 mV steps, one a cycle; a slice whose decisions are not one
+* run of 0s then one run of 1s is counted.
 * The deck writes V2 (differential, each slice), V2's common mode (slice 7), CLKC and T;
 * the post script (measure/thresholds.py) reads V2 at each CLKC rise and T just before CLKC
 * falls.  Figures (mode 0):
@@ -67,7 +67,8 @@ XTVP TP VCM BP1 BP1B VDDX VSS tgate_lvt wn=4 wp=8
 XTVN TN VCM BP1 BP1B VDDX VSS tgate_lvt wn=4 wp=8
 XTSP TP SUMN BP2 BP2B VDDX VSS tgate_lvt wn=4 wp=8
 XTSN TN SUMP BP2 BP2B VDDX VSS tgate_lvt wn=4 wp=8
-* Cb's bottom plates: V2 = thr + soff + s + stair (differential) once ON, through 1 kOhm each.
+* Cb's bottom plates: V2 = thr + soff + s + stair (differential) once ON, through 1 kOhm
+* each.
 BBP BBPS 0 V = v(VCM) - (({thr} + {soff}) * v(ON) + v(S) + v(STAIR)) / 2
 BBN BBNS 0 V = v(VCM) + (({thr} + {soff}) * v(ON) + v(S) + v(STAIR)) / 2
 RBP BBPS BBP 1k

@@ -25,8 +25,8 @@
 .param gsrch={(1 - mode)*dsrch*csrch/twin} tsrch0={tsrch - 200n}
 * The run starts from a supply ramp (every node at 0 V, so the operating point is trivial),
 * the clock from tc0; the bias and the OTA2s settle in cycles 0 to 2.  The search's start:
-* V2 set to its table threshold plus soff in cycle 2's PHI2.  Staircase: -8 mV at the start, +1 mV
-* in each later PHI2.
+* V2 set to its table threshold plus soff in cycle 2's PHI2.  Staircase: -8 mV at the start,
+* +1 mV in each later PHI2.
 .param ton={tc0 + 2.5*tper + 100n}
 .param nstair={mode*17}
 .param ndec={(1 - mode)*nsrch + mode*17}

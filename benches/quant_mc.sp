@@ -25,7 +25,8 @@ ADAMOD quant_mc: every threshold of the quantizer by bisection under mismatch, V
 * ---- One slice with its own V2 from a source (bench-only fixture around the IP's cells) ---
 .subckt qfix REFP REFN T PHI1D PHI1DB PHI2 PHI2D PHI2DB CLKC BP1 BP1B BP2 BP2B
 + VCM VCMO WIN ON STAIR VBN VBP VBNC VBPC VDDA VDDD VDDO VDDX VSS thr=0
-* V2 = thr + soff + s + stair (differential) once ON, about v2cm_mc + dcm, through 2 kOhm a side.
+* V2 = thr + soff + s + stair (differential) once ON, about v2cm_mc + dcm, through 2 kOhm
+* a side.
 BVP V2PS 0 V = {v2cm_mc} + {dcm} + (({thr} + {soff}) * v(ON) + v(S) + v(STAIR)) / 2
 BVN V2NS 0 V = {v2cm_mc} + {dcm} - (({thr} + {soff}) * v(ON) + v(S) + v(STAIR)) / 2
 RVP V2PS V2P 2k

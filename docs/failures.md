@@ -372,7 +372,8 @@ Each entry names what was seen, in which run, the cause found and the fix made.
   modulator the loop holds V1 and V2 near VCM.
 - Fix: a bench-only DC servo in benches/ota1.sp and benches/ota2.sp sets the input pins'
   differential DC level to -(VOUTP - VOUTN) through a noiseless 1 GOhm into 1 F, so that it
-  acts at the operating point only.  The same 30-sample runs (2026-12-23) then gave: OTA1
+  acts at the operating point only.  `signoff sim signoff/adamod.toml ota1` and `... ota2`,
+  `--corner tt --samples 30` (2026-12-23), then gave: OTA1
   gain_db 71.4 to 78.9 dB, ugb_mhz 18.3 to 32.4, pm_deg 80.0 to 84.3, noise_uvrms 3.92 to
   5.09, out_diff_mv (V1's differential at the PHI2 operating point) within +/-1.8 mV; OTA2
   gain_db 59.1 to 71.3 dB, ugb_mhz 38.8 to 66.3, out_diff_mv within +/-7.7 mV.  The nominal
@@ -402,8 +403,8 @@ Each entry names what was seen, in which run, the cause found and the fix made.
   where no run lost a slice.  That fix was not enough: see the next entry.
 
 ## The model's source-driven search lost slice 7 at two crossings
-- Seen: the crossings run of b36241a (2026-12-23; its table was replaced by the run of the fix, docs/crossings.md): the loop bench's model
-  part (benches/quant_mc.sp, 7 decisions) printed "slice 7: no bracket" at tt_1v89_70c
+- Seen: the crossings run of b36241a (2026-12-23; its table was replaced by the run of the
+  fix, docs/crossings.md): the loop bench's model part (benches/quant_mc.sp, 7 decisions) printed "slice 7: no bracket" at tt_1v89_70c
   (every decision 1) and ss_1v89_70c (every decision 0), so those two corners had no figure.
 - Cause, read from the ss_1v89_70c run's quant.txt: V2 started exactly on slice 7's threshold
   (0 V, the symmetric slice's own); the latch stayed metastable through CLKC's high half, T
@@ -426,6 +427,6 @@ Each entry names what was seen, in which run, the cause found and the fix made.
   tonal: with the model alone, the same sample gave 3.81 dB with the nominal DAC weights and
   4.03 dB with the nominal thresholds, and 2.66 dB from its parameters rounded to 6
   digits.  The earlier run's OTA benches read a railed gain under mismatch (above); the
-  leaks that gave the model moved these records, so its least (3.02 dB) was not a margin.
+  leaks that it gave the model moved these records, so its least (3.02 dB) was not a margin.
 - Fix: none yet.  The row stays on the pending list with its figure; the attempts are in
   docs/attempts/qnoise_gain.md.
