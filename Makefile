@@ -13,9 +13,10 @@
 #   make flow                  the decoder through the stock OpenROAD flow (flow/run.sh; run
 #                              folder build/flow)
 #   make signoff               the whole sign-off run (signoff run), as CI runs it
-#   make crossings             outside CI: the loop at the crossings of process, supply and
-#                              temperature that CI's corners leave out, and an overload run;
-#                              writes docs/crossings.md (CORES=6 runs at once)
+#   make crossings             outside CI: each block's shortest bench and the loop at the 12
+#                              crossings of process, supply and temperature that CI's corners
+#                              leave out, and an overload run; writes docs/crossings.md
+#                              (CORES=6 jobs at once; ONLY=ota1,quant runs some benches)
 PYTHON ?= python3
 BENCH ?= ota1
 CORNER ?= tt
@@ -91,8 +92,9 @@ signoff: build
 	signoff run $(CONFIG)
 
 CORES ?= 6
+ONLY ?=
 crossings: build
-	$(PYTHON) crossings/run.py -j $(CORES)
+	$(PYTHON) crossings/run.py -j $(CORES) $(if $(ONLY),--only $(ONLY))
 
 clean:
 	rm -rf build

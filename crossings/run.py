@@ -1,31 +1,36 @@
-"""make crossings: the whole loop at the crossings of process, supply and temperature that
-the sign-off's three corners leave out, and an overload run, outside the sign-off.
+"""make crossings: each block's shortest bench and the whole loop at the crossings of process,
+supply and temperature that the sign-off's three corners leave out, and an overload run,
+outside the sign-off.
 
-    python3 crossings/run.py [-j CORES] [--only loop|overload] [--corners A,B,...]
+    python3 crossings/run.py [-j CORES] [--only BENCH,BENCH,...] [--corners A,B,...]
                              [--doc docs/crossings.md] [--report]
 
-It runs, through the project's sign-off command (`signoff sim`, one ngspice thread a run,
-the runs in parallel, fixed seeds):
-  loop      the loop bench (benches/loop.py: benches/loop.sp, then the loop model on the
-            same input with that corner's block figures) at every corner of crossings/crossings.toml, +0.4 FS DC,
-            200 cycles, the first 20 discarded (as loop_dc);
-  overload  benches/loop.sp at tt: 1.2 FS for the first 40 cycles, then 0.3 FS, judged
-            on the last 100 cycles (nfirst = 101): the loop must come back and meet
-            loop_dc's 0.5 % FS there;
-and writes docs/crossings.md: the command, the date, a table of the judged figures
-(loop.err_pct, loop.wrong_side_mv, loop.power_uw, loop.model_gap_pct) at each corner against the limits of
-the rows that judge them in the sign-off, and every line that signoff printed about a row,
-so that a failure is recorded with its reason.  Each run's folder is build/crossings/NAME.
-A run that gave no figure shows "no value"; it is a failure, never a pass.  --corners runs
-only the corners named; the table still lists every corner of the configuration, and a
-corner left out shows "not run".  --report runs nothing and writes the document from the
-runs already in build/crossings (each job's command is kept in build/crossings/NAME.cmd,
-its output in NAME.log).
+Benches (BENCHES below, the specification's "each block's shortest bench once, at the
+crossings"): ota1, ota2, startup, comparator, quant (its threshold search with V2's common mode
+where OTA2 holds it, mode 0, dcm 0), dac1 (nominal, on the extracted array), int1_step,
+int2_step, ladder, and the loop (benches/loop.py at +0.4 FS DC, 200 cycles, the first 20
+discarded, then the loop model on the same input).  Each (bench, corner) is one job,
+`signoff sim crossings/crossings.toml BENCH --corner C --samples 0 -j 1` in its own folder
+build/crossings/BENCH/C, one ngspice thread; CORES jobs run at once, the longest first.  The
+overload job is benches/loop.py at tt: 1.2 FS for the first 40 cycles, then 0.3 FS, judged on
+the last 100 cycles (nfirst = 101): the loop must come back and meet loop_dc's 0.5 % FS there.
+
+docs/crossings.md gets one table a bench: for every row of the sign-off configuration whose
+figure that bench prints (signoff's own judgement, read from each job's spec/values.csv), the
+worst value at each corner against the row's limits, and for dac1 the drawn array's own rows
+(signoff/dac1_array.toml), whose figures are read from the run's log since the crossings
+configuration includes only signoff/adamod.toml; then every line that signoff printed about a
+row, so that a failure is recorded with its reason.  A job that gave no figure shows
+"no value" and fails; a corner not run shows "not run"; neither reads as met.  --report runs
+nothing and writes the document from the jobs already in build/crossings (each job's command
+is kept in its folder as job.cmd, its output as job.log).
 """
 
 import datetime
+import re
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -34,119 +39,236 @@ sys.path.insert(0, str(ROOT / "docs"))
 import gen_results  # noqa: E402
 
 CONFIG = "crossings/crossings.toml"
-ROWS = (("loop_dc", "err_pct", "%FS", 0.5), ("loop_wrong_side", "wrong_side_mv", "mV", 5.0),
-        ("power", "power_uw", "uW", 450.0), ("model_agreement", "model_gap_pct", "%FS", 0.5))
+ROW_FILES = ("signoff/adamod.limits.toml", "signoff/adamod.toml")
+# (bench, title, signoff sim's extra arguments), the longest first.
+BENCHES = [
+    ("loop", "The loop, +0.4 FS DC", ["--at", "vin=0.4"]),
+    ("quant", "Quantizer thresholds: the search with V2 from OTA2 at its own common mode", ["--at", "mode=0", "--at", "dcm=0"]),
+    ("comparator", "One quantizer slice on the clock: resolution of a 10 uV input", []),
+    ("startup", "Bias start-up from a supply ramp", []),
+    ("ladder", "The ladder (extracted) under the quantizer", []),
+    ("int1_step", "One transfer of the first integrator", []),
+    ("int2_step", "One transfer of the second integrator", []),
+    ("ota1", "OTA1 in its integrator", []),
+    ("ota2", "OTA2 in its integrator", []),
+    ("dac1", "The first DAC's array (extracted, nominal)", []),
+]
+OVERLOAD = ("overload", "Overload at tt: 1.2 FS for 40 cycles, then 0.3 FS, judged on cycles 101-200",
+            ["--at", "vin=0.3", "--at", "vover=1.2", "--at", "nover=40", "--at", "nfirst=101"])
 # The overload run has no DC input throughout: the loop bench prints no model figures for it,
 # and power is judged at +0.4 FS only.
-OVERLOAD_ROWS = ROWS[:2]
-OVERLOAD = ["--at", "vin=0.3", "--at", "vover=1.2", "--at", "nover=40", "--at", "nfirst=101"]
+OVERLOAD_ROWS = ("loop_dc", "loop_wrong_side")
+# Rows of other configurations whose figures a bench prints here (read from its log).
+LOGGED = {"dac1": ("signoff/dac1_array.toml", ("dac1_array_level_sys", "dac1_array_nonprop"))}
+
+
+class CrossingsError(Exception):
+    pass
 
 
 def corner_names():
     data = tomllib.loads((ROOT / CONFIG).read_text())
     names = [corner["name"] for corner in data.get("corner", [])]
     if not names:
-        raise SystemExit(f"error: {CONFIG} names no corner")
+        raise CrossingsError(f"{CONFIG} names no corner")
     return names
 
 
-def start(name, corners, extra, cores):
-    out = ROOT / "build" / "crossings" / name
-    command = ["signoff", "sim", CONFIG, "loop", "--corner", ",".join(corners), "--samples", "0",
-               "-j", str(cores), "--out", str(out.relative_to(ROOT)), *extra]
-    (ROOT / "build" / "crossings").mkdir(parents=True, exist_ok=True)
-    (ROOT / "build" / "crossings" / f"{name}.cmd").write_text(" ".join(command) + "\n")
-    log = open(ROOT / "build" / "crossings" / f"{name}.log", "w")
-    return command, subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, text=True), out
+def rows(files=ROW_FILES):
+    """{row name: row} of the given configurations, in file order."""
+    try:
+        return dict(gen_results.rows_of([ROOT / f for f in files]))
+    except gen_results.ResultsError as problem:
+        raise CrossingsError(str(problem)) from None
 
 
-def values(out, corners):
-    """{(row, corner): value} from the run's spec/values.csv, read by the README's results
-    generator (a garbled line or an unknown corner is an error); a run that wrote no file
-    yet gives no values, which the table shows as "no value"."""
-    path = out / "spec" / "values.csv"
+def judge(value, row):
+    """True when value meets the row's min and max."""
+    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+
+
+def worst(values, row):
+    """The value with the least margin to the row's limits (both sides for a window)."""
+    if not values:
+        raise CrossingsError(f"row {row['name']}: no values")
+
+    def margin(v):
+        sides = ([v - row["min"]] if "min" in row else []) + ([row["max"] - v] if "max" in row else [])
+        if not sides:
+            raise CrossingsError(f"row {row['name']} has neither min nor max")
+        return min(sides)
+    return min(values, key=margin)
+
+
+def job_folder(bench, corner):
+    return ROOT / "build" / "crossings" / bench / corner
+
+
+def judged_values(folder, corner):
+    """{row: [values]} that signoff judged in one job (its spec/values.csv); {} when the job
+    wrote none (no value); a garbled file is an error."""
+    path = folder / "spec" / "values.csv"
     if not path.is_file():
         return {}
     try:
-        rows = gen_results.read_values(path, corners=set(corners))
+        found = gen_results.read_values(path, corners={corner})
     except gen_results.ResultsError as problem:
-        raise SystemExit(f"error: {problem}") from None
-    return {(row, corner): points[0][0] for row, by_corner in rows.items() for corner, points in by_corner.items()}
+        raise CrossingsError(str(problem)) from None
+    return {row: [v for v, _, _ in by[corner]] for row, by in found.items() if corner in by}
 
 
-def table(title, corners, found, ran, rows=ROWS):
-    lines = [f"### {title}", "", "| corner | " + " | ".join(f"{row} ({unit}, limit {limit:g})" for row, _, unit, limit in rows) + " | stands |",
-             "|---|" + "---|" * (len(rows) + 1)]
+NAME_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def logged_values(folder, bench):
+    """{name: [values]} printed as 'name = number' in the bench's run logs of one job."""
+    out = {}
+    for log in sorted((folder / "spec" / bench).glob("*/*.log")):
+        for line in log.read_text(errors="replace").splitlines():
+            m = NAME_VALUE.match(line)
+            if m:
+                try:
+                    value = float(m.group(2))
+                except ValueError:
+                    continue
+                out.setdefault(m.group(1), []).append(value)
+    return out
+
+
+def table(title, corners, found, ran, row_names, limits):
+    """Markdown lines: a corner a line, a column a row; found[(row, corner)] is a list of values
+    (empty or missing: no value, which fails)."""
+    heads = [f"{name} ({gen_results.limit_text(limits[name])})" for name in row_names]
+    lines = [f"### {title}", "", "| corner | " + " | ".join(heads) + " | stands |",
+             "|---|" + "---|" * (len(row_names) + 1)]
     for corner in corners:
         if corner not in ran:
-            lines.append(f"| {corner} | " + " | ".join(["not run"] * len(rows)) + " | not run |")
+            lines.append(f"| {corner} | " + " | ".join(["not run"] * len(row_names)) + " | not run |")
             continue
-        cells, ok = [], True
-        for row, _, _, limit in rows:
-            value = found.get((row, corner))
-            if value is None:
+        cells, ok = [], bool(row_names)
+        for name in row_names:
+            values = found.get((name, corner)) or []
+            if not values:
                 cells.append("no value")
                 ok = False
-            else:
-                cells.append(f"{value:.4g}")
-                ok = ok and value <= limit
+                continue
+            value = worst(values, limits[name])
+            cells.append(f"{value:.4g}")
+            ok = ok and judge(value, limits[name])
         lines.append(f"| {corner} | " + " | ".join(cells) + f" | {'met' if ok else 'FAILED'} |")
     return lines
+
+
+def bench_rows(bench, limits):
+    """The rows (without samples) whose figure this bench prints, in file order."""
+    return [name for name, row in limits.items()
+            if row.get("figure", "").split(".")[0] == bench and not row.get("samples") and not row.get("stretch")]
+
+
+def start(bench, corner, extra):
+    folder = job_folder(bench, corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["signoff", "sim", CONFIG, "loop" if bench == "overload" else bench, "--corner", corner,
+               "--samples", "0", "-j", "1", "--out", str((folder / "run").relative_to(ROOT)), *extra]
+    (folder / "job.cmd").write_text(" ".join(command) + "\n")
+    log = open(folder / "job.log", "w")
+    return subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, text=True)
+
+
+def run_jobs(jobs, cores):
+    """Runs (bench, corner, extra) jobs, cores at once, in the order given; {(bench, corner): exit}."""
+    waiting, running, done = list(jobs), {}, {}
+    while waiting or running:
+        while waiting and len(running) < cores:
+            bench, corner, extra = waiting.pop(0)
+            running[(bench, corner)] = start(bench, corner, extra)
+        for key, proc in list(running.items()):
+            if proc.poll() is not None:
+                done[key] = proc.returncode
+                del running[key]
+        time.sleep(2)
+    return done
+
+
+def section(name, title, corners, ran, limits, row_names):
+    found, printed, commands = {}, [], []
+    for corner in ran:
+        folder = job_folder(name, corner)
+        for row, values in judged_values(folder / "run", corner).items():
+            found[(row, corner)] = values
+        if name in LOGGED:
+            extra_limits = rows((LOGGED[name][0],))
+            logged = logged_values(folder / "run", name)
+            for row in LOGGED[name][1]:
+                quantity = extra_limits[row]["figure"].split(".", 1)[1]
+                found[(row, corner)] = logged.get(quantity, [])
+        cmd = folder / "job.cmd"
+        commands.append(cmd.read_text().strip() if cmd.is_file() else f"(no record of the job at {corner})")
+        log = folder / "job.log"
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        printed += [line for line in text.splitlines() if line.startswith(("row ", "error", "Error"))] \
+            or [f"({corner}: nothing about a row: see build/crossings/{name}/{corner}/job.log)"]
+    lines = table(title, corners, found, ran, row_names, limits)
+    lines += ["", "Jobs: `" + commands[0] + "`" + (f", and the same at the other {len(commands) - 1} corners" if len(commands) > 1 else "")
+              + ". What signoff printed about the rows:", "", "```"] + printed + ["```", ""]
+    return lines, all(line.endswith("| met |") or line.endswith("| not run |")
+                      for line in lines if line.startswith("| ") and not line.startswith("| corner"))
 
 
 def main(argv):
     args = list(argv[1:])
     cores, only, doc = 6, None, ROOT / "docs" / "crossings.md"
-    if "-j" in args:
-        cores = int(args.pop(args.index("-j") + 1)); args.remove("-j")
-    if "--only" in args:
-        only = args.pop(args.index("--only") + 1); args.remove("--only")
-    chosen, report = None, "--report" in args
-    if report:
-        args.remove("--report")
-    if "--corners" in args:
-        chosen = args.pop(args.index("--corners") + 1).split(","); args.remove("--corners")
-    if "--doc" in args:
-        doc = Path(args.pop(args.index("--doc") + 1)); args.remove("--doc")
-    corners = corner_names()
-    if chosen and not set(chosen) <= set(corners):
-        raise SystemExit(f"error: not corners of {CONFIG}: {sorted(set(chosen) - set(corners))}")
+    try:
+        if "-j" in args:
+            cores = int(args.pop(args.index("-j") + 1)); args.remove("-j")
+        if "--only" in args:
+            only = args.pop(args.index("--only") + 1).split(","); args.remove("--only")
+        report = "--report" in args
+        if report:
+            args.remove("--report")
+        chosen = None
+        if "--corners" in args:
+            chosen = args.pop(args.index("--corners") + 1).split(","); args.remove("--corners")
+        if "--doc" in args:
+            doc = Path(args.pop(args.index("--doc") + 1)); args.remove("--doc")
+        if args:
+            raise CrossingsError(f"unknown arguments {args}")
+        corners = corner_names()
+        if chosen and not set(chosen) <= set(corners):
+            raise CrossingsError(f"not corners of {CONFIG}: {sorted(set(chosen) - set(corners))}")
+        known = [b for b, _, _ in BENCHES] + [OVERLOAD[0]]
+        if only and not set(only) <= set(known):
+            raise CrossingsError(f"--only takes {','.join(known)}")
+        limits = rows()
+    except (CrossingsError, ValueError, IndexError) as problem:
+        print(f"error: {problem}", file=sys.stderr)
+        return 2
     ran = chosen or corners
+    selected = [b for b in BENCHES + [OVERLOAD] if not only or b[0] in only]
+    jobs = [(name, corner, extra) for name, _, extra in selected
+            for corner in (["tt"] if name == "overload" else ran)]
+    if not report:
+        done = run_jobs(jobs, cores)
+        print(f"crossings: {len(done)} jobs, {sum(1 for rc in done.values() if rc)} with a non-zero exit")
     date = datetime.date.today().isoformat()
-    jobs = []
-    if only in (None, "loop"):
-        jobs.append(("loop", "The loop at the crossings, +0.4 FS DC", ran, ["--at", "vin=0.4"]))
-    if only in (None, "overload"):
-        jobs.append(("overload", "Overload at tt: 1.2 FS for 40 cycles, then 0.3 FS, judged on cycles 101-200",
-                     ["tt"], OVERLOAD))
     lines = ["# ADAMOD at the crossings", "",
-             "Written by crossings/run.py (`make crossings`) from the runs below; do not edit by hand. "
+             "Written by crossings/run.py (`make crossings`) from the jobs below; do not edit by hand. "
              "Every figure is from the schematic, or from the extracted layout of the drawn blocks "
-             "where signoff/adamod.toml gives one (the ladder and the first DAC's array), as the sign-off's are. Outside the "
-             "sign-off: CI does not run these. A failure stays in this table with its reason.", ""]
-    # Both jobs run at once; the overload job takes one core of the given ones.
-    if report:
-        folder = ROOT / "build" / "crossings"
-        started = []
-        for name, title, which, _ in jobs:
-            cmd = (folder / f"{name}.cmd").read_text().split() if (folder / f"{name}.cmd").is_file() else ["(no", "record)"]
-            if name == "loop" and "--corner" in cmd:
-                which = cmd[cmd.index("--corner") + 1].split(",")
-            started.append((name, title, which, cmd, None, folder / name))
-    else:
-        started = [(name, title, which, *start(name, which, extra, 1 if name == "overload" else max(1, cores - 1)))
-                   for name, title, which, extra in jobs]
+             "where signoff/adamod.toml gives one (the ladder and the first DAC's array), as the sign-off's are. "
+             "Outside the sign-off: CI does not run these. A failure stays in its table with its reason.", "",
+             f"Written {date}" + (" by --report from the jobs in build/crossings." if report else "."), ""]
     status = 0
-    for name, title, which, command, process, out in started:
-        returncode = process.wait() if process else "not recorded: written by --report"
-        found = values(out, corners + ["tt"])
-        lines += table(title, corners if name == "loop" else which, found, which,
-                       ROWS if name == "loop" else OVERLOAD_ROWS)
-        printed = (ROOT / "build" / "crossings" / f"{name}.log").read_text(errors="replace")
-        lines += ["", f"Run {date}: `{' '.join(command)}` (exit {returncode}). What signoff printed of the rows:", "", "```"]
-        lines += [line for line in printed.splitlines() if line.startswith(("row ", "loop "))] or ["(nothing: see build/crossings/" + name + ".log)"]
-        lines += ["```", ""]
-        status |= returncode if isinstance(returncode, int) else 0
+    for name, title, _ in selected:
+        if name == "overload":
+            names = list(OVERLOAD_ROWS)
+            body, ok = section("overload", title, ["tt"], ["tt"], limits, names)
+        else:
+            names = bench_rows(name, limits) + list(LOGGED.get(name, ("", ()))[1])
+            if name in LOGGED:
+                limits = {**limits, **rows((LOGGED[name][0],))}
+            body, ok = section(name, title, corners, ran, limits, names)
+        lines += body
+        status |= 0 if ok else 1
     doc.write_text("\n".join(lines) + "\n")
     print(f"wrote {doc}")
     return status

@@ -1,42 +1,79 @@
-"""crossings/run.py's table: a figure over its limit fails, a missing one is no value,
-a corner left out is not run (none of them reads as met)."""
+"""crossings/run.py: a figure outside its limits fails, a missing one is no value, a corner left
+out is not run (none of them reads as met); the worst value is the one of least margin, in
+either order; every block bench of the crossings has rows to judge."""
 import importlib.util
 from pathlib import Path
+
+import pytest
 
 SPEC = importlib.util.spec_from_file_location("crossings_run", Path(__file__).resolve().parents[1] / "crossings" / "run.py")
 run = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(run)
 
+LIMITS = {"a_max": {"name": "a_max", "max": 0.5, "unit": "%FS"},
+          "b_min": {"name": "b_min", "min": 60, "unit": "deg"},
+          "c_win": {"name": "c_win", "min": 0.8, "max": 1.0, "unit": "V"}}
+
+
+def body(lines):
+    return {line.split("|")[1].strip(): line for line in lines
+            if line.startswith("| ") and not line.startswith("| corner")}
+
 
 def test_table_judges_each_corner():
-    found = {("loop_dc", "a"): 0.1, ("loop_wrong_side", "a"): 1.0, ("power", "a"): 400.0,
-             ("model_agreement", "a"): 0.2,
-             ("loop_dc", "b"): 0.6, ("loop_wrong_side", "b"): 1.0, ("power", "b"): 400.0,
-             ("model_agreement", "b"): 0.2,
-             ("loop_dc", "c"): 0.1, ("power", "c"): 400.0, ("model_agreement", "c"): 0.2}
-    lines = run.table("t", ["a", "b", "c", "d"], found, ["a", "b", "c"])
-    rows = {line.split("|")[1].strip(): line for line in lines if line.startswith("| ") and not line.startswith("| corner")}
-    assert rows["a"].rstrip().endswith("| met |")
-    assert rows["b"].rstrip().endswith("| FAILED |") and "0.6" in rows["b"]
-    assert "no value" in rows["c"] and rows["c"].rstrip().endswith("| FAILED |")
-    assert rows["d"].rstrip().endswith("| not run |")
-    # the overload table judges only its own rows: no model figure is needed there
-    over = run.table("o", ["a"], {("loop_dc", "a"): 0.1, ("loop_wrong_side", "a"): 1.0}, ["a"], run.OVERLOAD_ROWS)
-    assert over[-1].rstrip().endswith("| met |")
+    found = {("a_max", "x"): [0.1, 0.2], ("b_min", "x"): [70.0], ("c_win", "x"): [0.9],
+             ("a_max", "y"): [0.6], ("b_min", "y"): [70.0], ("c_win", "y"): [0.9],
+             ("a_max", "z"): [0.1], ("c_win", "z"): [0.9]}
+    rows = body(run.table("t", ["x", "y", "z", "w"], found, ["x", "y", "z"], ["a_max", "b_min", "c_win"], LIMITS))
+    assert rows["x"].rstrip().endswith("| met |") and "| 0.2 |" in rows["x"]
+    assert rows["y"].rstrip().endswith("| FAILED |") and "0.6" in rows["y"]
+    assert "no value" in rows["z"] and rows["z"].rstrip().endswith("| FAILED |")
+    assert rows["w"].rstrip().endswith("| not run |")
 
 
-def test_corner_names_read_from_the_configuration():
+def test_worst_is_least_margin_in_both_orders():
+    assert run.worst([0.1, 0.4], LIMITS["a_max"]) == 0.4
+    assert run.worst([0.4, 0.1], LIMITS["a_max"]) == 0.4
+    assert run.worst([70.0, 61.0], LIMITS["b_min"]) == 61.0
+    assert run.worst([61.0, 70.0], LIMITS["b_min"]) == 61.0
+    # a window: the side nearer its limit, low or high
+    assert run.worst([0.82, 0.95], LIMITS["c_win"]) == 0.82
+    assert run.worst([0.97, 0.85], LIMITS["c_win"]) == 0.97
+    assert not run.judge(1.01, LIMITS["c_win"]) and not run.judge(0.79, LIMITS["c_win"])
+    assert run.judge(0.8, LIMITS["c_win"])
+    with pytest.raises(run.CrossingsError):
+        run.worst([], LIMITS["a_max"])
+
+
+def test_corner_names_and_bench_rows_from_the_configuration():
     names = run.corner_names()
     assert "tt_1v71_0c" in names and len(names) == len(set(names)) == 12
+    limits = run.rows()
+    for bench, _, _ in run.BENCHES:
+        if bench in run.LOGGED:
+            continue
+        assert run.bench_rows(bench, limits), f"no row to judge for {bench}"
+    # sample rows (statistics over mismatch) are not judged at a nominal crossing
+    assert "dac1_level_error" not in run.bench_rows("dac1", limits)
+    extra = run.rows((run.LOGGED["dac1"][0],))
+    assert set(run.LOGGED["dac1"][1]) <= set(extra)
 
 
-def test_values_read_through_the_results_reader_and_garbled_fails(tmp_path):
-    import pytest
+def test_values_read_and_garbled_fails(tmp_path):
     spec = tmp_path / "spec"
     spec.mkdir()
     (spec / "values.csv").write_text("row,where,value,unit,netlist\nloop_dc,tt_1v71_0c vin=0.4,0.2,%FS,schematic\n")
-    assert run.values(tmp_path, ["tt_1v71_0c"]) == {("loop_dc", "tt_1v71_0c"): 0.2}
-    assert run.values(tmp_path / "none", ["tt"]) == {}
+    assert run.judged_values(tmp_path, "tt_1v71_0c") == {"loop_dc": [0.2]}
+    assert run.judged_values(tmp_path / "none", "tt") == {}
     (spec / "values.csv").write_text("row,where,value,unit,netlist\nloop_dc,tt_1v71_0c,x,%FS,schematic\n")
-    with pytest.raises(SystemExit):
-        run.values(tmp_path, ["tt_1v71_0c"])
+    with pytest.raises(run.CrossingsError):
+        run.judged_values(tmp_path, "tt_1v71_0c")
+
+
+def test_logged_values(tmp_path):
+    folder = tmp_path / "spec" / "dac1" / "c1"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("level_err_pct = 2.5e-03\nnoise\nnonprop_max_ff = 0.06\nbad = x\n")
+    got = run.logged_values(tmp_path, "dac1")
+    assert got == {"level_err_pct": [0.0025], "nonprop_max_ff": [0.06]}
+    assert run.logged_values(tmp_path / "none", "dac1") == {}
