@@ -17,9 +17,11 @@ ADAMOD comparator: resolution of a 10 uV input about its own decision threshold,
 * (QB rises), cycle 13 decides +10 uV (Q rises): each test decision flips the SR latch.
 * Figures:
 *   resolve_ns         CLKC's rise to Q or QB at 90 % of vdd, worst of cycles 12 and 13
-*   resolve_margin_ns  PHI2D's rise less that time (the DACs take T at PHI2D; design
-*                      review R5), worst of the two
-*   decisions_right    2 when both test decisions are right
+*   resolve_margin_ns  CLK's fall less that time, worst of the two: the first edge that reads
+*                      T is CLK's fall, where the decoder takes it (the DACs take it later,
+*                      at PHI2D's rise; design review R5 and the third review's minor items)
+*   resolve_margin_phi2d_ns  PHI2D's rise less that time (the DACs' margin), printed
+*   decisions_right    2 when both test decisions are right, as read at CLK's fall
 *   thr_shift_uv       the threshold as built less the table's tap difference, uV,
 *                      differential at V2 (where the search ended)
 *   comp_uw, preamp_uw the latch's (VDDD) and the preamp's (VDDA) power, cycles 12-13
@@ -29,13 +31,6 @@ ADAMOD comparator: resolution of a 10 uV input about its own decision threshold,
 *   thr_shift_uv -64.5, resolve_ns 3.49, resolve_margin_ns 241.9, decisions_right 2,
 *   clkc_delay_ns 145.4 (PHI1D's rise to CLKC's), gap12_ns 4.85, gap21_ns 4.65.
 *   The figures at every corner are in the README's table (the sign-off run).
-* Last run: signoff sim signoff/adamod.toml comparator --corner tt (2026-12-23, schematic):
-*   thr_shift_uv 13.67, resolve_neg_ns 3.347, resolve_pos_ns 3.516, resolve_ns 3.516,
-*   resolve_margin_ns 385.4, decisions_right 2, gap12_ns 4.847, gap21_ns 4.644,
-*   phi1d_lag_ns 0.832, clkc_delay_ns 1.866, clkc_low_before_phi2_ns 4.198, comp_uw 0.6733,
-*   preamp_uw 4.088, clkgen_uw 23.21 (and the instants and levels these are made from).
-*   The sign-off run inside bash .ci/run on a clean clone of commit 514a96e (2026-12-22,
-*   schematic) gave resolve_margin_ns 385.4 / 383.8 / 386.5 at tt / ss_cold / ff_hot.
 .include ../ip/ladder.sp
 .param vrefp=1.4 vrefn=0.4 vcm=0.9
 .param refp={vrefn + ladder_f9*(vrefp - vrefn)} refn={vrefn + ladder_f5*(vrefp - vrefn)}
@@ -128,10 +123,15 @@ CQB QB 0 5f
 .meas tran resolve_neg_ns param='(tqb12-tc12)*1e9'
 .meas tran resolve_pos_ns param='(tq13-tc13)*1e9'
 .meas tran resolve_ns param='max(resolve_neg_ns, resolve_pos_ns)'
-.meas tran resolve_margin_ns param='min(tp12-tqb12, tp13-tq13)*1e9'
-* Decisions held at PHI2D's rise: Q low in cycle 12, high in cycle 13 (1 = right, 0 = wrong).
-.meas tran q12 find v(Q) when v(PHI2D)={vdd/2} rise=1 td={tc0+12*tper}
-.meas tran q13 find v(Q) when v(PHI2D)={vdd/2} rise=1 td={tc0+13*tper}
+* CLK's fall at the macro's pin (the node after the clock's source resistance), where the
+* decoder takes T: the first edge that reads it.
+.meas tran tk12 when v(CLK)={vdd/2} fall=1 td={tc0+12*tper}
+.meas tran tk13 when v(CLK)={vdd/2} fall=1 td={tc0+13*tper}
+.meas tran resolve_margin_ns param='min(tk12-tqb12, tk13-tq13)*1e9'
+.meas tran resolve_margin_phi2d_ns param='min(tp12-tqb12, tp13-tq13)*1e9'
+* Decisions held at CLK's fall: Q low in cycle 12, high in cycle 13 (1 = right, 0 = wrong).
+.meas tran q12 find v(Q) when v(CLK)={vdd/2} fall=1 td={tc0+12*tper}
+.meas tran q13 find v(Q) when v(CLK)={vdd/2} fall=1 td={tc0+13*tper}
 .meas tran decisions_right param='(q12 < 0.1*vdd) + (q13 > 0.9*vdd)'
 * Clock gaps at 50 % of vdd (cycle 12): PHI1D fall to PHI2 rise, PHI2D fall to PHI1 rise.
 .meas tran t1df when v(PHI1D)={vdd/2} fall=1 td={tc0+12*tper}

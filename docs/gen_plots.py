@@ -11,6 +11,7 @@ Usage: python3 docs/gen_plots.py RUN --label "TEXT" [--out docs]
 
 import argparse
 import json
+import textwrap
 import math
 import sys
 from pathlib import Path
@@ -81,7 +82,8 @@ def main(argv):
     ax.plot(d["level_dbfs"], d["curve_uniform"]["sndr_db"], "--", color="grey", label="SNDR, uniform 4-bit levels (tt)")
     ax.set_xlabel("input level (dBFS)")
     ax.set_ylabel("dB in 20 Hz-20 kHz")
-    ax.set_title("ADAMOD SNDR and SNR (model; " + args.label + ")", fontsize=8)
+    # The label names the run and can be long: wrapped, so that the title is never cut off.
+    ax.set_title("\n".join(textwrap.wrap("ADAMOD SNDR and SNR (model; " + args.label + ")", 90)), fontsize=8)
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=7, loc="upper left")
     fig.tight_layout()
@@ -98,7 +100,7 @@ def main(argv):
         ax.set_xlabel("frequency (Hz)")
         ax.grid(True, alpha=0.3)
     axes[0].set_ylabel("dBFS per bin (Hann)")
-    fig.suptitle("ADAMOD output spectrum, 2^16 samples (" + args.label + ")", fontsize=8)
+    fig.suptitle("\n".join(textwrap.wrap("ADAMOD output spectrum, 2^16 samples (" + args.label + ")", 110)), fontsize=8)
     fig.tight_layout()
     fig.savefig(Path(args.out) / "spectrum.png")
     plt.close(fig)
