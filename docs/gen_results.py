@@ -87,21 +87,29 @@ def limit_text(row):
 
 
 def run_minutes(spec_folder):
-    """{bench: (runs, minutes)} from each run's start and end: a deck's run.sp to the last of
-    run.log and post.log, a command's command.log.cmd to command.log."""
+    """{bench: (runs, wall minutes, CPU minutes or None)} from each run: the wall time from its
+    start and end (a deck's run.sp to the last of run.log and post.log, a command's
+    command.log.cmd to command.log); the CPU time where the run printed it itself (a command
+    bench's cpu_min, its children's user + system time), None where a run of the bench did
+    not (a deck: ngspice reports no CPU time; signoff runs no more tools than cores, so a
+    deck's wall time is the time of the core that it held)."""
     found = {}
     for bench in sorted(p for p in Path(spec_folder).iterdir() if p.is_dir()):
-        seconds, count = 0.0, 0
+        seconds, count, cpu = 0.0, 0, 0.0
         for run in bench.iterdir():
             if (run / "run.sp").is_file() and (run / "run.log").is_file():
                 ends = [(run / name).stat().st_mtime for name in ("run.log", "post.log") if (run / name).is_file()]
                 seconds += max(ends) - (run / "run.sp").stat().st_mtime
                 count += 1
+                cpu = None
             elif (run / "command.log.cmd").is_file() and (run / "command.log").is_file():
                 seconds += (run / "command.log").stat().st_mtime - (run / "command.log.cmd").stat().st_mtime
                 count += 1
+                if cpu is not None:
+                    m = re.findall(r"^cpu_min = ([-+0-9.eE]+)\s*$", (run / "command.log").read_text(errors="replace"), re.M)
+                    cpu = cpu + float(m[-1]) if m else None
         if count:
-            found[bench.name] = (count, max(seconds, 0.0) / 60)
+            found[bench.name] = (count, max(seconds, 0.0) / 60, cpu)
     return found
 
 
@@ -240,10 +248,14 @@ def section(folder, configs, pending_text, label):
         lines.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + f" | {', '.join(sorted(nets)) or '-'} | {stands} |")
     minutes = run_minutes(folder / "spec")
     if minutes:
-        lines += ["", "Time of each bench in that run (one ngspice thread a run, so the sum over its runs is its core-minutes):",
-                  "", "| bench | runs | core-minutes |", "|---|---|---|"]
-        lines += [f"| {bench} | {count} | {total:.1f} |" for bench, (count, total) in minutes.items()]
-        lines.append(f"| all | {sum(c for c, _ in minutes.values())} | {sum(t for _, t in minutes.values()):.1f} |")
+        lines += ["", "Time of each bench in that run: the sum of its runs' wall times (one ngspice thread a run, and "
+                  "signoff runs no more tools than cores, so each run held a core of its own), and the CPU time "
+                  "(user + system) that a command bench measures of all that it starts (cpu_min; ngspice "
+                  "reports none for a deck):",
+                  "", "| bench | runs | wall minutes of its runs | CPU minutes (measured) |", "|---|---|---|---|"]
+        lines += [f"| {bench} | {count} | {total:.1f} | {'-' if cpu is None else f'{cpu:.1f}'} |"
+                  for bench, (count, total, cpu) in minutes.items()]
+        lines.append(f"| all | {sum(c for c, _, _ in minutes.values())} | {sum(t for _, t, _ in minutes.values()):.1f} | |")
     lines += ["", END]
     return "\n".join(lines)
 

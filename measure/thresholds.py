@@ -18,6 +18,12 @@ is an error too, since the search then measured no threshold.
 mode 1 (the staircase): a slice whose T, in decision order, is not 0...0 1...1 is counted.
   stair_nonmono, stair_worst_flip_mv (largest |V2 of the first 1 - table| of a monotonic
   slice whose staircase flips)
+mode 2 (the product's wiring, benches/quant_product.sp: one V2 for all 15 slices, the
+v2dJ columns all that one V2, test points near each threshold): every slice's decision
+against the table at the V2 read at CLKC's rise (measure.inloop.wrong_side)
+  product_wrong_side_mv, product_wrong_side_count, and product_reach_mv: the largest, over
+  the thresholds and both sides, of the nearest test point's distance (a threshold with no
+  test point on one side is an error: the test could not judge it); v2_cm_v, v2_unsettled_mv
 A missing, short or garbled input is an error (exit 1).
 """
 
@@ -30,6 +36,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "design" / "levels"))
 import table  # noqa: E402
 from measure.waves import crossing, post_main, read_columns, run_values  # noqa: E402
+from measure.inloop import wrong_side  # noqa: E402
 
 SLICES = 15
 K = 0.5
@@ -80,6 +87,17 @@ def monotonic(ones):
     return not np.any(ones[:-1] & ~ones[1:])
 
 
+def reach(v2, table_v):
+    """Largest, over the thresholds and both sides, of the nearest decision's distance (V)."""
+    worst = 0.0
+    for j, t in enumerate(table_v):
+        above, below = v2[v2 > t] - t, t - v2[v2 <= t]
+        if not above.size or not below.size:
+            raise QuantError(f"slice {j}: no decision on the {'upper' if not above.size else 'lower'} side of its threshold")
+        worst = max(worst, above.min(), below.min())
+    return float(worst)
+
+
 def analyse(folder, t_table):
     folder = Path(folder)
     log = folder / "run.log"
@@ -125,8 +143,19 @@ def analyse(folder, t_table):
                 worst = max(worst, abs(v2[np.argmax(ones)] - table_v[j]))
         figures["stair_nonmono"] = nonmono
         figures["stair_worst_flip_mv"] = worst * 1e3
+    elif mode == 2:
+        v2 = at(time, v2d[:, 0], rise)
+        if not np.allclose(v2d, v2d[:, :1]):
+            raise QuantError("mode 2 needs one V2 for every slice (the v2dJ columns differ)")
+        bits = np.array([at(time, tout[:, j], fall - 2e-9) > half for j in range(SLICES)]).T
+        largest, count = wrong_side(v2, bits, table_v)
+        figures["product_wrong_side_mv"] = largest * 1e3
+        figures["product_wrong_side_count"] = count
+        figures["product_reach_mv"] = reach(v2, table_v) * 1e3
+        figures["v2_cm_v"] = float(np.mean(at(time, v2cm, rise)))
+        figures["v2_unsettled_mv"] = float(np.max(np.abs(v2 - at(time, v2d[:, 0], fall - 2e-9)))) * 1e3
     else:
-        raise QuantError(f"quant_mode = {mode}: not 0 or 1")
+        raise QuantError(f"quant_mode = {mode}: not 0, 1 or 2")
     return figures
 
 

@@ -108,3 +108,27 @@ def test_power_by_block(tmp_path):
     (spec / "ladder" / "tt" / "run.log").write_text("ladder_ua = 9\n")
     with pytest.raises(gen.ResultsError):
         gen.power_by_block(tmp_path, 400.0)
+
+
+def test_run_minutes_wall_and_measured_cpu(tmp_path):
+    import os
+    deck = tmp_path / "ota1" / "tt"
+    deck.mkdir(parents=True)
+    (deck / "run.sp").write_text("x")
+    (deck / "run.log").write_text("gain_db = 70\n")
+    os.utime(deck / "run.sp", (1000, 1000))
+    os.utime(deck / "run.log", (1120, 1120))          # 2 minutes
+    for name, cpu, end in (("tt", "3.5", 1300), ("ss_cold", "1.25", 1150)):
+        run = tmp_path / "model" / name
+        run.mkdir(parents=True)
+        (run / "command.log.cmd").write_text("python3 benches/model.py\n")
+        (run / "command.log").write_text(f"dr_db = 88\ncpu_min = {cpu}\n")
+        os.utime(run / "command.log.cmd", (1000, 1000))
+        os.utime(run / "command.log", (end, end))
+    got = gen.run_minutes(tmp_path)
+    assert got["ota1"] == (1, pytest.approx(2.0), None)
+    assert got["model"][0] == 2 and got["model"][1] == pytest.approx(7.5)
+    assert got["model"][2] == pytest.approx(4.75)
+    # a command run that printed no cpu_min leaves the bench's CPU unmeasured, not zero
+    (tmp_path / "model" / "tt" / "command.log").write_text("dr_db = 88\n")
+    assert gen.run_minutes(tmp_path)["model"][2] is None

@@ -45,7 +45,24 @@ def test_bracket_and_monotonic_helpers():
     assert not thresholds.monotonic(np.array([True, False, True]))
 
 
-@pytest.mark.parametrize("case", ["nobracket", "garbled", "missing"])
+@pytest.mark.parametrize("case", ["product", "product_reversed"])
+def test_product_wiring_finds_the_worst_wrong_side_in_either_order(case):
+    figures = thresholds.analyse(CASES / case, T_TABLE)
+    assert figures["product_wrong_side_mv"] == pytest.approx(6.0, abs=1e-6)
+    assert figures["product_wrong_side_count"] == 2
+    assert figures["product_reach_mv"] == pytest.approx(6.0, abs=1e-6)
+
+
+def test_product_reach_and_one_sided_test():
+    import numpy as np
+    table_v = np.array([0.0, 0.1])
+    assert thresholds.reach(np.array([0.003, -0.004, 0.105, 0.098]), table_v) == pytest.approx(0.005)
+    assert thresholds.reach(np.array([-0.004, 0.003, 0.098, 0.105]), table_v) == pytest.approx(0.005)
+    with pytest.raises(thresholds.QuantError):
+        thresholds.reach(np.array([0.003, 0.004, 0.105, 0.098]), table_v)
+
+
+@pytest.mark.parametrize("case", ["nobracket", "garbled", "missing", "product_oneside"])
 def test_bad_input_fails(case):
     with pytest.raises(thresholds.QuantError):
         thresholds.analyse(CASES / case, T_TABLE)

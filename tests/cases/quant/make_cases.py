@@ -16,6 +16,15 @@ cycle; T changes 0.25 us into a cycle and holds.
   nobracket  as known, but slice 3 decides 1 every time
   stair      mode 1, 5 decisions at thr - 2, -1, 0, +1, +2 mV; slice 5 reads 0 1 0 1 1, slice 9
              flips at +1 mV (the largest |flip|, 1 mV), the others at 0 mV
+  product    mode 2 (one V2 for all slices, every v2dJ column the same): 30 decisions at
+             thr_j + 6 mV then thr_j - 6 mV, j = 0..14, except slice 10's at +/-5 mV; the true
+             thresholds are the table's but slice 4's (+7 mV: its +6 mV decision reads 0, on
+             the wrong side by 6 mV) and slice 10's (-5.5 mV: its -5 mV decision reads 1,
+             wrong by 5 mV): product_wrong_side_mv 6, count 2, product_reach_mv 6
+  product_reversed  the same with slice 4's and slice 10's roles swapped (slice 4 at +/-5 mV
+             and -5.5 mV, slice 10 at +/-6 mV and +7 mV): again 6 mV and 2
+  product_oneside   product with decision 28 (slice 14 at +6 mV) at -6 mV: no decision lies
+             above slice 14's threshold, so the test cannot judge it, which is an error
 """
 import json
 from pathlib import Path
@@ -87,4 +96,22 @@ def stair_t(j, n):
 
 
 write("stair", 1, lambda j, n: 0.5 * T_TABLE[j] + STAIR[n], stair_t, 5)
+
+
+def product_case(name, near, far, oneside=False):
+    """near: (slice, error) tested at +/-5 mV; far: (slice, error) tested at +/-6 mV."""
+    def point(n):
+        j, sign = n // 2, (1 if n % 2 == 0 else -1)
+        if oneside and n == 28:
+            sign = -1
+        return j, 0.5 * T_TABLE[j] + sign * (5e-3 if j == near[0] else 6e-3)
+
+    def true(i):
+        return 0.5 * T_TABLE[i] + {near[0]: near[1], far[0]: far[1]}.get(i, 0.0)
+    write(name, 2, lambda j, n: point(n)[1], lambda i, n: int(point(n)[1] > true(i)), 30)
+
+
+product_case("product", (10, -5.5e-3), (4, 7e-3))
+product_case("product_reversed", (4, -5.5e-3), (10, 7e-3))
+product_case("product_oneside", (10, -5.5e-3), (4, 7e-3), oneside=True)
 print("wrote", ", ".join(sorted(p.name for p in HERE.iterdir() if p.is_dir())))
