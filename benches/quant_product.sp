@@ -18,6 +18,11 @@ ADAMOD quant_product: the quantizer as the product wires it, one V2 for all 15 s
 *   product_reach_mv        largest, over the 15 thresholds and both sides, of the nearest
 *                           test point's distance: what the test resolves (near dp)
 *   v2_cm_v, v2_unsettled_mv  as benches/quant.sp
+* Last run: `signoff sim signoff/adamod.toml quant_product --corner tt` (2026-12-24, extracted
+*   ladder, other blocks schematic; about 12 core-minutes with the machine shared):
+*   product_wrong_side_mv 0 (count 0), product_reach_mv 8.97, v2_cm_v 0.905,
+*   v2_unsettled_mv 1.44.  V2 landed +5.3 .. +9.0 mV and -3.1 .. -5.9 mV from the thresholds:
+*   OTA2's integrator drifts by up to 2.9 mV over the run under the slices' sampling load.
 * Tolerance: reltol = 1e-4 with gear, as the quant benches (design review Q2).
 .include ../ip/tgate.sp
 .include ../ip/ladder.sp
