@@ -52,16 +52,35 @@ def glance_section(folder, configs, pending_text, label):
     return f"From {label}:\n\n" + "\n".join(keep)
 
 
+REFERENCE_PINS = ("vrefp", "vrefn", "vcm")
+
+
+def counted(pins):
+    """{pin: uW as the row power counts it}: a supply pin as measured; a reference pin by the
+    size of its mean power, since a pin that sinks current on average (VREFN) is power that the
+    reference's driver spends in absorbing it."""
+    return {pin: abs(uw) if pin in REFERENCE_PINS else uw for pin, uw in pins.items()}
+
+
 def power_section(folder, label):
     pins, total = gen.power_by_pin(folder)
-    lines = [f"From {label}, the loop run at tt, +0.4 FS DC, cycles 21-200 (transistors):", "",
-             "| pin | power (uW) |", "|---|---|"]
-    lines += [f"| {pin.upper()} | {uw:.1f} |" for pin, uw in pins.items()]
-    lines += [f"| all (the row power) | {total:.1f} |", "",
+    count = counted(pins)
+    if abs(sum(count.values()) - total) > 0.5:
+        raise gen.ResultsError(f"the row's power, {total:.1f} uW, is not the pins' counted sum "
+                               f"{sum(count.values()):.1f} uW: the loop deck and the datasheet count differently")
+    lines = [f"From {label}, the loop run at tt, +0.4 FS DC, cycles 21-200 (transistors). A "
+             "reference pin counts by the size of its mean power: a pin that sinks current (VREFN) "
+             "is power that the reference's driver spends in absorbing it.", "",
+             "| pin | mean power into the pin (uW) | counted (uW) |", "|---|---|---|"]
+    lines += [f"| {pin.upper()} | {uw:.1f} | {count[pin]:.1f} |" for pin, uw in pins.items()]
+    lines += [f"| all (the row power) | | {total:.1f} |", "",
               "By block at tt, from the block benches of the same run (each block on its own "
               "pins) and the rest of the loop run's total:", "",
-              "| block | power (uW) | from |", "|---|---|---|"]
-    lines += [f"| {name} | {uw:.1f} | {src} |" for name, uw, src in gen.power_by_block(folder, total)]
+              "| block | power (uW) | from | budget (uW) |", "|---|---|---|---|"]
+    lines += [f"| {name} | {uw:.1f} | {src} | {budget} |" for name, uw, src, budget in gen.power_by_block(folder, total)]
+    lines += ["", "Budget: the architecture's plan (section Budgets, Power: 340 uW), with the slices "
+              "raised from 15 to 75 uW for their switched-capacitor inputs and preamps (design review Q1): "
+              "400 uW in all, inside the 450 uW limit."]
     return "\n".join(lines)
 
 

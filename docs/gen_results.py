@@ -192,22 +192,30 @@ def log_figures(path, names):
 
 
 def power_by_block(folder, total_uw, vdd=1.8, slices=15):
-    """[(block, uW, source)] at tt from the block benches of the run, and the rest of the
+    """[(block, uW, source, budget)] at tt from the block benches of the run, and the rest of the
     loop run's total (bias, DAC switch drivers, logic, and what the benches leave out)."""
     spec = Path(folder) / "spec"
     o1 = log_figures(spec / "ota1" / "tt" / "run.log", ["ota_ua"])["ota_ua"]
     o2 = log_figures(spec / "ota2" / "tt" / "run.log", ["ota_ua"])["ota_ua"]
     lad = log_figures(spec / "ladder" / "tt" / "run.log", ["ladder_uw"])["ladder_uw"]
     comp = log_figures(spec / "comparator" / "tt" / "run.log", ["comp_uw", "preamp_uw", "clkgen_uw"])
-    rows = [("OTA1 (with its CMFB)", o1 * vdd, "ota1 bench: ota_ua x VDDA"),
-            ("OTA2 (with its CMFB)", o2 * vdd, "ota2 bench: ota_ua x VDDA"),
-            ("ladder", lad, "ladder bench: ladder_uw"),
-            (f"{slices} slice preamps", comp["preamp_uw"] * slices, f"comparator bench: preamp_uw x {slices}"),
-            (f"{slices} StrongARM latches", comp["comp_uw"] * slices, f"comparator bench: comp_uw x {slices}"),
-            ("clock generator", comp["clkgen_uw"], "comparator bench: clkgen_uw (one slice's load)")]
-    rest = total_uw - sum(uw for _, uw, _ in rows)
+    # The budget column: the architecture's plan (section Budgets, Power), with the project's
+    # update for the slices (the third review's minor items): the switched-capacitor slice
+    # inputs that hold the thresholds at V2's real common mode (design review Q1) each need a
+    # static preamp of gain about 5, so that the latch's own offset counts a fifth at V2,
+    # about 4 uW a slice; the architecture's 15 uW for the comparators rose to 75 uW, and the
+    # whole budget to 400 uW, inside the 450 uW limit.
+    rows = [("OTA1 (with its CMFB)", o1 * vdd, "ota1 bench: ota_ua x VDDA", "150"),
+            ("OTA2 (with its CMFB)", o2 * vdd, "ota2 bench: ota_ua x VDDA", "75"),
+            ("ladder", lad, "ladder bench: ladder_uw", "20"),
+            (f"{slices} slice preamps", comp["preamp_uw"] * slices, f"comparator bench: preamp_uw x {slices}",
+             "65 (with the latches 75: the architecture's 15, raised for the slice inputs of design review Q1)"),
+            (f"{slices} StrongARM latches", comp["comp_uw"] * slices, f"comparator bench: comp_uw x {slices}", "10"),
+            ("clock generator", comp["clkgen_uw"], "comparator bench: clkgen_uw (one slice's load)",
+             "40 (clocks and DAC switching)")]
+    rest = total_uw - sum(uw for _, uw, _, _ in rows)
     rows.append(("the rest: bias, DAC switches and drivers, decoder, loads the benches leave out",
-                 rest, "loop run's total less the above"))
+                 rest, "loop run's total less the above", "40 (bias 30, logic 10)"))
     return rows
 
 

@@ -44,3 +44,14 @@ def test_glance_keeps_only_its_rows():
     text = ds.glance_section(case, configs, "", "a test run")
     names = [line.split(" | ")[0].lstrip("| ") for line in text.splitlines()[4:]]
     assert "ota1_gain" in names and "dac1_level_error" in names and "ota1_out_cm_phi2" not in names
+
+
+def test_reference_pins_count_by_size_and_the_total_must_agree(tmp_path):
+    got = ds.counted({"vdda": 300.0, "vddd": 20.0, "vrefp": 18.0, "vrefn": -5.0, "vcm": -0.1})
+    assert got == {"vdda": 300.0, "vddd": 20.0, "vrefp": 18.0, "vrefn": 5.0, "vcm": 0.1}
+    run = tmp_path / "spec" / "loop" / "tt_vin_0.4"
+    run.mkdir(parents=True)
+    pins = "power_vdda_uw = 300\npower_vddd_uw = 20\npower_vrefp_uw = 18\npower_vrefn_uw = -5\npower_vcm_uw = -0.1\n"
+    run.joinpath("command.log").write_text("power_uw = 332.9\n" + pins)   # the signed sum: refused
+    with pytest.raises(ds.gen.ResultsError):
+        ds.power_section(tmp_path, "x")

@@ -101,7 +101,7 @@ def test_power_by_block(tmp_path):
         (spec / bench / "tt").mkdir(parents=True)
         (spec / bench / "tt" / "run.log").write_text(text)
     rows = gen.power_by_block(tmp_path, 400.0)
-    got = {name: uw for name, uw, _ in rows}
+    got = {name: uw for name, uw, *_ in rows}
     assert got["OTA1 (with its CMFB)"] == pytest.approx(144.0)
     assert got["15 slice preamps"] == pytest.approx(60.0)
     assert rows[-1][1] == pytest.approx(400 - (144 + 72 + 9 + 60 + 7.5 + 25))
