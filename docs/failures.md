@@ -430,3 +430,14 @@ Each entry names what was seen, in which run, the cause found and the fix made.
   leaks that it gave the model moved these records, so its least (3.02 dB) was not a margin.
 - Fix: none yet.  The row stays on the pending list with its figure; the attempts are in
   docs/attempts/qnoise_gain.md.
+
+## int2_step's swing error picked the wrong side
+- Seen: the first runs of int2_step's swing cycles (`signoff sim signoff/adamod.toml int2_step
+  --corner tt,ss_cold,ff_hot`, 2026-12-24) printed swing_err_pct -0.0199 at tt where
+  swing_neg_err_pct, -0.0206, was the larger in size, and left a file named
+  "abs(swing_neg_err_pct)" in each run folder.
+- Cause: in ngspice's control language `>` in a `let` line is an output redirection, not a
+  comparison: the line wrote its result to that file and the pick fell to one side.
+- Fix: the comparison is written `gt` (benches/int2_step.sp); the rerun at tt printed
+  -0.0206.  No other deck of the project compares with `<` or `>` in a `let` line (grep of
+  benches/, 2026-12-24).
