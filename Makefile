@@ -69,7 +69,7 @@ $(DAC1_GDS): layout/dac1_array.tcl design/levels/levels.json ip/dac1_array.sp
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/dac1_array.tcl </dev/null
 	test -s $@
-	$(PYTHON) layout/placement.py build/layout/dac1_array.place design/levels/levels.json
+	$(PYTHON) layout/placement.py build/layout/dac1_array.place design/levels/levels.json ip/dac1_array.sp
 
 layout-png: $(LADDER_GDS) $(DAC1_GDS)
 	$(PYTHON_EXE) layout/plot_layout.py $(LADDER_GDS) docs/ladder.png --width 1000

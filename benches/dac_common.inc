@@ -4,7 +4,12 @@
 * and the .control section that reads each element's charge by AC and prints the figures
 * (the method is in benches/dac1.sp's header).  Switch sizes come from the deck's .params
 * wtn wtp (top switches) and wen wep wesn wesp / wmn wmp wmsn wmsp (end / other elements).
-XDUT topp topn bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 0 dacut
+* dacut's ports CITP CITN CIBP CIBN are the integrating capacitor's where the array holds it
+* (the first DAC's array holds INT1's Ci1; the deck's .param hasci = 1): its top plates on the
+* summing nodes, as in the int1 cell, its bottom plates on V1's nodes (v1p, v1n), held at VCM.
+XDUT topp topn bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14
++ sumn sump v1p v1n 0 dacut
+.csparam hasci={hasci}
 
 * Logic supply, the bits and the phases (PHI2 and PHI2D high, PHI1 and PHI1D low), each
 * from {vdd} through the drivers' output resistance (estimate).
@@ -23,6 +28,11 @@ XTSN topn sump hi lo vddd 0 tgate_lvt wn={wtn} wp={wtp}
 * Summing nodes: virtual grounds at VCM DC, 0 V AC.
 VTP sumn 0 dc 0.9 ac 0
 VTN sump 0 dc 0.9 ac 0
+* V1's nodes (Ci1's bottom plates), at VCM from OTA1's output impedance (estimate 100 Ohm).
+VV1P sv1p 0 dc 0.9 ac 0
+RV1P sv1p v1p 100
+VV1N sv1n 0 dc 0.9 ac 0
+RV1N sv1n v1n 100
 * Each element: its switches (T = 1, sized as in the integrator: wen..wesp for the two end
 * elements, wmn..wmsp for the others), its own references at 1.4 V and 0.4 V, 50 Ohm each.
 XSW0 hi lo hi hi vcmi vcmi vrp0 vrn0 bp0 bn0 vddd 0 dacsw wn={wen} wp={wep} wsn={wesn} wsp={wesp}
@@ -107,6 +117,8 @@ let cpp = vector(15)
 let cnn = vector(15)
 let cpn = vector(15)
 let cnp = vector(15)
+* Ci1's charges per volt (below)
+let civ = vector(4)
 let k = 0
 foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   alter vbp$i acmag = 1
@@ -120,6 +132,21 @@ foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let cnp[k] = imag(i(vtp)) / (2*pi*fm)
   alter vbn$i acmag = 0
   let k = k + 1
+end
+* The integrating capacitor (hasci = 1): V1P, then V1N, driven by 1 V AC; civ[0] = ci_pp is
+* the charge per volt from V1P into the P summing node (sumn), civ[1] = ci_pn into the N one;
+* civ[2] = ci_nn and civ[3] = ci_np from V1N.
+if hasci > 0
+  alter vv1p acmag = 1
+  ac lin 1 1k 1k
+  let civ[0] = imag(i(vtp)) / (2*pi*fm)
+  let civ[1] = imag(i(vtn)) / (2*pi*fm)
+  alter vv1p acmag = 0
+  alter vv1n acmag = 1
+  ac lin 1 1k 1k
+  let civ[2] = imag(i(vtn)) / (2*pi*fm)
+  let civ[3] = imag(i(vtp)) / (2*pi*fm)
+  alter vv1n acmag = 0
 end
 * The table's levels and unit counts (the generated block above).
 let ltab = vector(16)
@@ -179,6 +206,18 @@ print ctot_p_pf
 print ctot_n_pf
 print xcouple_max_ff
 print nonprop_max_ff
+* The integrating capacitor (hasci = 1, its AC runs above): Ci1's differential value a side is
+* (ci_pp + ci_nn - ci_pn - ci_np) / 2, as the elements' c_i hold both sides; ci1_pf is that
+* value, ci1_p_pf and ci1_n_pf the sides' own, ctot_ci1_ratio = (sum c_i / 2) / ci1 (the
+* table's 1/2: INT1's coefficient as the drawn capacitors give it).
+if hasci > 0
+  let ci1 = (civ[0] + civ[2] - civ[1] - civ[3]) / 2
+  let ci1_pf = ci1 * 1e12
+  let ci1_p_pf = civ[0] * 1e12
+  let ci1_n_pf = civ[2] * 1e12
+  let ctot_ci1_ratio = ctot / 2 / ci1
+  print ci1_pf ci1_p_pf ci1_n_pf ctot_ci1_ratio
+end
 * Each element's differential weight c_i in fF (the loop model's DAC levels).
 let cel_ff = cel * 1e15
 let k = 0

@@ -1,9 +1,11 @@
 ADAMOD ota1 bench: OTA1 closed as in INT1, open-loop gain, loop gains in both phases, input noise
 * OTA1 with the loads of the first integrator (INT1) and of INT2's sampling capacitor, the
 * switches as transistors held on or off by DC phase levels:
-*   PHI2 (integrating): Ci1 = 8 pF per side from V1 to the summing node, DAC1 as 4 pF per
-*        side joined to the summing node by its top-plate switch; OTA1's output sees Ci1
-*        in series with the summing node and its own CMFB sense caps.
+*   PHI2 (integrating): Ci1 (278 units, 8 pF per side) from V1 to the summing node and DAC1
+*        (139 units, 4 pF per side) joined to the summing node by its top-plate switch, both
+*        in the drawn first-DAC array (dac1_array, simulated from its extracted layout with
+*        its top-plate and bottom-plate wiring, design review S3); OTA1's output sees Ci1 in
+*        series with the summing node and its own CMFB sense caps.
 *   PHI1 (sampling): DAC1 top plates at VCM (off the summing node, feedback ~1); OTA1
 *        drives Cs2 of INT2 (0.5 pF, bottom-plate switch closed, top plate at VCM) and its
 *        CMFB caps (sense and level caps both on the outputs).
@@ -124,15 +126,17 @@ VCMP cmo cmi dc 0 ac 0
 ICMP 0 cmi dc 0 ac 0
 
 * ---- INT1 around it (as in the int1 cell) ---------------------------------------------
-* Ci1 = 8.0 pF per side; V1P = OUTP closes on INN.
-XCIP v1p sumn sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 mult=1
-XCIN v1n sump sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 mult=1
-* DAC1 as one 4.0 pF MIM per side (2.0 fF/um2 * 44.72^2 um2); its bottom plates reach the
-* references (PHI2) through 15 element switches of about 2 kOhm in parallel: 130 Ohm to a
+* The drawn array of the int1 cell: DAC1 (TOPP, TOPN, 15 elements a side) and Ci1 (its top
+* plates CITP = SUMN, CITN = SUMP; its bottom plates CIBP = V1P, CIBN = V1N: V1P = OUTP
+* closes on INN), its dummies and shields on ground.  Until 2026-12-24 this bench loaded
+* OTA1 with single plates (Ci1 one 63.1 um MIM, DAC1 one 44.57 um MIM a side, no wiring).
+* DAC1's bottom plates reach the references (PHI2) through 15 element switches of about
+* 2 kOhm in parallel: every element's plates of a side on one node (dbp, dbn), 130 Ohm to a
 * source at VCM (the plates' DC level does not enter the AC). At the input, near VCM, in PHI1
 * the switches are far weaker, but then the top plates are off the summing node.
-XDP topp dbp sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 mult=1
-XDN topn dbn sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 mult=1
+XARR topp topn dbp dbp dbp dbp dbp dbp dbp dbp dbp dbp dbp dbp dbp dbp dbp
++ dbn dbn dbn dbn dbn dbn dbn dbn dbn dbn dbn dbn dbn dbn dbn
++ sumn sump v1p v1n 0 dac1_array
 RDBP dbp vcm {rdb}
 RDBN dbn vcm {rdb}
 XTVP topp vcm PHI1 PHI1B vddd 0 tgate_lvt wn=8 wp=16

@@ -8,8 +8,20 @@
 * Ci1 = 2 C_tot1:  V1[n+1] = V1[n] + (X[n] - Y[n]) / 2, with V1 = V1P - V1N.
 * Polarity: the P array feeds OTA1's INN, and Ci1 closes INN to OUTP = V1P.
 .subckt int1 VINP VINN VCM VREFP VREFN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 PHI1 PHI1B PHI1D PHI1DB PHI2 PHI2B PHI2D PHI2DB V1P V1N VBN VBP VBNC VBPC VDDA VDDD VSS
-* DAC1: C_tot1 = 4.0 pF per side, N unit MIMs (generated from the level table).
-XDAC TOPP TOPN BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7 BP8 BP9 BP10 BP11 BP12 BP13 BP14 BN0 BN1 BN2 BN3 BN4 BN5 BN6 BN7 BN8 BN9 BN10 BN11 BN12 BN13 BN14 VSS dac1_array
+* DAC1 and Ci1 in one drawn array (dac1_array, generated from the level table; layout
+* layout/dac1_array.tcl; design review S3): DAC1, C_tot1 = 4.0 pF per side, N unit MIMs;
+* Ci1 = 2 C_tot1 = 8.0 pF per side, 2N = 278 units of the same 3.65 x 3.65 um cell, one
+* instance a unit, placed common-centroid with DAC1's elements inside the dummy ring.  Ci1's
+* MIM top plate is on the summing node (CITP = SUMN, CITN = SUMP) and its bottom plate on V1
+* (CIBP = V1P, CIBN = V1N): the summing node sees only top plates, on m4 between VSS
+* shields, and the bottom-plate wiring loads OTA1's output.  Each Ci1 unit has the elements'
+* bottom-plate stub, so the strap's coupling (about 1.8 fF a unit, extracted) is in C_tot1
+* and Ci1 alike and the coefficient C_tot1 / Ci1 = 139 / 278 holds on the extracted array;
+* the MIM's edge term moves both alike over the cap corners (design review Q4).  With Ci1 a
+* schematic (278 cells with m, one mismatch draw) beside the extracted DAC, int1_step read
+* the coefficient 6.6 % high at tt (docs/failures.md).
+XDAC TOPP TOPN BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7 BP8 BP9 BP10 BP11 BP12 BP13 BP14 BN0 BN1 BN2 BN3 BN4 BN5 BN6 BN7 BN8 BN9 BN10 BN11 BN12 BN13 BN14
++ SUMN SUMP V1P V1N VSS dac1_array
 * Element switches: references through standard-VT 1/2 gates (at most 3.3 kOhm at
 * ss_cold: 3 ns against the largest element, 0.91 pF at cap high); input sampling through
 * low-VT gates sized with the element, 3/6 for the 27-unit ends and 1/2 for the rest, so
@@ -41,17 +53,6 @@ XTVP TOPP VCM PHI1 PHI1B VDDD VSS tgate_lvt wn=8 wp=16
 XTVN TOPN VCM PHI1 PHI1B VDDD VSS tgate_lvt wn=8 wp=16
 XTSP TOPP SUMN PHI2 PHI2B VDDD VSS tgate_lvt wn=8 wp=16
 XTSN TOPN SUMP PHI2 PHI2B VDDD VSS tgate_lvt wn=8 wp=16
-* Ci1 = 2 C_tot1 = 8.0 pF per side, built from DAC1's unit cell (3.65 x 3.65 um), 278 in
-* parallel (design review Q4): the MIM's edge term moves a unit and Ci1 alike over the cap
-* corners, so the coefficient C_tot1 / Ci1 = 139 / 278 holds; one 63 um plate drifted
-* +5 / -4 % against the units (int1_step, cap high / cap low).  m copies share one mismatch
-* draw (mult sets its size for the whole), which moves only the coefficient, by about 0.01 %.
-* With DAC1's drawn array extracted, its bottom-plate wiring adds about 1.8 fF a unit to
-* C_tot1 (6.3 %), and int1_step reads the coefficient 6.6 % high at tt; Ci1 stays a count of
-* units, since the wiring does not follow the MIM's corners.  The loop's noise transfer keeps
-* its two zeros at DC; its poles move slightly.
-XCIP V1P SUMN sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=278 m=278
-XCIN V1N SUMP sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 mult=278 m=278
 XOTA SUMP SUMN V1P V1N VCM PHI1 PHI1B PHI2 PHI2B VBN VBP VBNC VBPC CMFB CMFB VDDA VSS ota1
 * Estimated wire loads (not extracted): summing nodes about 100 um of metal, V1 about 300 um.
 CWSP SUMP VSS 10f
