@@ -71,7 +71,7 @@ def block_parameters(corner, tab):
                 need=("gain_db", "ugb_mhz", "noise_uvrms", "noise_white_nv"))
     o2, _ = sim("benches/ota2.sp", corner, "ota2", need=("gain_db", "ugb_mhz", "out_cm_phi1_v"))
     cel = [f"cel{i}_ff" for i in range(15)]
-    d1, _ = sim("benches/dac1.sp", corner, "dac1", need=cel + ["ctot_p_pf", "ctot_n_pf"])
+    d1, _ = sim("benches/dac1.sp", corner, "dac1", need=cel + ["ctot_p_pf", "ctot_n_pf", "ci1_pf"])
     d2, _ = sim("benches/dac2.sp", corner, "dac2", need=cel + ["ctot_p_pf", "ctot_n_pf"])
     uc, _ = sim("benches/unitcap.sp", corner, "unitcap", need=("cu1_ff", "cu2_ff"))
     v2cm = o2["out_cm_phi1_v"]
@@ -81,12 +81,13 @@ def block_parameters(corner, tab):
     err_v = np.array([qf[f"thr{j}_err_mv"] for j in range(15)]) * 1e-3
     c1 = weights(d1, "dac1")
     c2 = weights(d2, "dac2")
-    ci1, ci2, cs2 = cells(INT1, "XCIP"), cells(INT2, "XCIP"), cells(INT2, "XCSP")
+    ci1 = d1["ci1_pf"] * 1e3     # fF: Ci1 drawn in the first DAC's array, extracted
+    ci2, cs2 = cells(INT2, "XCIP"), cells(INT2, "XCSP")
     # Each integrator's DAC charge over its Ci (c_i holds both sides), against the table's
     # 1/2 (INT1) and 2k = 1 (INT2); b: the sampling capacitance on the summing node over Ci.
-    r1 = (c1.sum() / 2) / (ci1 * uc["cu1_ff"]) / 0.5
+    r1 = (c1.sum() / 2) / ci1 / 0.5
     r2 = (c2.sum() / 2) / (ci2 * uc["cu2_ff"]) / (2 * K)
-    b1 = tab["N"] / ci1
+    b1 = (c1.sum() / 2) / ci1
     b2 = (tab["N"] + cs2) / ci2
     g1, k1 = integrator(o1["gain_db"], o1["ugb_mhz"], b1, r1)
     g2, k2 = integrator(o2["gain_db"], o2["ugb_mhz"], b2, r2)
@@ -112,10 +113,10 @@ def block_parameters(corner, tab):
         "dac2_ctot_pf": (ctot2 * 1e12, "schematic: benches/dac2.sp ctot_p_pf, ctot_n_pf (AC)"),
         "cu1_ff": (uc["cu1_ff"], "schematic: benches/unitcap.sp"),
         "cu2_ff": (uc["cu2_ff"], "schematic: benches/unitcap.sp"),
-        "ci1_cells": (ci1, "schematic: ip/int1.sp XCIP m"),
+        "ci1_ff": (ci1, "extracted: benches/dac1.sp ci1_pf (AC)"),
         "ci2_cells": (ci2, "schematic: ip/int2.sp XCIP m"),
         "cs2_cells": (cs2, "schematic: ip/int2.sp XCSP m"),
-        "ratio1": (r1, "extracted over schematic: (sum c_i / 2) / (ci1_cells cu1) / (1/2)"),
+        "ratio1": (r1, "extracted: (sum c_i / 2) / ci1_ff / (1/2)"),
         "ratio2": (r2, "schematic: (sum c_i / 2) / (ci2_cells cu2) / 2k"),
         "g1": (g1, "model: leak of INT1 from ota1_gain_db"),
         "c1": (k1, "model: INT1's coefficient factor from ratio1, ota1_gain_db, ota1_ugb_mhz"),

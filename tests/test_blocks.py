@@ -97,8 +97,12 @@ def test_integrator_leak_and_coefficient():
 
 
 def test_cells_reads_an_instance_count(tmp_path):
-    assert params.cells(params.INT1, "XCIP") == 278
+    # INT2's Ci2 and Cs2 are counts of cells; INT1's Ci1 is drawn in the first DAC's array, and
+    # the model reads it from the dac1 bench (ci1_pf), so int1 has no XCIP of its own.
+    assert params.cells(params.INT2, "XCIP") == 139
     assert params.cells(params.INT2, "XCSP") == 139
+    with pytest.raises(blocks.BlockError):
+        params.cells(params.INT1, "XCIP")
     f = tmp_path / "x.sp"
     f.write_text("XCIPX a b cap m=5\nXCIP a b cap w=1\n")
     with pytest.raises(blocks.BlockError):

@@ -85,25 +85,42 @@ Y = L(Q(V2/k)), k = 0.5; a = 0.96, N = 139 unit capacitors per DAC side
   from 8 ns before to 22 ns after it, 2.2 times fewer time points in 30-cycle copies at each
   corner (benches/loop.sp). The loop bench judges every decision of the sign-off runs
   (rows loop_wrong_side).
-- Integrator coefficients (Q4). Ci1 is 278 and Ci2 139 of their DAC's unit cells, so the
+- Integrator coefficients (Q4, S3). Ci1 is 278 and Ci2 139 of their DAC's unit cells, so the
   coefficients are count ratios at every cap corner; INT2's one-transfer bench
-  (benches/int2_step.sp) reads coef_dac 0.9987 and coef_v1 1.0025 at tt (schematic).
-  Against the extracted DAC1 array, whose wiring adds about 1.8 fF a unit, INT1's
-  coefficient reads 6.6 % high (int1_step, tt).
+  (benches/int2_step.sp) reads coef_dac 0.9987 and coef_v1 1.0025 at tt (schematic). Ci1 is
+  drawn in the first DAC's array with the elements' stub (Layout), so the extracted wiring
+  (about 1.8 fF a unit) adds to C_tot1 and Ci1 alike: int1_step reads INT1's coefficient
+  0.49989 / 0.49995 / 0.49981 at tt / ss_cold / ff_hot on the extracted array (row
+  int1_coef, 0.5 %; `signoff sim signoff/adamod.toml int1_step --corner tt,ss_cold,ff_hot
+  -j 2`, 2026-12-24), where with Ci1 a schematic it read 6.6 % high.
 - OTA1's noise (Q3): a low-threshold 120/1 input pair, 140/2 sources and 48/8 sinks bring
   its in-band input-referred noise to 4.47 / 3.86 / 5.28 uVrms at tt / ss_cold / ff_hot, a
   .noise estimate (ngspice has no periodic noise analysis), against 7 uVrms (row ota1_noise).
 
 ## Layout
 
-The first DAC's array (ip/dac1_array.sp, 139 units a side) is drawn by layout/dac1_array.tcl
-from the level table: 14 rows by 20 columns of cap_mim_m3_1 units from the kit's generator,
-P and N columns interleaved, each element's P and N units point-symmetric about the centre,
-a ring of dummies on VSS, one top-plate net a side, and the bottom-plate tracks and trunks
+The first DAC's array (ip/dac1_array.sp) holds DAC1, 139 units a side, and INT1's
+integrating capacitor Ci1, 278 units a side (design review S3), drawn by
+layout/dac1_array.tcl from the level table: 14 rows by 60 columns of cap_mim_m3_1 units
+(3.65 x 3.65 um) from the kit's generator, 834 of them in use, 6 spare slots at column ends
+and a ring of 152 dummies on VSS, 418 x 110 um (signoff's dac1_array.area_um2: 45848). P
+and N columns interleave, and a column holds either element units or Ci1 units (one
+top-plate strap a column): element column pairs and Ci1 column pairs alternate, one to two,
+in a plan symmetric about the centre, so that each element's P and N units and Ci1's are
+point-symmetric about it. Every unit, Ci1's too, has the same bottom-plate stub, so the
+stub's coupling to its own top plate (about 1.8 fF a unit, extracted) is in C_tot1 and Ci1
+alike and INT1's coefficient stays a ratio of drawn units; Ci1's top plate faces the
+summing node, which then sees only top plates on m4 between VSS shields, and its bottom
+plate's wiring loads OTA1's output. Four top-plate nets (TOPP and TOPN on m4 buses next to
+the array, CITP and CITN on m5 buses beyond them), and the bottom-plate tracks and trunks
 under VSS metal so that each element's coupling to the top plates scales with its units
 (design review R3). signoff/dac1_array.toml signs it off alone (drc, lvs, pex, its
-systematic level error and non-proportional coupling, and the planted layout fault), and
-signoff/adamod.toml simulates its extracted netlist.
+systematic level error and non-proportional coupling, and the planted layout fault):
+`signoff run -j 2 signoff/dac1_array.toml` (2026-12-24, commit 8906ba7) ends SIGNOFF PASS
+in 40 CPU-seconds (user plus system); its dac1 bench reads Ci1 8.534 pF a side at tt and ctot_ci1_ratio
+0.49999 at tt, ss_cold and ff_hot (the table's 1/2). signoff/adamod.toml simulates the
+extracted netlist in every deck that holds the array (int1_step, the ota1 bench, dac1, the
+loop and the model).
 
 ![dac1_array](docs/dac1_array.png)
 
@@ -140,8 +157,8 @@ mismatch sample; model_agreement compares it with the transistors.
   decks as signoff does): OTA1 (benches/ota1.sp: gain, UGB, in-band noise and its white
   floor, .noise estimates), OTA2 (benches/ota2.sp: gain, UGB, V2's common mode), both
   DACs' element charges by AC (benches/dac1.sp on the extracted array, benches/dac2.sp),
-  the integrators' unit cells (benches/unitcap.sp; Ci1 and Ci2 are counted from
-  ip/int1.sp and ip/int2.sp), and the quantizer's thresholds by the bisection of
+  the integrators' unit cells (benches/unitcap.sp; Ci2 is counted from ip/int2.sp, and
+  Ci1 is read by AC on the extracted array by the dac1 bench, ci1_pf), and the quantizer's thresholds by the bisection of
   benches/quant_mc.sp on the extracted ladder with the sample's mismatch, V2's common mode
   where OTA2 holds it. model/params.py turns them into the model's leaks, coefficients,
   thresholds, DAC weights and thermal noise (kT/C of both integrators at the corner's
@@ -349,7 +366,7 @@ the quant bench's staircases set it; on a 2-core machine it would not fit CI's 1
 | rtl/ | adamod_dec.sv, the decoder, and its generated look-up table |
 | flow/ | the decoder's OpenROAD flow: run.sh, config.mk, constraint.sdc, and reports.py, the reader of its reports |
 | benches/ | plain ngspice decks, one a bench; benches/cosim/ wraps the decoder for d_cosim; benches/logic/ holds the decoder's Icarus benches and their command |
-| layout/ | Magic scripts of the drawn blocks: dac1_array.tcl (the first DAC's array: common centroid, dummy ring, shielded trunks; placement.py checks its placement) and ladder.tcl (the reference ladder, mirrored halves); plot_layout.py draws a GDS to a PNG |
+| layout/ | Magic scripts of the drawn blocks: dac1_array.tcl (the first DAC's array with INT1's Ci1: common centroid, dummy ring, shielded trunks; placement.py checks its placement) and ladder.tcl (the reference ladder, mirrored halves); plot_layout.py draws a GDS to a PNG |
 | measure/ | post scripts of the benches (loop error, the loop's wrong-side decisions, the quantizer's thresholds, start-up settling, spectra), with tests in tests/ |
 | model/ | the real-number SystemVerilog loop and its runner |
 | signoff/ | the sign-off configurations (adamod.toml; ladder.toml and dac1_array.toml, the drawn blocks alone), the locked limits (a byte copy), the pending list |

@@ -430,3 +430,19 @@ Each entry names what was seen, in which run, the cause found and the fix made.
   leaks that it gave the model moved these records, so its least (3.02 dB) was not a margin.
 - Fix: none yet.  The row stays on the pending list with its figure; the attempts are in
   docs/attempts/qnoise_gain.md.
+
+## INT1's coefficient 6.3 % high on the extracted first-DAC array
+- Seen: with the first DAC's array extracted and Ci1 a schematic (ip/int1.sp: 278 cells
+  with m), int1_step read gain_err_pct 6.597 at tt (2026-12-23) and the model's INT1
+  coefficient factor c1 1.0627 at tt (1.053 to 1.074 over the crossings); no row saw it,
+  since int1_step's row normalises the gain away.
+- Cause: the extraction adds about 1.82 fF a unit between each element's bottom-plate stub
+  and its top plate (the dac1 bench: 30.70 fF a unit at tt against 28.88 fF of MIM), so
+  C_tot1 stood 6.3 % over half of a Ci1 that had no wiring at all.
+- Fix: Ci1 drawn in the same array (layout/dac1_array.tcl, design review S3): 278 units a
+  side of the same cell with the same stub, in columns of their own (one top-plate strap a
+  column) interleaved with the element columns in a plan symmetric about the centre, its
+  top plate on the summing node.  The dac1 bench reads Ci1 by AC: ctot_ci1_ratio 0.49999
+  at tt, ss_cold and ff_hot; int1_step's coefficient 0.49989 / 0.49995 / 0.49981, and a
+  row, int1_coef, holds it within 0.5 % (`signoff sim signoff/adamod.toml int1_step
+  --corner tt,ss_cold,ff_hot -j 2`, 2026-12-24, commit 8906ba7, extracted array).
