@@ -60,20 +60,32 @@ ADAMOD ota1 bench: OTA1 closed as in INT1, open-loop gain, loop gains in both ph
 *                     XM3, NMOS sink XM9, NMOS and PMOS cascodes XM7, XM5), uVrms
 *   noise_res_ratio   noise power of a res_high_po over that of an ideal resistor of its
 *                     value (noise_res_kohm), 1 kHz-2 kHz: 1 when the kit's poly makes noise
-* Last run: `signoff sim signoff/adamod.toml ota1 --corner C`, C = tt / ss_cold / ff_hot,
-* 2026-12-23, schematic; the sign-off run of `bash .ci/run` on a clean clone of 2526cfb
-* (2026-12-23), with the offset servo, printed the same figures (out_diff_mv 0):
-*   gain_db 75.44 / 77.41 / 71.74, ugb_mhz 24.82 / 26.10 / 25.21
-*   pm_deg 83.07 / 76.72 / 82.70 (pm_phi1_deg; pm_phi2_deg 89.79 / 96.95 / 88.59)
-*   cm_pm_deg 80.45 / 78.84 / 80.96, fc_phi1_mhz 39.9 / 48.6 / 34.9, fc_phi2_mhz 14.5 /
-*   15.2 / 14.6
-*   out_cm_v 0.901 / 0.879 / 0.923, out_cm_phi1_v 0.898 / 0.877 / 0.920
-*   ota_ua 78.1 / 72.2 / 89.4, tsw_kohm 0.27 / 0.70 / 0.18
-*   noise_uvrms 4.47 / 3.86 / 5.28 (pair 1.83 / 1.74 / 1.98, source 2.02 / 1.72 / 2.42,
-*   sink 1.60 / 1.21 / 1.97), noise_res_ratio 1.000 at each
-*   dcpath_shift_deg 0.28 / 0.31 / 0.24, dcpath_shift_db 0.048 / 0.055 / 0.012
+* Last run: `signoff sim signoff/adamod.toml ota1 --corner tt,ss_cold,ff_hot -j 2`
+* (2026-12-24, commit 65d8736), OTA1 and the bias as schematics, the first DAC's array with
+* Ci1 extracted from its layout (design review S3 and its minor items), 1.0 CPU-minute;
+* tt / ss_cold / ff_hot, with the figures of the same command on commit 272d60e (single
+* plates, no wiring) in brackets:
+*   gain_db 75.44 / 77.41 / 71.74 (the same), ugb_mhz 15.95 / 16.52 / 15.91 (24.82 / 26.10 /
+*   25.21)
+*   pm_deg 85.78 / 82.20 / 84.78 (83.07 / 76.72 / 82.70; pm_phi1_deg), pm_phi2_deg 89.46 /
+*   94.32 / 88.67 (89.79 / 96.95 / 88.59)
+*   cm_pm_deg 85.16 / 79.71 / 86.06 (80.45 / 78.84 / 80.96), fc_phi1_mhz 19.7 / 23.4 / 17.9
+*   (39.9 / 48.6 / 34.9), fc_phi2_mhz 9.25 / 9.67 / 9.08 (14.5 / 15.2 / 14.6)
+*   out_cm_v 0.901 / 0.879 / 0.923, out_cm_phi1_v 0.898 / 0.877 / 0.920, ota_ua 78.1 / 72.2
+*   / 89.4 (the same)
+*   tsw_kohm 0.295 / 0.751 / 0.202 (0.274 / 0.704 / 0.184; RDBP's current leaves out the
+*   top-plate wiring's own current to VSS, so the figure now reads somewhat high)
+*   noise_uvrms 4.49 / 3.88 / 5.31 (4.47 / 3.86 / 5.28), noise_white_nv 14.17 / 11.97 /
+*   16.92 (the same)
+*   dcpath_shift_deg 0.25 / 1.00 / 0.09 (0.28 / 0.31 / 0.24), dcpath_shift_db 0.049 /
+*   0.057 / 0.012 (0.048 / 0.055 / 0.012)
+* The unity-gain frequency and the crossovers fall by about a third because V1 now carries
+* Ci1's bottom-plate wiring: in the extracted array CIBP has 0.73 pF to VSS, 0.24 pF to the
+* substrate and 0.16 pF to CIBN (the two trunks run side by side), about 1.7 pF a side in
+* all with its 0.51 pF of stub coupling to its own top plate; the summing node gains CITP's
+* and TOPP's 0.26 pF each to VSS.  The margins rise.
 * Under mismatch, `signoff sim signoff/adamod.toml ota1 --corner tt --samples 30`
-* (2026-12-23, with the offset servo): gain_db 71.4 to 78.9, ugb_mhz 18.3 to 32.4, pm_deg
+* (2026-12-23, with the offset servo, the single-plate load of that date): gain_db 71.4 to 78.9, ugb_mhz 18.3 to 32.4, pm_deg
 * 80.0 to 84.3, noise_uvrms 3.92 to 5.09, out_diff_mv within +/-1.8.
 .include ../ip/tgate.sp
 .param vcm=0.9 vrefp=1.4 vrefn=0.4

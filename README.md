@@ -94,8 +94,15 @@ Y = L(Q(V2/k)), k = 0.5; a = 0.96, N = 139 unit capacitors per DAC side
   int1_coef, 0.5 %; `signoff sim signoff/adamod.toml int1_step --corner tt,ss_cold,ff_hot
   -j 2`, 2026-12-24), where with Ci1 a schematic it read 6.6 % high.
 - OTA1's noise (Q3): a low-threshold 120/1 input pair, 140/2 sources and 48/8 sinks bring
-  its in-band input-referred noise to 4.47 / 3.86 / 5.28 uVrms at tt / ss_cold / ff_hot, a
+  its in-band input-referred noise to 4.49 / 3.88 / 5.31 uVrms at tt / ss_cold / ff_hot, a
   .noise estimate (ngspice has no periodic noise analysis), against 7 uVrms (row ota1_noise).
+- OTA1's load: the ota1 bench loads OTA1 with the drawn array (Ci1 and DAC1 extracted, with
+  their wiring) in place of two single plates; Ci1's bottom-plate wiring on V1 (about 1.2 pF
+  a side to VSS, the substrate and the other side) takes the unity-gain frequency from 24.8
+  / 26.1 / 25.2 to 15.9 / 16.5 / 15.9 MHz at tt / ss_cold / ff_hot (row ota1_ugb: 8 MHz) and
+  raises the phase margin from 83.1 / 76.7 / 82.7 to 85.8 / 82.2 / 84.8 deg; gain, common
+  modes and current are unchanged (`signoff sim signoff/adamod.toml ota1 --corner
+  tt,ss_cold,ff_hot -j 2`, 2026-12-24; the figures in benches/ota1.sp's header).
 
 ## Layout
 
@@ -174,10 +181,14 @@ mismatch sample; model_agreement compares it with the transistors.
   same block simulations and the model on the same DC input and cycles: model_gap_pct
   (row model_agreement) is the difference of the two mean decoded outputs in % of FS, and
   model_wrong_side_mv beside loop.wrong_side_mv gives both loops' in-loop threshold figure.
-- The planted fault int1_ci_half (tests/faults/int1_ci_half.patch: Ci1 drawn as 139 cells
-  in place of 278) doubles INT1's coefficient; the model leaves its stable range and dr
-  falls to 7.6 dB at tt (`signoff sim signoff/adamod.toml model --corner tt --samples 0` on
-  a patched copy, 2026-12-23).
+- The planted fault int1_ci_half (tests/faults/int1_ci_half.patch: the array generator
+  draws Ci1 as 139 units a side in place of 278; its build step regenerates the array's
+  schematic and redraws the layout) doubles INT1's coefficient: on the extracted array the
+  model reads ratio1 2 and c1 1.999, leaves its stable range, and dr falls to 12.8 dB at tt
+  (`signoff sim signoff/adamod.toml model --corner tt --samples 0` on a patched copy,
+  2026-12-24, 4.8 CPU-minutes); the same command on the clean tree read ratio1 0.99998, c1
+  0.99973 (1.0627 with Ci1 a schematic), dr 89.77 dB, qnoise_gain 3.80 dB, sndr 78.29 dB
+  (4.4 CPU-minutes).
 
 In the sign-off run of 2526cfb (2026-12-23; drawn blocks extracted, others schematic) the
 nominal runs gave dr_db 89.54 / 89.82 / 88.57 dB and qnoise_gain_db 3.97 / 3.85 / 4.14 dB at
