@@ -196,7 +196,7 @@ that run's block simulations):
 The drawn arrays (Magic, from the kit's generators; extracted with capacitance only, and
 simulated so in every bench that holds them):
 
-![First DAC's unit array](dac1_array.png)
+![First DAC's unit array with INT1's Ci1](dac1_array.png)
 
 ![Ladder](ladder.png)
 

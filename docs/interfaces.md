@@ -49,7 +49,8 @@ other reference. In PHI1D both sides' bottom plates sample VINP and VINN.
 | preamp (a quantizer slice's input) | INP INN REFP REFN OUTP OUTN PHI1D PHI1DB PHI2 PHI2D PHI2DB VCM VBN VDDA VDDD VSS |
 | ladder | VREFP VREFN TAP0..TAP14 VSS |
 | clkgen | CLK PHI1 PHI1B PHI1D PHI1DB PHI2 PHI2B PHI2D PHI2DB CLKC VDDD VSS |
-| dac1_array, dac2_array | TOPP TOPN BP0..BP14 BN0..BN14 VSS |
+| dac1_array (with INT1's Ci1: top plates CITP, CITN on the summing nodes, bottom plates CIBP, CIBN on V1) | TOPP TOPN BP0..BP14 BN0..BN14 CITP CITN CIBP CIBN VSS |
+| dac2_array | TOPP TOPN BP0..BP14 BN0..BN14 VSS |
 
 Parents (decks .include them): int1, int2, quant (V2P V2N VREFP VREFN VCM PHI1D PHI1DB
 PHI2 PHI2D PHI2DB CLKC T0..T14 VBN VDDA VDDD VSS), adamod (VINP VINN VREFP VREFN VCM CLK T0..T14 VDDA VDDD VSS).
