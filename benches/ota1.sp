@@ -84,8 +84,11 @@ ADAMOD ota1 bench: OTA1 closed as in INT1, open-loop gain, loop gains in both ph
 * substrate and 0.16 pF to CIBN (the two trunks run side by side), about 1.7 pF a side in
 * all with its 0.51 pF of stub coupling to its own top plate; the summing node gains CITP's
 * and TOPP's 0.26 pF each to VSS.  The margins rise.
-* Under mismatch, `signoff sim signoff/adamod.toml ota1 --corner tt --samples 30`
-* (2026-12-23, with the offset servo, the single-plate load of that date): gain_db 71.4 to 78.9, ugb_mhz 18.3 to 32.4, pm_deg
+* Under mismatch, `signoff sim signoff/adamod.toml ota1 --corner tt --samples 30 -j 2`
+* (2026-12-24, commit 6f5ca63, the drawn array extracted, 7.1 CPU-minutes): gain_db 71.4 to
+* 78.8, ugb_mhz 11.8 to 20.8, pm_deg 84.1 to 86.3, cm_pm_deg 84.1 to 87.2, noise_uvrms 3.93
+* to 5.12, out_diff_mv within +/-1.6.  The same command on 2026-12-23 (with the offset
+* servo, the single-plate load of that date): gain_db 71.4 to 78.9, ugb_mhz 18.3 to 32.4, pm_deg
 * 80.0 to 84.3, noise_uvrms 3.92 to 5.09, out_diff_mv within +/-1.8.
 .include ../ip/tgate.sp
 .param vcm=0.9 vrefp=1.4 vrefn=0.4
