@@ -188,7 +188,9 @@ mismatch sample; model_agreement compares it with the transistors.
   (`signoff sim signoff/adamod.toml model --corner tt --samples 0` on a patched copy,
   2026-12-24, 4.8 CPU-minutes); the same command on the clean tree read ratio1 0.99998, c1
   0.99973 (1.0627 with Ci1 a schematic), dr 89.77 dB, qnoise_gain 3.80 dB, sndr 78.29 dB
-  (4.4 CPU-minutes).
+  (4.4 CPU-minutes), and at ss_cold / ff_hot (`--corner ss_cold,ff_hot --samples 0 -j 2`,
+  6.5 CPU-minutes) c1 0.99978 / 0.99959, dr 90.54 / 89.11 dB, qnoise_gain 3.96 / 4.35 dB,
+  sndr 77.68 / 77.61 dB (nominal runs only; the mismatch samples not rerun).
 
 In the sign-off run of 2526cfb (2026-12-23; drawn blocks extracted, others schematic) the
 nominal runs gave dr_db 89.54 / 89.82 / 88.57 dB and qnoise_gain_db 3.97 / 3.85 / 4.14 dB at

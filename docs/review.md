@@ -25,5 +25,5 @@ items are on the pending list (signoff/pending) where they gate a row.
 | Q5 | the comparators fired while OTA2's CMFB kicked V2 | CLKC rises about 145 ns after PHI1D (an RC delay in ip/clkgen.sp); the quant bench drives each V2 from OTA2 with the other slices' switched load and prints v2_unsettled_mv, V2's distance at the decision from its value at the end of PHI1 | comparator_resolve and quant rows in the README's table |
 | Q6 | gain and bandwidth figures ignore the sign | benches/ota1.sp and benches/ota2.sp read the gain and unity-gain frequency only when the open-loop transfer's real part at 10 Hz is positive; a second fault entry (ota1_crossed_drains_gain, fails = spec:ota1_gain). The patch applied to a copy of the tree, `signoff sim signoff/adamod.toml ota1 --corner tt/ss_cold/ff_hot`, 2026-12-23: no gain_db or ugb_mhz at any corner (ota1_gain, ota1_ugb not measured), ota1_pm -96.7 / -102.8 / -97.2 deg | run on the patched copy; the clean benches print both figures at every corner |
 | Q-minor | the bias start-up pull-up sat in a model bin with a negative Pclm; bench headers described switches the decks no longer had | ip/bias.sp: three 0.7/20 PMOS in series, in the bin with a positive Pclm (the kit's model check passes at the three corners); startup_bias at every corner; every bench header says what its deck does and names its last run | startup_bias in the README's table |
-| S3 | INT1's coefficient 6.3 % high and no row saw it (Ci1 a schematic beside the extracted DAC1 array) | Ci1 drawn in the first DAC's array (layout/dac1_array.tcl, design/levels/gen_dac.py): 278 units a side of the same cell with the same bottom-plate stub, in columns of their own interleaved with the element columns in a plan symmetric about the centre, inside the dummy ring, its top plate on the summing node; ip/int1.sp uses it; the dac1 bench prints ci1_pf and ctot_ci1_ratio, from which the model takes ratio1; row int1_coef (int1_step's coefficient within 0.5 % of 1/2); the planted fault int1_ci_half now in the generator's Ci1 count, with a build step | `signoff run -j 2 signoff/dac1_array.toml` (2026-12-24, commit 8906ba7): SIGNOFF PASS (drc, lvs, pex, rows, layout fault), ctot_ci1_ratio 0.49999 at tt / ss_cold / ff_hot (0.49991 to 0.50006 over 30 mismatch samples at each; dac1_level_error 0.0182 / 0.0179 / 0.0185 %FS at 3 sigma, `signoff sim signoff/adamod.toml dac1 --corner tt,ss_cold,ff_hot --samples 30 -j 2`); `signoff sim signoff/adamod.toml int1_step --corner tt,ss_cold,ff_hot -j 2` (same commit, extracted array): coef 0.49989 / 0.49995 / 0.49981, int1_coef met; model at tt (`--samples 0`, 2026-12-24): c1 0.99973 (1.0627 before), dr 89.77 dB; the fault on a patched copy: dr 12.8 dB at tt (caught); closed on these runs, the whole sign-off run not yet repeated |
+| S3 | INT1's coefficient 6.3 % high and no row saw it (Ci1 a schematic beside the extracted DAC1 array) | Ci1 drawn in the first DAC's array (layout/dac1_array.tcl, design/levels/gen_dac.py): 278 units a side of the same cell with the same bottom-plate stub, in columns of their own interleaved with the element columns in a plan symmetric about the centre, inside the dummy ring, its top plate on the summing node; ip/int1.sp uses it; the dac1 bench prints ci1_pf and ctot_ci1_ratio, from which the model takes ratio1; row int1_coef (int1_step's coefficient within 0.5 % of 1/2); the planted fault int1_ci_half now in the generator's Ci1 count, with a build step | `signoff run -j 2 signoff/dac1_array.toml` (2026-12-24, commit 8906ba7): SIGNOFF PASS (drc, lvs, pex, rows, layout fault), ctot_ci1_ratio 0.49999 at tt / ss_cold / ff_hot (0.49991 to 0.50006 over 30 mismatch samples at each; dac1_level_error 0.0182 / 0.0179 / 0.0185 %FS at 3 sigma, `signoff sim signoff/adamod.toml dac1 --corner tt,ss_cold,ff_hot --samples 30 -j 2`); `signoff sim signoff/adamod.toml int1_step --corner tt,ss_cold,ff_hot -j 2` (same commit, extracted array): coef 0.49989 / 0.49995 / 0.49981, int1_coef met; model with no mismatch (`signoff sim signoff/adamod.toml model --corner C --samples 0`, 2026-12-24): c1 0.99973 / 0.99978 / 0.99959 at tt / ss_cold / ff_hot (1.0627 at tt before), dr 89.77 / 90.54 / 89.11 dB; the fault on a patched copy: dr 12.8 dB at tt (caught); closed on these runs, the whole sign-off run not yet repeated |
 | S-minor (ota1 load) | the ota1 bench loaded OTA1 with single plates | benches/ota1.sp instantiates the drawn array (dac1_array, extracted: Ci1 and DAC1 with their top-plate and bottom-plate wiring) | `signoff sim signoff/adamod.toml ota1 --corner tt,ss_cold,ff_hot -j 2` (2026-12-24, commit 65d8736): ugb_mhz 15.95 / 16.52 / 15.91 (24.82 / 26.10 / 25.21 before), pm_deg 85.8 / 82.2 / 84.8 (83.1 / 76.7 / 82.7), every ota1 row met; figures in the bench's header |
