@@ -1,9 +1,11 @@
 ADAMOD ota1 bench: OTA1 closed as in INT1, open-loop gain, loop gains in both phases, input noise
 * OTA1 with the loads of the first integrator (INT1) and of INT2's sampling capacitor, the
 * switches as transistors held on or off by DC phase levels:
-*   PHI2 (integrating): Ci1 = 8 pF per side from V1 to the summing node, DAC1 as 4 pF per
-*        side joined to the summing node by its top-plate switch; OTA1's output sees Ci1
-*        in series with the summing node and its own CMFB sense caps.
+*   PHI2 (integrating): Ci1 (278 units, 8 pF per side) from V1 to the summing node and DAC1
+*        (139 units, 4 pF per side) joined to the summing node by its top-plate switch, both
+*        in the drawn first-DAC array (dac1_array, simulated from its extracted layout with
+*        its top-plate and bottom-plate wiring, design review S3); OTA1's output sees Ci1 in
+*        series with the summing node and its own CMFB sense caps.
 *   PHI1 (sampling): DAC1 top plates at VCM (off the summing node, feedback ~1); OTA1
 *        drives Cs2 of INT2 (0.5 pF, bottom-plate switch closed, top plate at VCM) and its
 *        CMFB caps (sense and level caps both on the outputs).
@@ -58,20 +60,35 @@ ADAMOD ota1 bench: OTA1 closed as in INT1, open-loop gain, loop gains in both ph
 *                     XM3, NMOS sink XM9, NMOS and PMOS cascodes XM7, XM5), uVrms
 *   noise_res_ratio   noise power of a res_high_po over that of an ideal resistor of its
 *                     value (noise_res_kohm), 1 kHz-2 kHz: 1 when the kit's poly makes noise
-* Last run: `signoff sim signoff/adamod.toml ota1 --corner C`, C = tt / ss_cold / ff_hot,
-* 2026-12-23, schematic; the sign-off run of `bash .ci/run` on a clean clone of 2526cfb
-* (2026-12-23), with the offset servo, printed the same figures (out_diff_mv 0):
-*   gain_db 75.44 / 77.41 / 71.74, ugb_mhz 24.82 / 26.10 / 25.21
-*   pm_deg 83.07 / 76.72 / 82.70 (pm_phi1_deg; pm_phi2_deg 89.79 / 96.95 / 88.59)
-*   cm_pm_deg 80.45 / 78.84 / 80.96, fc_phi1_mhz 39.9 / 48.6 / 34.9, fc_phi2_mhz 14.5 /
-*   15.2 / 14.6
-*   out_cm_v 0.901 / 0.879 / 0.923, out_cm_phi1_v 0.898 / 0.877 / 0.920
-*   ota_ua 78.1 / 72.2 / 89.4, tsw_kohm 0.27 / 0.70 / 0.18
-*   noise_uvrms 4.47 / 3.86 / 5.28 (pair 1.83 / 1.74 / 1.98, source 2.02 / 1.72 / 2.42,
-*   sink 1.60 / 1.21 / 1.97), noise_res_ratio 1.000 at each
-*   dcpath_shift_deg 0.28 / 0.31 / 0.24, dcpath_shift_db 0.048 / 0.055 / 0.012
-* Under mismatch, `signoff sim signoff/adamod.toml ota1 --corner tt --samples 30`
-* (2026-12-23, with the offset servo): gain_db 71.4 to 78.9, ugb_mhz 18.3 to 32.4, pm_deg
+* Last run: `signoff sim signoff/adamod.toml ota1 --corner tt,ss_cold,ff_hot -j 2`
+* (2026-12-24, commit 65d8736), OTA1 and the bias as schematics, the first DAC's array with
+* Ci1 extracted from its layout (design review S3 and its minor items), 1.0 CPU-minute;
+* tt / ss_cold / ff_hot, with the figures of the same command on commit 272d60e (single
+* plates, no wiring) in brackets:
+*   gain_db 75.44 / 77.41 / 71.74 (the same), ugb_mhz 15.95 / 16.52 / 15.91 (24.82 / 26.10 /
+*   25.21)
+*   pm_deg 85.78 / 82.20 / 84.78 (83.07 / 76.72 / 82.70; pm_phi1_deg), pm_phi2_deg 89.46 /
+*   94.32 / 88.67 (89.79 / 96.95 / 88.59)
+*   cm_pm_deg 85.16 / 79.71 / 86.06 (80.45 / 78.84 / 80.96), fc_phi1_mhz 19.7 / 23.4 / 17.9
+*   (39.9 / 48.6 / 34.9), fc_phi2_mhz 9.25 / 9.67 / 9.08 (14.5 / 15.2 / 14.6)
+*   out_cm_v 0.901 / 0.879 / 0.923, out_cm_phi1_v 0.898 / 0.877 / 0.920, ota_ua 78.1 / 72.2
+*   / 89.4 (the same)
+*   tsw_kohm 0.295 / 0.751 / 0.202 (0.274 / 0.704 / 0.184; RDBP's current leaves out the
+*   top-plate wiring's own current to VSS, so the figure now reads somewhat high)
+*   noise_uvrms 4.49 / 3.88 / 5.31 (4.47 / 3.86 / 5.28), noise_white_nv 14.17 / 11.97 /
+*   16.92 (the same)
+*   dcpath_shift_deg 0.25 / 1.00 / 0.09 (0.28 / 0.31 / 0.24), dcpath_shift_db 0.049 /
+*   0.057 / 0.012 (0.048 / 0.055 / 0.012)
+* The unity-gain frequency and the crossovers fall by about a third because V1 now carries
+* Ci1's bottom-plate wiring: in the extracted array CIBP has 0.73 pF to VSS, 0.24 pF to the
+* substrate and 0.16 pF to CIBN (the two trunks run side by side), about 1.7 pF a side in
+* all with its 0.51 pF of stub coupling to its own top plate; the summing node gains CITP's
+* and TOPP's 0.26 pF each to VSS.  The margins rise.
+* Under mismatch, `signoff sim signoff/adamod.toml ota1 --corner tt --samples 30 -j 2`
+* (2026-12-24, commit 6f5ca63, the drawn array extracted, 7.1 CPU-minutes): gain_db 71.4 to
+* 78.8, ugb_mhz 11.8 to 20.8, pm_deg 84.1 to 86.3, cm_pm_deg 84.1 to 87.2, noise_uvrms 3.93
+* to 5.12, out_diff_mv within +/-1.6.  The same command on 2026-12-23 (with the offset
+* servo, the single-plate load of that date): gain_db 71.4 to 78.9, ugb_mhz 18.3 to 32.4, pm_deg
 * 80.0 to 84.3, noise_uvrms 3.92 to 5.09, out_diff_mv within +/-1.8.
 .include ../ip/tgate.sp
 .param vcm=0.9 vrefp=1.4 vrefn=0.4
@@ -124,15 +141,17 @@ VCMP cmo cmi dc 0 ac 0
 ICMP 0 cmi dc 0 ac 0
 
 * ---- INT1 around it (as in the int1 cell) ---------------------------------------------
-* Ci1 = 8.0 pF per side; V1P = OUTP closes on INN.
-XCIP v1p sumn sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 mult=1
-XCIN v1n sump sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 mult=1
-* DAC1 as one 4.0 pF MIM per side (2.0 fF/um2 * 44.72^2 um2); its bottom plates reach the
-* references (PHI2) through 15 element switches of about 2 kOhm in parallel: 130 Ohm to a
+* The drawn array of the int1 cell: DAC1 (TOPP, TOPN, 15 elements a side) and Ci1 (its top
+* plates CITP = SUMN, CITN = SUMP; its bottom plates CIBP = V1P, CIBN = V1N: V1P = OUTP
+* closes on INN), its dummies and shields on ground.  Until 2026-12-24 this bench loaded
+* OTA1 with single plates (Ci1 one 63.1 um MIM, DAC1 one 44.57 um MIM a side, no wiring).
+* DAC1's bottom plates reach the references (PHI2) through 15 element switches of about
+* 2 kOhm in parallel: every element's plates of a side on one node (dbp, dbn), 130 Ohm to a
 * source at VCM (the plates' DC level does not enter the AC). At the input, near VCM, in PHI1
 * the switches are far weaker, but then the top plates are off the summing node.
-XDP topp dbp sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 mult=1
-XDN topn dbn sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 mult=1
+XARR topp topn dbp dbp dbp dbp dbp dbp dbp dbp dbp dbp dbp dbp dbp dbp dbp
++ dbn dbn dbn dbn dbn dbn dbn dbn dbn dbn dbn dbn dbn dbn dbn
++ sumn sump v1p v1n 0 dac1_array
 RDBP dbp vcm {rdb}
 RDBN dbn vcm {rdb}
 XTVP topp vcm PHI1 PHI1B vddd 0 tgate_lvt wn=8 wp=16
