@@ -12,7 +12,8 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in its own folder under $SIGNOFF_DIR; noth
             DAC2's) count
   quant     benches/quant_mc.sp: the quantizer's bisection on the extracted ladder with the
             sample's mismatch, V2 from a source at ota2's out_cm_phi1_v, NSRCH decisions a
-            slice (measure.thresholds reads it)
+            slice (measure.thresholds reads it); the only bisection of the sign-off: the row
+            quant_thr_mismatch reads this bench's thr_err_max_mv
 The loop (model/adamod_loop.sv, section Signal flow of the architecture):
   V1[n+1] = g1 V1[n] + c1 (1/2) (X[n] - Y1[n]),  V2[n+1] = g2 V2[n] + c2 2k (X[n] + V1[n] - Y2[n])
 with, for an integrator of sampling-to-integrating ratio b (INT1: C_tot1 / Ci1 = 1/2; INT2:
@@ -29,17 +30,35 @@ w_m,i = c_i / sum c.  Thermal noise, input-referred in 20 Hz-20 kHz (V^2, FS = 1
               noise bandwidth, spread over 0..fs/2)
   int2_ktc    4 k T 2 / (C_tot2 OSR) x (pi / OSR)^2 / 3 (INT2's two sampling capacitors, first-
               order shaped when referred to the input)
-Figures: dr_db = 60 + the least SNR of a -60 dBFS tone at two bins; qnoise_gain_db = the least,
-over -60..-20 dBFS in 2 dB steps at two bins, of the in-band noise of uniform 4-bit levels
-(same FS, midpoint thresholds moved by the same threshold errors) less that of the drawn
-levels, no thermal noise; sndr_db = the least SNDR of a -3 dBFS tone at two bins.  Records of
-2^16 samples (256 warm-up samples dropped), one Icarus process.  Every parameter is printed
-with its source; every figure comes from the model.  A failed simulation, a missing figure
-or a failed model run exits 1.
+Figures (all from the model; records of 2^16 samples, 256 warm-up samples dropped, one
+Icarus process):
+  qnoise_gain_db   the row qnoise_gain (measure/qgain.py): at each cell of the grid, 21 levels
+                   of -60..-20 dBFS in 2 dB steps x two tone bins, the mean in-band noise of
+                   NREP = 3 records that differ only in the tone's start phase, for each side;
+                   the gain per cell is the uniform side's mean over the drawn side's, the
+                   figure the least over the 42 cells.  Both sides without thermal noise, with
+                   the sample's thresholds from the bisection (extracted ladder, mismatch
+                   offsets) and the same DAC treatment, the levels as drawn: the drawn side's
+                   DACs weigh n_i / N (the table's unit counts), the uniform side's 1/15, so
+                   DAC1's element mismatch is left to sndr_peak; in-band noise counts the
+                   harmonics on both sides alike.
+  qnoise_gain_spread_db  the jackknife standard error of qnoise_gain_db over the start
+                   phases (each left out in turn, on both sides)
+  qnoise_gain_asbuilt_db information only, not the row: the drawn side with the sample's DAC
+                   weights (DAC1 extracted) against the uniform side's phase-0 records, one
+                   record a cell, as the figure stood until the third review
+  dr_db            60 + the least SNR of a -60 dBFS tone at two bins, thermal noise included
+  sndr_db          the least SNDR of a -3 dBFS tone at two bins, the sample's DAC weights
+  thr_err_max_mv   the largest threshold error of the bisection (row quant_thr_mismatch)
+  cpu_min          the bench's own CPU minutes: itself and its ngspice and vvp children
+Every parameter is printed with its source, and written at full precision to params.json in
+the run folder (for model studies with the same block figures).  A failed simulation, a
+missing figure or a failed model run exits 1.
 """
 
 import json
 import math
+import resource
 import sys
 from pathlib import Path
 
@@ -52,9 +71,9 @@ sys.path.insert(0, str(ROOT / "design" / "levels"))
 import table  # noqa: E402
 import run as loopmodel  # noqa: E402
 import blocks  # noqa: E402
-from params import (AMPS_DB, BINS, BUDGET, FS, K, NSAMP, NWARM, OSR, block_parameters,  # noqa: E402
-                    loop_record, uniform_record)
-from measure import thresholds  # noqa: E402
+from params import (AMPS_DB, BINS, BUDGET, FS, K, NREP, NSAMP, NWARM, OSR, block_parameters,  # noqa: E402
+                    drawn_record, loop_record, uniform_record)
+from measure import qgain, thresholds  # noqa: E402
 from measure.spectrum import analyse, decode, psd  # noqa: E402
 
 
@@ -72,14 +91,18 @@ CURVE_DB = list(range(-90, 1, 6))      # the datasheet's SNDR and SNR against in
 
 
 def records(p, tab, sigma, seed, curves):
-    """The model's records by group: (name, levels that decode it, records)."""
+    """The model's records by group: (name, levels that decode it, records).  qnoise_gain's
+    groups run the grid (AMPS_DB x BINS) once per start phase, phase outermost."""
     base = dict(nsamp=NSAMP, nwarm=NWARM)
     uni_levels = [(2 * j - 15) / 15 for j in range(16)]
+    grid = [(ph, b, db) for ph in qgain.phases(NREP) for b in BINS for db in AMPS_DB]
     groups = [
-        ("qnoise", tab["L"], [loop_record(p, tab, amp=amp(db), bin=b, seed=1, **base)
-                              for b in BINS for db in AMPS_DB]),
-        ("uniform", uni_levels, [uniform_record(p, amp=amp(db), bin=b, seed=1, **base)
-                                 for b in BINS for db in AMPS_DB]),
+        ("drawn", tab["L"], [drawn_record(p, tab, amp=amp(db), bin=b, phase=ph, seed=1, **base)
+                             for ph, b, db in grid]),
+        ("uniform", uni_levels, [uniform_record(p, amp=amp(db), bin=b, phase=ph, seed=1, **base)
+                                 for ph, b, db in grid]),
+        ("asbuilt", tab["L"], [loop_record(p, tab, amp=amp(db), bin=b, seed=1, **base)
+                               for b in BINS for db in AMPS_DB]),
         ("dr", tab["L"], [loop_record(p, tab, amp=amp(-60), bin=b, seed=100 + seed, sigma=sigma, **base)
                           for b in BINS]),
         ("sndr", tab["L"], [loop_record(p, tab, amp=amp(-3), bin=b, seed=200 + seed, sigma=sigma, **base)
@@ -92,6 +115,12 @@ def records(p, tab, sigma, seed, curves):
                                                                     sigma=sigma, **base)
                                                      for i, db in enumerate(CURVE_DB)]))
     return groups
+
+
+def cells(values):
+    """A group's per-record figures in the grid's order as a (cells x NREP) array, cell =
+    bin-major, level-minor (the order of AMPS_DB x BINS)."""
+    return np.array(values, dtype=float).reshape(NREP, len(BINS) * len(AMPS_DB)).T
 
 
 def write_curves(folder, got, codes):
@@ -111,6 +140,8 @@ def main():
         seed = int(corner.seed) if corner.seed else 0
         tab = table.load()
         p, noise = block_parameters(corner, tab)
+        # Every parameter at full precision, for model studies with this run's block figures.
+        (Path(corner.folder) / "params.json").write_text(json.dumps({"p": p, "noise": noise}))
         thermal = sum(noise.values())
         sigma = math.sqrt(thermal * OSR) / FS
         groups = records(p, tab, sigma, seed, curves=not corner.seed)
@@ -119,7 +150,10 @@ def main():
         got, codes, i = {}, {}, 0
         for name, levels, recs in groups:
             res = results[i:i + len(recs)]
-            got[name] = [analyse(decode(c, levels), r.bin) for r, (c, _) in zip(recs, res)]
+            if name in ("drawn", "uniform"):
+                got[name] = [qgain.inband_noise(c, levels, r.bin, r.nsamp) for r, (c, _) in zip(recs, res)]
+            else:
+                got[name] = [analyse(decode(c, levels), r.bin) for r, (c, _) in zip(recs, res)]
             if name in ("dr", "sndr"):
                 codes[{"dr": "m60", "sndr": "m3"}[name]] = (res[0][0], levels)
             if name == "sndr":
@@ -127,29 +161,51 @@ def main():
             i += len(recs)
         if not corner.seed:
             write_curves(corner.folder, got, codes)
+        drawn, uniform = cells(got["drawn"]), cells(got["uniform"])
+        fig = qgain.estimate(drawn, uniform)
     except (blocks.BlockError, thresholds.QuantError, RuntimeError, ValueError, KeyError, OSError) as e:
         print(f"error: model bench: {e}", file=sys.stderr)
         return 1
-    gain = np.array([10 * math.log10(u["noise"] / d["noise"]) for u, d in zip(got["uniform"], got["qnoise"])])
-    worst = int(np.argmin(gain))
+    # As built: the sample's DAC weights (DAC1 extracted) on the drawn side, ideal ones on the
+    # uniform side, one record a cell at phase 0 (the uniform side's first replicate).
+    asbuilt = np.array([10 * math.log10(u / d["noise"]) for u, d in zip(uniform[:, 0], got["asbuilt"])])
+    worst_ab = int(np.argmin(asbuilt))
+    where = lambda c: f"{AMPS_DB[c % len(AMPS_DB)]} dBFS, bin {BINS[c // len(AMPS_DB)]}"  # noqa: E731
     print(f"# model bench at {corner.name}, seed {corner.seed or 'none (nominal)'}")
     for name, (value, source) in p.items():
         say(name, value, source)
-    q60 = max(f["noise"] for f, db in zip(got["qnoise"], AMPS_DB * len(BINS)) if db == -60) * FS ** 2
+    q60 = max(drawn[c].mean() for c in range(drawn.shape[0]) if AMPS_DB[c % len(AMPS_DB)] == -60) * FS ** 2
     print("# noise budget, input-referred in 20 Hz-20 kHz (V^2): model figure / architecture budget")
     for name, v in list(noise.items()) + [("qnoise_m60", q60)]:
         print(f"#   {name:12s} {v:.3g} / {BUDGET[name]:.3g}")
     say("thermal_v2", thermal, "model: sum of the thermal terms")
-    say("qnoise_m60_v2", q60, "model: in-band quantization noise of the drawn levels at -60 dBFS, the larger bin")
+    say("qnoise_m60_v2", q60, f"model: in-band quantization noise of the drawn levels at -60 dBFS, mean of {NREP} start phases, the larger bin")
     say("noise_sigma_fs", sigma, "model: white input noise per sample with the thermal terms' in-band power")
-    say("qnoise_gain_db", float(gain[worst]),
-        f"model: least of {gain.size} records, at {AMPS_DB[worst % len(AMPS_DB)]} dBFS, bin {BINS[worst // len(AMPS_DB)]}")
-    say("qnoise_median_db", float(np.median(gain)), "model: median of the same records")
+    print("# qnoise_gain per cell (dB, mean of the start phases): level dBFS: " + "; ".join(
+        f"bin {b}: " + " ".join(f"{fig['gain_db'][j * len(AMPS_DB) + a]:.2f}" for a in range(len(AMPS_DB)))
+        for j, b in enumerate(BINS)))
+    say("qnoise_gain_db", fig["least_db"],
+        f"model: least over {drawn.shape[0]} cells ({len(AMPS_DB)} levels x {len(BINS)} bins) of the uniform "
+        f"levels' in-band noise less the drawn levels', each the mean of {NREP} start phases; both sides the "
+        f"sample's thresholds, DACs as drawn (n_i/N, uniform 1/15), harmonics counted; at {where(fig['cell'])}")
+    say("qnoise_gain_spread_db", fig["spread_db"],
+        f"model: jackknife standard error of qnoise_gain_db over the {NREP} start phases (one left out at a time, both sides)")
+    say("qnoise_median_db", fig["median_db"], "model: median of the same cells")
+    # Information only, not the row: the drawn side gets the sample's mismatched DAC weights
+    # and the uniform side ideal ones, so DAC1's element mismatch counts as quantization noise
+    # on one side only (it belongs to sndr_peak), and one deterministic record a cell.
+    say("qnoise_gain_asbuilt_db", float(asbuilt[worst_ab]),
+        f"model, information only (not the row qnoise_gain): the drawn side with the sample's DAC weights, "
+        f"one record a cell at phase 0; least of {asbuilt.size} at {where(worst_ab)}")
     say("dr_db", 60 + min(f["snr_db"] for f in got["dr"]),
         "model: 60 dB + the least SNR of a -60 dBFS tone at two bins, thermal noise included (the OTA terms are .noise estimates: ngspice has no periodic noise analysis)")
     say("sndr_db", min(f["sndr_db"] for f in got["sndr"]),
         "model: the least SNDR of a -3 dBFS tone at two bins, thermal noise included")
     say("peak_v2k", peak, "model: largest |V2/k| of the -3 dBFS records")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60
+    say("cpu_min", cpu, "the bench's own CPU time (user + system, itself and its ngspice and vvp children), minutes")
     return 0
 
 

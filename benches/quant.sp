@@ -49,6 +49,8 @@ ADAMOD quant: every threshold of the quantizer by bisection, V2 from OTA2 at its
 .include ../ip/tgate.sp
 .include ../ip/ladder.sp
 .param nsrch=12
+* Three cycles before the first decision, in which the bias and the bench's OTA2s settle.
+.param nset=3
 .include quant_common.inc
 * ---- One slice with its own V2 (bench-only fixture around the IP's cells) ---------------
 .subckt qfix REFP REFN T PHI1D PHI1DB PHI2 PHI2D PHI2DB CLKC BP1 BP1B BP2 BP2B

@@ -8,11 +8,11 @@
 .param mode=0 dcm=0
 .param tper=781.25n tramp=1u tc0=2u
 * Search step dsrch, made by a current into a 1 nF hold capacitor in a 100 ns window
-* 100 ns into CLK's low half; the first window follows the first decision (cycle 3).
+* 100 ns into CLK's low half; the first window follows the first decision (cycle nset).
 * nsrch decisions a slice (at most 12; each deck sets it before including this file): the
 * last move is dsrch / 2^(nsrch-2), the width of the final bracket: 0.5 mV with 7 (the figure
 * within 0.25 mV of the threshold), 16 uV with 12 at 1.5 times the run time (each decision is
-* a clock cycle, and the bias and the OTA2s settle in the three before).
+* a clock cycle, and the bias and the OTA2s settle in the nset before).
 .param dsrch=16m csrch=1n twin=100n
 * The search starts soff above the table threshold, never on it: slice 7's table threshold
 * is 0 V, where its symmetric slice sits on its own threshold, and a first decision there
@@ -20,19 +20,20 @@
 * other (docs/failures.md).  0.1 mV is 10 times the 10 uV that the comparator bench resolves
 * within its time (design review R5) and well inside the search's reach (2 dsrch).
 .param soff=0.1m
-.param tsrch={tc0 + 3.5*tper + 100n}
-.param tsend={tc0 + (nsrch + 1.5)*tper + 250n}
+.param tsrch={tc0 + (nset + 0.5)*tper + 100n}
+.param tsend={tc0 + (nsrch + nset - 1.5)*tper + 250n}
 .param gsrch={(1 - mode)*dsrch*csrch/twin} tsrch0={tsrch - 200n}
 * The run starts from a supply ramp (every node at 0 V, so the operating point is trivial),
-* the clock from tc0; the bias and the OTA2s settle in cycles 0 to 2.  The search's start:
-* V2 set to its table threshold plus soff in cycle 2's PHI2.  Staircase: -8 mV at the start,
-* +1 mV in each later PHI2.
-.param ton={tc0 + 2.5*tper + 100n}
+* the clock from tc0; the bias and the OTA2s settle in cycles 0 to nset - 1 (each deck sets
+* nset before including this file: 3 in quant.sp, whose OTA2s settle; 1 in quant_mc.sp).  The
+* search's start: V2 set to its table threshold plus soff in cycle nset - 1's PHI2.
+* Staircase: -8 mV at the start, +1 mV in each later PHI2.
+.param ton={tc0 + (nset - 0.5)*tper + 100n}
 .param nstair={mode*17}
 .param ndec={(1 - mode)*nsrch + mode*17}
-.param ncyc={ndec + 3 + mode}
-* Decisions judged: cycles 3 .. nsrch + 2 (search) or 3 .. 19 (staircase).
-.param nfirst=3
+.param ncyc={ndec + nset + mode}
+* Decisions judged: cycles nset .. nset + nsrch - 1 (search) or nset .. nset + 16 (staircase).
+.param nfirst={nset}
 .param tstop={tc0 + (ncyc + 0.6)*tper}
 .csparam tper={tper}
 .csparam tc0={tc0}

@@ -11,8 +11,10 @@
 // Ym = L_j for a code with j ones.  g1, g2 are the integrators' leak (1 for infinite OTA
 // gain), c1, c2 their coefficients relative to the table's 1/2 and 2k (capacitor ratios,
 // finite gain and settling; 1 when ideal).  The input is a DC level d plus a sine
-// (amplitude A, bin b of the record) plus white Gaussian noise of standard deviation sigma
-// per sample (input-referred thermal noise).
+// (amplitude A, bin b of the record, start phase ph in radians at the first kept sample)
+// plus white Gaussian noise of standard deviation sigma per sample (input-referred
+// thermal noise).  Records that differ only in ph sample the same tone at other instants:
+// the quantization noise estimator (measure/qgain.py) averages over them.
 //
 // Every record is read from the parameter file (+params=FILE) and its codes written to
 // +out=FILE: one line per record, "<code per sample as one hex digit> <peak |V2/k|>",
@@ -24,7 +26,7 @@
 // $fatal.
 //
 // Parameter file: the number of records, then per record (whitespace separated):
-//   nsamp nwarm d A b seed sigma k g1 g2 c1 c2   t[15]   o[15]   w1[15]   w2[15]
+//   nsamp nwarm d A b ph seed sigma k g1 g2 c1 c2   t[15]   o[15]   w1[15]   w2[15]
 `timescale 1ns/1ps
 module adamod_loop;
   localparam int M = 15;
@@ -33,7 +35,8 @@ module adamod_loop;
   integer lo, hi, mid;
   bit sorted;
   bit [14:0] therm;
-  real dc, amp, sigma, k, g1, g2, c1, c2, x, v1, v2, v1n, y1, y2, peak, v2k;
+  bit [63:0] cbuf;                      // 16 codes, written at once (a write a sample is slow)
+  real dc, amp, ph, sigma, k, g1, g2, c1, c2, x, v1, v2, v1n, y1, y2, peak, v2k;
   integer nsamp, nwarm, bin, seed, nrec, r, n, i, ones, fin, fout, ftherm, fv2, got;
   string pfile, ofile, tfile, vfile;
   localparam real TWO_PI = 6.283185307179586;
@@ -68,7 +71,7 @@ module adamod_loop;
     rdi(nrec);
     if (nrec < 1) $fatal(1, "adamod_loop: %s: no records", pfile);
     for (r = 0; r < nrec; r = r + 1) begin
-      rdi(nsamp); rdi(nwarm); rd(dc); rd(amp); rdi(bin); rdi(seed); rd(sigma); rd(k);
+      rdi(nsamp); rdi(nwarm); rd(dc); rd(amp); rdi(bin); rd(ph); rdi(seed); rd(sigma); rd(k);
       rd(g1); rd(g2); rd(c1); rd(c2);
       if (nsamp < 1 || nwarm < 0 || k <= 0.0)
         $fatal(1, "adamod_loop: record %0d: bad sizes (nsamp >= 1, nwarm >= 0, k > 0)", r);
@@ -114,10 +117,11 @@ module adamod_loop;
             end
           end
         end
-        x = dc + amp * $sin(TWO_PI * bin * n / nsamp);
+        x = dc + amp * $sin(TWO_PI * bin * n / nsamp + ph);
         if (sigma > 0.0) x = x + sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
         if (n >= 0) begin
-          $fwrite(fout, "%h", ones[3:0]);
+          cbuf = {cbuf[59:0], ones[3:0]};
+          if (n % 16 == 15) $fwrite(fout, "%h", cbuf);
           if (ftherm != 0) $fwrite(ftherm, "%h", therm);
           if (fv2 != 0) $fwrite(fv2, "%0.7f ", v2k);
           if (v2k > peak) peak = v2k;
@@ -128,6 +132,8 @@ module adamod_loop;
         v2 = g2 * v2 + c2 * 2.0 * k * (x + v1 - y2);
         v1 = v1n;
       end
+      for (i = nsamp - nsamp % 16; i < nsamp; i = i + 1)   // the last nsamp % 16 codes
+        $fwrite(fout, "%h", cbuf[4 * (nsamp - 1 - i) +: 4]);
       $fwrite(fout, " %0.6f\n", peak);
       if (ftherm != 0) $fwrite(ftherm, "\n");
       if (fv2 != 0) $fwrite(fv2, "\n");

@@ -3,8 +3,9 @@
 
 block_parameters(corner, tab) runs the block decks (model/blocks.py) and returns every
 parameter of model/adamod_loop.sv with its source, and the thermal noise terms; the
-equations are in benches/model.py's docstring.  loop_record() and uniform_record() make
-model records with them.
+equations are in benches/model.py's docstring.  loop_record() (the sample's DAC
+weights), drawn_record() (the levels as drawn) and uniform_record() make model records with
+them.
 """
 
 import math
@@ -30,6 +31,7 @@ INT1, INT2 = ROOT / "ip" / "int1.sp", ROOT / "ip" / "int2.sp"
 BINS = [61, 263]                 # 1.19 kHz and 5.14 kHz in a 2^16 record at 1.28 MHz
 AMPS_DB = list(range(-60, -19, 2))
 NSAMP, NWARM = 1 << 16, 256
+NREP = 3                         # start phases a cell of the qnoise_gain grid (measure/qgain.py)
 NSRCH = 7                        # decisions a slice, as the quant benches: a 0.5 mV bracket
 # The architecture's noise budget (section Budgets), V^2 in band, for the printout.
 BUDGET = {"ktc_int1": 1.7e-10, "ota1_inband": 0.8e-10, "ota1_folded": 0.8e-10,
@@ -142,6 +144,16 @@ def loop_record(p, tab, **kw):
     w2 = [p[f"w2_{j}"][0] for j in range(15)]
     return loopmodel.Record(t=t, w1=w1, w2=w2, g1=p["g1"][0], g2=p["g2"][0], c1=p["c1"][0],
                             c2=p["c2"][0], k=K, **kw)
+
+
+def drawn_record(p, tab, **kw):
+    """The drawn levels with both DACs as drawn (weights n_i / N of the table, no element
+    mismatch, which belongs to sndr_peak) and the sample's thresholds: the drawn side of
+    qnoise_gain."""
+    t = list(np.asarray(tab["t"], float) + np.array([p[f"thr{j}_err_mv"][0] for j in range(15)]) * 1e-3 / (K * FS))
+    w = [n / tab["N"] for n in tab["n"]]
+    return loopmodel.Record(t=t, w1=w, w2=w, k=K, g1=p["g1"][0], g2=p["g2"][0], c1=p["c1"][0],
+                            c2=p["c2"][0], **kw)
 
 
 def uniform_record(p, **kw):

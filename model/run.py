@@ -1,7 +1,7 @@
 """Runs the real-number loop model (model/adamod_loop.sv) in Icarus.
 
 A record is one run of the loop: a DC level dc plus a sine of amplitude A (FS units) at an
-integer bin of an nsamp-point record, white input noise sigma (FS units per sample, seeded), the ladder
+integer bin of an nsamp-point record, start phase phase (radians), white input noise sigma (FS units per sample, seeded), the ladder
 thresholds t_i and comparator offsets o_i (V2/k units), and the element weights of both
 DACs (C_i / sum C).  run(records) splits them over at most `procs` vvp processes, each
 with its own parameter file, and returns (codes, peak |V2/k|) per record, in order.
@@ -42,6 +42,7 @@ class Record:
     c1: float = 1.0
     c2: float = 1.0
     dc: float = 0.0
+    phase: float = 0.0
     nsamp: int = 1 << 16
     nwarm: int = 256
 
@@ -51,7 +52,7 @@ class Record:
             if len(v) != M:
                 raise ValueError(f"record: {name} needs {M} values, has {len(v)}")
         head = [self.nsamp, self.nwarm, repr(float(self.dc)), repr(float(self.amp)), int(self.bin),
-                int(self.seed), repr(float(self.sigma)), repr(float(self.k)), repr(float(self.g1)),
+                repr(float(self.phase)), int(self.seed), repr(float(self.sigma)), repr(float(self.k)), repr(float(self.g1)),
                 repr(float(self.g2)), repr(float(self.c1)), repr(float(self.c2))]
         body = [repr(float(x)) for x in list(self.t) + list(self.o) + list(self.w1) + list(w2)]
         return " ".join(str(x) for x in head + body)
