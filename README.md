@@ -146,13 +146,27 @@ mismatch sample; model_agreement compares it with the transistors.
   where OTA2 holds it. model/params.py turns them into the model's leaks, coefficients,
   thresholds, DAC weights and thermal noise (kT/C of both integrators at the corner's
   temperature and extracted capacitance, OTA1's in-band noise and its folded white floor),
-  each printed with its source. The model then runs 2^16-sample records: qnoise_gain_db is
-  the least, over -60..-20 dBFS in 2 dB steps at two tone bins, of uniform 4-bit levels'
-  in-band noise less the drawn levels' (no thermal noise; the uniform quantizer gets the
-  same threshold errors); dr_db is 60 dB plus the least SNR of a -60 dBFS tone at two bins;
-  sndr_db the least SNDR at -3 dBFS. The nominal run at each corner also writes the
-  datasheet's curves (curves.json; docs/gen_plots.py). A run costs about 5 minutes of one
-  core, 4 of them the bisection.
+  each printed with its source (and written at full precision to params.json in the run
+  folder). The model then runs 2^16-sample records. qnoise_gain_db (measure/qgain.py) is the
+  row's figure: at each of 42 cells (-60..-20 dBFS in 2 dB steps, two tone bins) the mean
+  in-band noise of three records that differ only in the tone's start phase, for the drawn
+  levels and for uniform 4-bit levels; the gain of a cell is the ratio of those means, the
+  figure the least over the cells. Both sides run without thermal noise, with the sample's
+  thresholds from the bisection (extracted ladder, comparator offsets) and the same DAC
+  treatment, the levels as drawn (DAC weights n_i/N of the table, 1/15 for the uniform
+  side): DAC1's element mismatch belongs to sndr_peak. Harmonics count on both sides alike.
+  qnoise_gain_spread_db beside it is the jackknife standard error of the figure over the
+  three start phases (each left out in turn). qnoise_gain_asbuilt_db is the figure as it
+  stood before (the drawn side with the sample's DAC weights, one record a cell), printed
+  as information and judged by no row. dr_db is 60 dB plus the least SNR of a -60 dBFS tone
+  at two bins; sndr_db the least SNDR at -3 dBFS, both with the sample's DAC weights and
+  thermal noise. thr_err_max_mv, the bisection's largest threshold error, is the figure of
+  quant_thr_mismatch (30 samples at tt): the sign-off runs one bisection a corner and
+  sample, in this bench, and no separate quant_mc bench. The nominal run at each corner
+  also writes the datasheet's curves (curves.json; docs/gen_plots.py). cpu_min is the
+  bench's own CPU time (itself and its ngspice and vvp children): 5.26 minutes for the
+  nominal run at tt (2.5 of them the bisection, which starts its search after one clock
+  cycle in place of three: benches/quant_mc.sp), about 1.8 the model's 300 records.
 - `loop` (benches/loop.py, a command bench): the whole modulator (benches/loop.sp), then the
   same block simulations and the model on the same DC input and cycles: model_gap_pct
   (row model_agreement) is the difference of the two mean decoded outputs in % of FS, and
