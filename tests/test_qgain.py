@@ -117,3 +117,15 @@ def test_model_records_equal_levels_zero_and_phase_moves_record(tmp_path):
     assert f["least_db"] == 0.0 and f["spread_db"] == 0.0
     # The start phase reaches the loop: the replicates differ.
     assert len(set(a)) == 3
+
+
+def test_study_rounding_and_missing_run(tmp_path):
+    import qgain_study
+    assert qgain_study.rounded(1.23456789, 6) == 1.23457
+    assert qgain_study.rounded(-0.000987654321, 3) == -0.000988
+    assert qgain_study.rounded(1.23456789, 0) == 1.23456789          # 0: full precision
+    with pytest.raises(OSError):
+        qgain_study.study([tmp_path], [(0.96, 140)], procs=1, workdir=tmp_path / "w")
+    (tmp_path / "params.json").write_text("{\"p\": {\"g1\": [1.0, \"x\"]")  # garbled
+    with pytest.raises(ValueError):
+        qgain_study.study([tmp_path], [(0.96, 140)], procs=1, workdir=tmp_path / "w")
