@@ -19,7 +19,9 @@ A failed simulation, post script or model run exits 1.
 """
 
 import os
+import resource
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -32,7 +34,7 @@ import table  # noqa: E402
 import run as loopmodel  # noqa: E402
 import blocks  # noqa: E402
 from params import FS, K, block_parameters, loop_record  # noqa: E402
-from measure import inloop, loopdc  # noqa: E402
+from measure import inloop, loopdc, loopstep  # noqa: E402
 from measure.waves import crossing, read_columns, run_values  # noqa: E402
 from measure.spectrum import decode  # noqa: E402
 
@@ -50,9 +52,35 @@ def deck_params(env):
 # VBRK source forces a point every nanosecond from 100 to 210 ns after each CLK rise, the
 # window where CLKC rises at any corner.  A short probe run of the same deck (PROBE_CYCLES)
 # measures when CLKC rises at this corner, and the sign-off run puts the points only from
-# WINDOW_BEFORE before to WINDOW_AFTER after that instant (docs/failures.md).
+# WINDOW_BEFORE before to WINDOW_AFTER after that instant (the latches' outputs settle
+# within 2.5 ns of it), and a few points ahead of each edge of CLK, EDGE_LEAD before it,
+# so that no long step ends on a CLK breakpoint (design review S6; docs/failures.md).
 PROBE_CYCLES = 4
-WINDOW_BEFORE, WINDOW_AFTER = 8e-9, 22e-9
+WINDOW_BEFORE, WINDOW_AFTER = 4e-9, 10e-9
+EDGE_LEAD = (3e-9, 1e-9)
+
+
+# Coupling capacitors of the drawn cells' extraction below COUPLING_BELOW are left out of the
+# loop's netlist (design review S4): in the ladder (its taps hold DC) and the first DAC's
+# array they are 1911 of 2214 couplings and 0.43 pF in all, and they cost the sparse solver
+# time out of proportion (docs/loop_speed.md).  Couplings to VSS and every larger coupling stay.
+COUPLING_BELOW = 0.5e-15
+
+
+def drawn_cells(config=ROOT / "signoff" / "adamod.toml"):
+    """The cells that signoff simulates from their extracted layout ([[cell]] with a layout)."""
+    cells = [c["name"] for c in tomllib.loads(Path(config).read_text()).get("cell", []) if c.get("layout")]
+    if not cells:
+        raise blocks.BlockError(f"{config}: no drawn cell")
+    return cells
+
+
+def thinned_netlist(corner, folder):
+    """The corner's netlist without the drawn cells' couplings below COUPLING_BELOW, written
+    into folder; returns its path and (dropped, kept, dropped farads)."""
+    path = Path(folder) / "netlist_thin.spice"
+    counts = blocks.thin_couplings(corner.netlist, path, drawn_cells(), COUPLING_BELOW)
+    return path, counts
 
 
 def prepare(deck_text, folder):
@@ -86,15 +114,26 @@ def clkc_delay(folder):
     return max(delays), tclk
 
 
-def window_source(delay, tclk):
-    """The VBRK line: a point every nanosecond in [delay - WINDOW_BEFORE, delay + WINDOW_AFTER]
-    of each cycle, repeated from t0 as the deck's own."""
+def window_points(delay, tclk):
+    """The forced time points of one cycle in ns from CLK's rise: every nanosecond in
+    [delay - WINDOW_BEFORE, delay + WINDOW_AFTER], and EDGE_LEAD ahead of CLK's fall and of
+    the next cycle's rise."""
     first = round((delay - WINDOW_BEFORE) * 1e9)
     last = round((delay + WINDOW_AFTER) * 1e9)
-    if first < 5 or last * 1e-9 > tclk / 2 - 5e-9:
+    if first < 5 or last * 1e-9 > tclk / 2 - 5e-9 - max(EDGE_LEAD):
         raise blocks.BlockError(f"CLKC's delay {delay:.4g} s puts the window outside PHI1")
-    points = ["0 0"] + [f"{n}n {(n - first + 1) % 2}" for n in range(first, last + 1)] + [f"{tclk * 1e9:.2f}n 0"]
-    return "VBRK brk_s 0 PWL(" + " ".join(points) + ") r=0 td={t0}"
+    points = [float(n) for n in range(first, last + 1)]
+    for edge in (tclk / 2, tclk):
+        points += [round((edge - lead) * 1e9, 3) for lead in EDGE_LEAD]
+    return sorted(points)
+
+
+def window_source(delay, tclk):
+    """The VBRK line: a corner of a bench-only PWL at each of window_points, repeated every
+    cycle from t0 as the deck's own."""
+    points = window_points(delay, tclk)
+    words = ["0 0"] + [f"{p:g}n {(i + 1) % 2}" for i, p in enumerate(points)] + [f"{tclk * 1e9:.2f}n 0"]
+    return "VBRK brk_s 0 PWL(" + " ".join(words) + ") r=0 td={t0}"
 
 
 def replace_vbrk(text, line):
@@ -116,18 +155,22 @@ def run_transistors(corner, params):
     probe = folder / "probe"
     probe.mkdir(exist_ok=True)
     # The probe's own cycles: the power and cycle-20 figures move into them (not reported).
+    netlist, (dropped, kept, farads) = thinned_netlist(corner, folder)
     sp = blocks.compose(DECK, corner, probe / "run.sp",
-                        dict(params, ncyc=PROBE_CYCLES, nfirst=2, t21="{t0+2*tclk}", tc20="{t0+2.75*tclk}"))
+                        dict(params, ncyc=PROBE_CYCLES, nfirst=2, t21="{t0+2*tclk}", tc20="{t0+2.75*tclk}"),
+                        netlist=netlist)
     sp.write_text(prepare(sp.read_text(), probe))
     blocks.run_ngspice(sp, probe, "loop probe")
     delay, tclk = clkc_delay(probe)
-    sp = blocks.compose(DECK, corner, folder / "run.sp", params)
+    sp = blocks.compose(DECK, corner, folder / "run.sp", params, netlist=netlist)
     sp.write_text(replace_vbrk(prepare(sp.read_text(), folder), window_source(delay, tclk)))
     got = blocks.run_ngspice(sp, folder, "loop")
+    got.update({"couplings_dropped": dropped, "couplings_kept": kept, "couplings_dropped_ff": farads * 1e15})
     tab = table.load()
     error, mean_fs, count = loopdc.err_pct(folder, tab["N"])
     got.update({"err_pct": error, "mean_fs": mean_fs, "cycles_used": count, "clkc_delay_ns": delay * 1e9})
     got.update(inloop.analyse(folder, tab["t"]))
+    got.update(loopstep.analyse(folder, tab["n"]))
     return got
 
 
@@ -147,22 +190,31 @@ def run_model(corner, tab, vin, nfirst, ncyc):
     return mean, largest, count, len(set(codes.tolist())), p
 
 
+def cpu_minutes():
+    """CPU minutes (user plus system) of the bench's finished children so far: ngspice,
+    Icarus and the model's runs; the bench's own Python is not counted."""
+    use = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (use.ru_utime + use.ru_stime) / 60
+
+
 def main():
     try:
         corner = blocks.Corner.from_env()
         params = deck_params(os.environ)
         got = run_transistors(corner, params)
+        got["sim_cpu_min"] = cpu_minutes()
         for name, value in got.items():
             print(f"{name} = {value:.6g}")
         if float(params.get("nover", 0)) > 0:
             print("# an overload run (nover > 0): no DC input, so no model figures")
+            print(f"cpu_min = {cpu_minutes():.6g}")
             return 0
         tab = table.load()
         run = loopdc.run_values((Path(corner.folder) / "run.log").read_text(errors="replace"))
         ncyc, nfirst = int(round(run["loop_ncyc"])), int(round(run["loop_first"]))
         mean, largest, count, used, p = run_model(corner, tab, run["loop_vin"], nfirst, ncyc)
-    except (blocks.BlockError, loopdc.LoopError, inloop.InLoopError, RuntimeError, ValueError,
-            KeyError, OSError) as e:
+    except (blocks.BlockError, loopdc.LoopError, inloop.InLoopError, loopstep.StepError,
+            RuntimeError, ValueError, KeyError, OSError) as e:
         print(f"error: loop bench: {e}", file=sys.stderr)
         return 1
     for name in ("ota1_gain_db", "ota2_gain_db", "c1", "c2", "g1", "g2", "thr_err_max_mv", "v2_cm_v"):
@@ -174,6 +226,7 @@ def main():
     print(f"model_wrong_side_mv = {largest * 1e3:.6g}")
     print(f"model_wrong_side_count = {count}")
     print(f"model_codes_used = {used}")
+    print(f"cpu_min = {cpu_minutes():.6g}")
     return 0
 
 

@@ -36,23 +36,33 @@ class InLoopError(Exception):
     pass
 
 
-def decisions(time, clkc, v2d, tout, run):
-    """(V2 at each decision, T[decisions, 15] as booleans) for cycles first .. ncyc."""
+def instants(time, clkc, run, error=InLoopError):
+    """(rise, fall) of CLKC through vdd/2 in each cycle first .. ncyc, as two arrays in s."""
     half = run["loop_vdd"] / 2
     t0, tclk, ncyc = run["loop_t0"], run["loop_tclk"], int(round(run["loop_ncyc"]))
     first = int(round(run["loop_first"]))
     if not 1 <= first <= ncyc:
-        raise InLoopError(f"the run has {ncyc} cycles; its first judged cycle {first} is not among them")
-    v2, bits = [], []
+        raise error(f"the run has {ncyc} cycles; its first judged cycle {first} is not among them")
+    rises, falls = [], []
     for cycle in range(first, ncyc + 1):
         start = t0 + (cycle - 1) * tclk
         rise = crossing(time, clkc, half, start, start + tclk, True)
         fall = None if rise is None else crossing(time, clkc, half, rise, start + tclk, False)
         if rise is None or fall is None:
-            raise InLoopError(f"CLKC makes no full pulse in cycle {cycle}")
-        v2.append(np.interp(rise, time, v2d))
-        bits.append([np.interp(fall - 2e-9, time, tout[:, i]) > half for i in range(SLICES)])
-    return np.array(v2), np.array(bits)
+            raise error(f"CLKC makes no full pulse in cycle {cycle}")
+        rises.append(rise)
+        falls.append(fall)
+    return np.array(rises), np.array(falls)
+
+
+def decisions(time, clkc, v2d, tout, run):
+    """(V2 at each decision, T[decisions, 15] as booleans) for cycles first .. ncyc."""
+    half = run["loop_vdd"] / 2
+    rises, falls = instants(time, clkc, run)
+    v2 = np.interp(rises, time, v2d)
+    bits = np.array([[np.interp(fall - 2e-9, time, tout[:, i]) > half for i in range(SLICES)]
+                     for fall in falls])
+    return v2, bits.reshape(len(falls), SLICES)
 
 
 def wrong_side(v2, bits, thresholds_v):

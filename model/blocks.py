@@ -130,8 +130,44 @@ def set_params(lines, params):
     return out
 
 
-def compose(deck, corner, out_path, params=None, leaves=None):
-    """Writes the deck for this corner to out_path and returns out_path."""
+CAP_VALUE = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]*)$")
+CAP_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
+
+
+def thin_couplings(netlist, out_path, cells, below, ground=("VSS", "0")):
+    """Copies the netlist to out_path without the coupling capacitors (C lines between two
+    nets, neither of them ground) below `below` farads inside the subcircuits named in cells
+    (the drawn cells, whose extraction holds them); returns (dropped, kept couplings, dropped
+    farads in all).  A C line whose value can't be read raises."""
+    cells = {c.lower() for c in cells}
+    ground = {g.lower() for g in ground}
+    out, inside, dropped, kept, farads = [], None, 0, 0, 0.0
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1:
+            inside = words[1].lower()
+        elif head == ".ends":
+            inside = None
+        elif inside in cells and head.startswith("c") and len(words) >= 4:
+            if words[1].lower() not in ground and words[2].lower() not in ground:
+                m = CAP_VALUE.match(words[3])
+                scale = CAP_SCALE.get(m.group(2).lower()[:1]) if m else None
+                if scale is None:
+                    raise BlockError(f"{netlist}: can't read the capacitance of: {line.strip()}")
+                value = float(m.group(1)) * scale
+                if value < below:
+                    dropped, farads = dropped + 1, farads + value
+                    continue
+                kept += 1
+        out.append(line)
+    Path(out_path).write_text("\n".join(out) + "\n")
+    return dropped, kept, farads
+
+
+def compose(deck, corner, out_path, params=None, leaves=None, netlist=None):
+    """Writes the deck for this corner to out_path and returns out_path; netlist, if given,
+    stands in for the corner's netlist (a thinned copy of it)."""
     leaves = leaf_cells() if leaves is None else leaves
     lines = inline(ROOT / deck if not Path(deck).is_absolute() else deck, leaves)
     if not lines:
@@ -150,7 +186,7 @@ def compose(deck, corner, out_path, params=None, leaves=None):
             f".param vdd={corner.vdd:g}"]
     if corner.seed:
         head.append(f".option seed={corner.seed}")
-    head.append(f".include {corner.netlist}")
+    head.append(f".include {corner.netlist if netlist is None else netlist}")
     Path(out_path).write_text("\n".join(head + body) + "\n")
     return Path(out_path)
 

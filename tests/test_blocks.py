@@ -105,3 +105,37 @@ def test_cells_reads_an_instance_count(tmp_path):
         params.cells(f, "XCIP")          # no m= on the named instance
     with pytest.raises(blocks.BlockError):
         params.cells(f, "XCSP")
+
+
+def test_thin_couplings_drops_only_small_couplings_of_drawn_cells(tmp_path):
+    src = tmp_path / "cells.spice"
+    src.write_text("\n".join([
+        ".subckt ladder A B VSS",
+        "Cw0 A B 0.4f",             # a small coupling: dropped
+        "Cw1 A net_1 3e-16",        # dropped
+        "Cw2 A VSS 0.1f",           # to ground: kept, however small
+        "Cw3 A B 0.6e-15",          # above the bar: kept
+        "Cw4 net_1 B 2.0e-13",      # kept
+        ".ends",
+        ".subckt ota1 X Y VSS",
+        "CWX X Y 0.1f",             # not a drawn cell: kept
+        ".ends",
+    ]) + "\n")
+    out = tmp_path / "thin.spice"
+    dropped, kept, farads = blocks.thin_couplings(src, out, ["ladder"], 0.5e-15)
+    assert (dropped, kept) == (2, 2)
+    assert farads == pytest.approx(0.7e-15, rel=1e-9)
+    text = out.read_text()
+    assert "Cw0" not in text and "Cw1" not in text
+    assert all(name in text for name in ("Cw2", "Cw3", "Cw4", "CWX", ".ends"))
+    # with a bar below every coupling, nothing goes
+    assert blocks.thin_couplings(src, out, ["ladder"], 1e-18)[:2] == (0, 4)
+
+
+def test_thin_couplings_fails_on_an_unread_value(tmp_path):
+    src = tmp_path / "cells.spice"
+    src.write_text(".subckt ladder A B VSS\nCw0 A B {cw}\n.ends\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.thin_couplings(src, tmp_path / "thin.spice", ["ladder"], 0.5e-15)
+    with pytest.raises(OSError):
+        blocks.thin_couplings(tmp_path / "missing.spice", tmp_path / "thin.spice", ["ladder"], 0.5e-15)
