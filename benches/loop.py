@@ -6,7 +6,12 @@ same input and cycles at the same corner.
    ngspice thread, its input from signoff's parameters (SIGNOFF_VIN, and SIGNOFF_VOVER,
    SIGNOFF_NOVER, SIGNOFF_NFIRST for the overload run of `make crossings`).  Its figures:
    the deck's own (power_uw, ota1_cm_c20, ota2_cm_c20), measure.loopdc's (err_pct, mean_fs,
-   cycles_used) and measure.inloop's (wrong_side_mv, wrong_side_count, decisions, codes_used).
+   cycles_used), measure.inloop's (wrong_side_mv, wrong_side_count, decisions, codes_used)
+   and measure.loopstep's (v2_step_err_mv, v2_step_cycle, v2_step_mean_mv, v2_steps: each
+   cycle's V2 step against the loop's equations, design review S6).  The netlist is the
+   corner's without the drawn cells' couplings below COUPLING_BELOW (couplings_dropped,
+   couplings_kept, couplings_dropped_ff), and sim_cpu_min is the CPU minutes of the probe
+   and the loop run.
 2. The block simulations of the model bench (model/params.py) in $SIGNOFF_DIR/blocks, and the
    model (model/adamod_loop.sv) on the DC input vin for the same judged cycles, after as many
    warm-up cycles as the transistor run discards: model_mean_fs, and
@@ -15,7 +20,8 @@ same input and cycles at the same corner.
    model_wrong_side_mv and model_wrong_side_count, its decisions on the wrong side of the
    table's thresholds (V2 = k FS V2/k at each decision), and model_codes_used.
    An overload run (nover > 0) has no DC input: it prints no model figures, and says so.
-A failed simulation, post script or model run exits 1.
+cpu_min, printed last, is the CPU minutes (user plus system) of all the bench's
+simulations, the model's included.  A failed simulation, post script or model run exits 1.
 """
 
 import os

@@ -122,7 +122,7 @@ VBRK brk_s 0 PWL(0 0 100n 1 101n 0 102n 1 103n 0 104n 1 105n 0 106n 1 107n 0 108
 + 193n 0 194n 1 195n 0 196n 1 197n 0 198n 1 199n 0 200n 1 201n 0 202n 1 203n 0 204n 1 
 + 205n 0 206n 1 207n 0 208n 1 209n 0 210n 1 781.25n 0) r=0 td={t0}
 RBRK brk_s 0 1k
-.options klu xtrtol=7 bypass=1
+.options klu xtrtol=7
 .control
 save vdda vddd vrefp vrefn vcm vinp vinn i(VDDA) i(VDDD) i(VRP) i(VRN) i(VCMS) i(VIP) i(VIN)
 save xdut.v1p xdut.v1n xdut.v2p xdut.v2n ya8 ya7 ya6 ya5 ya4 ya3 ya2 ya1 ya0

@@ -46,7 +46,11 @@ def test_window_source_points():
     pairs = list(zip(body[0::2], body[1::2]))
     assert pairs[0] == ("0", "0") and pairs[-1] == ("781.25n", "0")
     inner = pairs[1:-1]
-    assert inner[0] == ("142n", "1") and inner[-1] == ("172n", "1") and len(inner) == 31
+    times = [w for w, _ in inner]
+    # every nanosecond from 4 ns before to 10 ns after CLKC's rise, then 3 and 1 ns ahead
+    # of CLK's fall (390.625 ns) and of the next cycle's rise (781.25 ns)
+    assert times == [f"{n}n" for n in range(146, 161)] + ["387.625n", "389.625n", "778.25n", "780.25n"]
+    assert [v for _, v in inner] == [str((i + 1) % 2) for i in range(len(inner))]
     assert line.endswith("r=0 td={t0}")
     with pytest.raises(loop.blocks.BlockError):
         loop.window_source(380e-9, 781.25e-9)       # the window would run past PHI1
