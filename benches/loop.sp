@@ -171,5 +171,9 @@ wrdata loop_y.txt ya8 ya7 ya6 ya5 ya4 ya3 ya2 ya1 ya0
 let clkc = v(xdut.clkc)
 let v2d = v(xdut.v2p) - v(xdut.v2n)
 wrdata loop_v2.txt clkc v2d t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
+* V1 at the same time points, for the per-cycle check of V2's step against the loop's
+* equations (measure.loopstep): V1 read at each decision.
+let v1d = v(xdut.v1p) - v(xdut.v1n)
+wrdata loop_v1.txt v1d
 .endc
 .end
