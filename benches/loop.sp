@@ -1,6 +1,6 @@
 ADAMOD loop: the whole modulator on transistors, 200 cycles from a supply ramp, decoder by d_cosim
-* Figures: loop.err_pct (from the post script measure.loopdc), loop.power_uw (mean power from
-* every supply and reference pin over cycles 21-200), each OTA's output common mode at
+* Figures: loop.err_pct (from the post script measure.loopdc), loop.power_uw (mean power of
+* both supplies over cycles 21-200, and of each reference pin by its size), each OTA's output common mode at
 * cycle 20, and from measure.inloop loop.wrong_side_mv and wrong_side_count: the quantizer's
 * decisions in cycles 21-200 on the wrong side of their table thresholds (V2 read at each
 * CLKC rise; design review Q1), with codes_used.  The input is a DC level vin in units of FS (signoff's at = {vin = ...}).
@@ -128,12 +128,8 @@ save vdda vddd vrefp vrefn vcm vinp vinn i(VDDA) i(VDDD) i(VRP) i(VRN) i(VCMS) i
 save xdut.v1p xdut.v1n xdut.v2p xdut.v2n ya8 ya7 ya6 ya5 ya4 ya3 ya2 ya1 ya0
 save xdut.clkc t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 tran 2n $&tstop 0 25n
-* Power into every supply and reference pin, at the pin (the input pins are not counted).
-let pin = -(v(vdda)*i(VDDA) + v(vddd)*i(VDDD) + v(vrefp)*i(VRP) + v(vrefn)*i(VRN) + v(vcm)*i(VCMS))
-meas tran pavg avg pin from=$&t21 to=$&tstop
-let power_uw = pavg*1e6
-print power_uw
-* The same power pin by pin (the datasheet's breakdown), over the same cycles.
+* Power by pin, at the pin, over cycles 21-200 (the datasheet's breakdown; the input pins
+* are not counted): the mean of v x i into each supply and reference pin.
 let p_vdda = -v(vdda)*i(VDDA)
 let p_vddd = -v(vddd)*i(VDDD)
 let p_vrefp = -v(vrefp)*i(VRP)
@@ -150,6 +146,11 @@ let power_vrefp_uw = pa_vrefp*1e6
 let power_vrefn_uw = pa_vrefn*1e6
 let power_vcm_uw = pa_vcm*1e6
 print power_vdda_uw power_vddd_uw power_vrefp_uw power_vrefn_uw power_vcm_uw
+* The row's power: both supplies, and each reference pin by the size of its mean power.  A
+* reference pin into which the modulator pushes charge (VREFN's mean power is negative) is
+* power that the reference's driver spends in absorbing it, not power returned: so it adds.
+let power_uw = power_vdda_uw + power_vddd_uw + abs(power_vrefp_uw) + abs(power_vrefn_uw) + abs(power_vcm_uw)
+print power_uw
 * Each OTA's output common mode, mid-PHI2 of cycle 20.
 let v1cm = (v(xdut.v1p) + v(xdut.v1n))/2
 let v2cm = (v(xdut.v2p) + v(xdut.v2n))/2

@@ -17,12 +17,16 @@ ADAMOD quant: every threshold of the quantizer by bisection, V2 from OTA2 at its
 * mode = 0, the search: V2 of slice j starts soff (0.1 mV) above the table's threshold
 * k t_(j+1) FS (benches/quant_common.inc), and
 * after each of the first nsrch - 1 decisions moves by dsrch / 2^n toward the threshold (down
-* after T = 1, up after T = 0), n = 0..nsrch-2, so that nsrch = 12 decisions bracket it
-* within dsrch / 1024 (16 uV; reach +/- 2 dsrch = 32 mV, beyond which no bracket forms and
-* the figure fails).  Here 12, not the 7 of quant_mc: when the search started on slice 7's
-* table threshold (0 V), its first decision was a tie that came out against the next moves
-* at ff_hot with dcm = -0.1, and 7 decisions could not win back the first 16 mV step
-* (docs/failures.md); the start now sits soff off every threshold.
+* after T = 1, up after T = 0), n = 0..nsrch-2, so that nsrch = 7 decisions bracket it
+* within dsrch / 32 (0.5 mV, the figure within 0.25 mV; reach +/- 2 dsrch = 32 mV, beyond
+* which no bracket forms and the figure fails), as quant_mc.  The search took 12 (a 16 uV
+* bracket) while its start sat on slice 7's table threshold (0 V): that first decision was a
+* tie that came out against the next moves at ff_hot with dcm = -0.1, and 7 decisions could
+* not win back the first 16 mV step (docs/failures.md); the start now sits soff off every
+* threshold.  7 against 12 (`signoff sim signoff/adamod.toml quant --corner tt --samples 0
+* --at mode=0 --at dcm=0`, 2026-12-24, one thread each): every threshold within 0.16 mV of
+* the 12-decision figure, thr_err_max_mv 1.4658 in both (slice 13), 6.6 CPU-minutes
+* against 9.8.
 * mode = 1, the staircase (design review Q2): every V2 steps from its table threshold
 * + soff - 8 mV to + 8 mV in 1 mV steps, one a cycle; a slice whose decisions are not one
 * run of 0s then one run of 1s is counted.
@@ -48,7 +52,7 @@ ADAMOD quant: every threshold of the quantizer by bisection, V2 from OTA2 at its
 * are the solver's.
 .include ../ip/tgate.sp
 .include ../ip/ladder.sp
-.param nsrch=12
+.param nsrch=7
 * Three cycles before the first decision, in which the bias and the bench's OTA2s settle.
 .param nset=3
 .include quant_common.inc

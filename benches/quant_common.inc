@@ -12,7 +12,7 @@
 * nsrch decisions a slice (at most 12; each deck sets it before including this file): the
 * last move is dsrch / 2^(nsrch-2), the width of the final bracket: 0.5 mV with 7 (the figure
 * within 0.25 mV of the threshold), 16 uV with 12 at 1.5 times the run time (each decision is
-* a clock cycle, and the bias and the OTA2s settle in the nset before).
+* a clock cycle, and the bias and the OTA2s settle in the nset before).  Both decks take 7.
 .param dsrch=16m csrch=1n twin=100n
 * The search starts soff above the table threshold, never on it: slice 7's table threshold
 * is 0 V, where its symmetric slice sits on its own threshold, and a first decision there

@@ -62,7 +62,8 @@ Y = L(Q(V2/k)), k = 0.5; a = 0.96, N = 139 unit capacitors per DAC side
   two taps on its own 206 fF capacitors in PHI2, gate nodes held at VCM, and takes V2 in
   PHI1D, so a two-input preamp sees alpha ((V2P - V2N) - (TAP(i) - TAP(14-i))) and only a
   common mode, which it rejects (ip/preamp.sp). The quant bench (benches/quant.sp) finds all
-  15 thresholds by bisection (12 decisions a slice, a 16 uV final bracket, starting 0.1 mV
+  15 thresholds by bisection (7 decisions a slice, a 0.5 mV final bracket: 12 decisions moved
+  no threshold by more than 0.16 mV at tt, at 1.5 times the cost; starting 0.1 mV
   above each table threshold so that no first decision is a tie) with each V2 driven by
   OTA2 itself; with V2's common mode where OTA2 puts it and 0.1 V either way, the largest
   error was 1.83 mV at ss_cold, 1.49 at tt, 0.87 at ff_hot (the sign-off run of 2526cfb,

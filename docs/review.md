@@ -18,7 +18,7 @@ items are on the pending list (signoff/pending) where they gate a row.
 | R8 | a = 0.9 fails qnoise_gain on its own statistic | design/levels/study.py chose a = 0.96, N = 139 on the row's statistic (dense grid, two bins, 2^16 records, ten seeded draws); the model bench keeps that statistic (21 levels of -60..-20 dBFS, two bins, 2^16 records) with the extracted ladder's thresholds under each sample's mismatch from the bisection | the sign-off run of 2526cfb (2026-12-23): qnoise_gain 3.97 / 3.85 / 4.14 dB nominal at tt / ss_cold / ff_hot, but 2.29 dB at tt sample 7 and 2.14 dB at ff_hot sample 7 (limit 3): missed, on the pending list with docs/attempts/qnoise_gain.md; open |
 | R9 | the start-up figure passes a dead bias | measure/settle.py: last time outside 5 %, no value outside the current window or with the start-up branch on; fast and slow ramps; tests/test_settle.py (dead bias, late settling, garbled input) | startup_bias in the README's table |
 | 2-1 | phase margin taken only in the integrating phase | ota1 and ota2 benches: loop gains in PHI1 and PHI2, each with that phase's switch states and loads, differential and common mode; the row takes the lower | run at every corner by signoff |
-| Q1 | the quantizer's thresholds moved with V2's common mode | each slice samples its taps on capacitors in PHI2 and takes V2 in PHI1D, so that a two-input pair sees only the difference (ip/preamp.sp); the quant bench (benches/quant.sp) finds every threshold by bisection (12 decisions a slice, a 16 uV final bracket, starting 0.1 mV off each table threshold so that no first decision is a tie; quant_mc and the model take 7, a 0.5 mV bracket) with V2 from OTA2 at its own common mode and 0.1 V either way, at every corner (row quant_thr_err, 5 mV), and under 30 mismatch samples at tt (benches/quant_mc.sp, row quant_thr_mismatch, 9 mV at 3 sigma); OTA2's window rows narrowed to 0.85-0.95 V; the loop's post script counts decisions on the wrong side of their thresholds (measure/inloop.py, rows loop_wrong_side, 5 mV) | quant and loop rows in the README's table |
+| Q1 | the quantizer's thresholds moved with V2's common mode | each slice samples its taps on capacitors in PHI2 and takes V2 in PHI1D, so that a two-input pair sees only the difference (ip/preamp.sp); the quant bench (benches/quant.sp) finds every threshold by bisection (7 decisions a slice, a 0.5 mV final bracket, starting 0.1 mV off each table threshold so that no first decision is a tie; it took 12, a 16 uV bracket, until that start was mended, and 12 against 7 at tt moved no threshold by more than 0.16 mV; quant_mc, which the model bench runs, takes 7 too) with V2 from OTA2 at its own common mode and 0.1 V either way, at every corner (row quant_thr_err, 5 mV), and under 30 mismatch samples at tt (benches/quant_mc.sp, row quant_thr_mismatch, 9 mV at 3 sigma); OTA2's window rows narrowed to 0.85-0.95 V; the loop's post script counts decisions on the wrong side of their thresholds (measure/inloop.py, rows loop_wrong_side, 5 mV) | quant and loop rows in the README's table |
 | Q2 | decisions near a threshold were set by the solver | the quant benches run at reltol 1e-4 (a search at 1e-3 ended 16 mV from the thresholds: a 12-step search, quant_mc deck at tt, outside the sign-off); the staircase case of the quant bench (row quant_staircase: every slice monotonic from -8 to +8 mV in 1 mV steps); the loop deck forces a time point every nanosecond around the comparators' decisions (without it the latches resolved inside one step and 3 of 4 cycles of a short check held wrong bits; with it every decision of a 14-cycle check matched V2 against the table, at 1.65 times the run time), now from 8 ns before to 22 ns after CLKC's rise as a probe run measures it at the corner (benches/loop.py), and its in-loop check judges every decision; the cost is in the README's time table | quant_staircase and loop_wrong_side in the README's table |
 | Q3 | OTA1's in-band noise is four times its budget | ip/ota1.sp resized for flicker (low-threshold pair 120/1, sources 140/2, sinks 48/8, a replica for the CMFB level, 0.5 pF CMFB caps); benches/ota1.sp prints noise_uvrms, a .noise estimate of OTA1 open loop at its PHI2 operating point, 20 Hz-20 kHz, and checks that poly resistors make noise (noise_res_ratio); row ota1_noise (max 7 uVrms). `signoff sim signoff/adamod.toml ota1 --corner tt/ss_cold/ff_hot`, 2026-12-23, schematic: 4.47 / 3.86 / 5.28 uVrms (30.5 / 27.2 / 33.7 before), every other OTA1 row met, 78.1 uA at tt | met at every corner on the schematic; the model's dr with each noise term met (R7) |
 | Q4 | the integrators' coefficients drifted over the cap corners | Ci1 of 278 and Ci2 of 139 DAC unit cells (ip/int1.sp, ip/int2.sp, the ota2 bench likewise); int1_step prints coef (INT1) and the new int2_step prints coef_dac and coef_v1 (INT2) at every corner: `signoff sim signoff/adamod.toml int2_step --corner tt,ss_cold,ff_hot` (2026-12-23, schematic) read coef_dac 0.9987 / 0.9991 / 0.9979 and coef_v1 1.0025 / 1.0017 / 1.0041; rows int2_coef_dac and int2_coef_v1 (0.5 %) | int2 rows checked by that run; int1_step in the README's table |
