@@ -68,7 +68,8 @@ Y = L(Q(V2/k)), k = 0.5; a = 0.96, N = 139 unit capacitors per DAC side
   OTA2 itself; with V2's common mode where OTA2 puts it and 0.1 V either way, the largest
   error was 1.83 mV at ss_cold, 1.49 at tt, 0.87 at ff_hot (the sign-off run of 2526cfb,
   2026-12-23, extracted ladder, other blocks schematic), against 5 mV; the 30 mismatch
-  samples of benches/quant_mc.sp are in the table below.
+  samples of benches/quant_mc.sp (the model bench's bisection, row quant_thr_mismatch) are in
+  the table below.
   OTA2's output-window rows are 0.85 to 0.95 V, inside the range the bench covers.
 - Decision timing (Q5). CLKC rises about 145 ns after PHI1D (an RC delay in ip/clkgen.sp),
   when V2 has recovered from OTA2's CMFB step and the slices' own step: at the decisions V2
@@ -151,7 +152,7 @@ rules), lvs, pex and the planted layout fault (tests/faults/ladder_tap_slip.patc
 lvs) pass, SIGNOFF PASS in 90 s of wall time on one core. Its row, the largest tap error of the extracted ladder alone at its
 operating point, mean + 3 sigma of 30 mismatch draws: 0.619 mV at tt, ss_cold and ff_hot
 (limit 1 mV). In signoff/adamod.toml the ladder's [[cell]] entry makes every deck that
-holds it (ladder, quant, quant_mc, loop) simulate the extraction; the comparator bench
+holds it (ladder, quant, quant_product, loop, and the model bench's quant_mc) simulate the extraction; the comparator bench
 takes its two taps from sources through the ladder's resistance instead.
 
 ## The loop model and its agreement with the transistors
