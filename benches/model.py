@@ -51,6 +51,11 @@ Icarus process):
   sndr_db          the least SNDR of a -3 dBFS tone at two bins, the sample's DAC weights
   thr_err_max_mv   the largest threshold error of the bisection (row quant_thr_mismatch)
   cpu_min          the bench's own CPU minutes: itself and its ngspice and vvp children
+A mismatch sample past the most that a row on the loop's figures reads (loop_samples: 10,
+from the rows' samples in the configuration's files) runs the bisection alone, with OTA2's
+bench for V2's common mode, and prints v2_cm_v, thr_err_max_mv, thr0..thr14_err_mv and
+cpu_min: at tt, samples 11-30 serve quant_thr_mismatch only, and the loop model there would
+be figures that no row reads (the sample comes from signoff's run folder, NAME_sample_N).
 Every parameter is printed with its source, and written at full precision to params.json in
 the run folder (for model studies with the same block figures).  A failed simulation, a
 missing figure or a failed model run exits 1.
@@ -58,8 +63,10 @@ missing figure or a failed model run exits 1.
 
 import json
 import math
+import re
 import resource
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -72,7 +79,7 @@ import table  # noqa: E402
 import run as loopmodel  # noqa: E402
 import blocks  # noqa: E402
 from params import (AMPS_DB, BINS, BUDGET, FS, K, NREP, NSAMP, NWARM, OSR, block_parameters,  # noqa: E402
-                    drawn_record, loop_record, uniform_record)
+                    drawn_record, loop_record, quantizer, threshold_parameters, uniform_record)
 from measure import qgain, thresholds  # noqa: E402
 from measure.spectrum import analyse, decode, psd  # noqa: E402
 
@@ -134,11 +141,55 @@ def write_curves(folder, got, codes):
     (Path(folder) / "curves.json").write_text(json.dumps(out))
 
 
+LOOP_ROW_FILES = ("signoff/adamod.limits.toml", "signoff/adamod.toml")
+
+
+def loop_samples(files=LOOP_ROW_FILES):
+    """The most mismatch samples that any row on one of the loop's figures reads (every
+    model.* figure but thr_err_max_mv): rows without samples read the nominal run only."""
+    most = 0
+    for f in files:
+        rows = tomllib.loads((ROOT / f).read_text()).get("spec", [])
+        for row in rows:
+            fig = row.get("figure", "")
+            if fig.startswith("model.") and fig != "model.thr_err_max_mv":
+                most = max(most, int(row.get("samples", 0)))
+    return most
+
+
+def sample_index(folder):
+    """The mismatch sample of a run from signoff's run folder (NAME_sample_N), or None."""
+    m = re.search(r"_sample_(\d+)$", Path(folder).name)
+    return int(m.group(1)) if m else None
+
+
+def thresholds_only(corner, tab):
+    """A sample that only quant_thr_mismatch reads: the bisection and what it needs (OTA2's
+    common mode), no loop."""
+    _, v2cm, err_v = quantizer(corner, tab)
+    print(f"# model bench at {corner.name}, sample {sample_index(corner.folder)}: the bisection only; no row on the "
+          f"loop's figures reads a sample past {loop_samples()}, so the loop model was not run")
+    say("v2_cm_v", v2cm, "schematic: benches/ota2.sp out_cm_phi1_v (transient)")
+    for name, (value, source) in threshold_parameters(err_v).items():
+        say(name, value, source)
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60
+
+
 def main():
     try:
         corner = blocks.Corner.from_env()
         seed = int(corner.seed) if corner.seed else 0
         tab = table.load()
+        index = sample_index(corner.folder)
+        if index is not None and index > loop_samples():
+            thresholds_only(corner, tab)
+            say("cpu_min", cpu_minutes(), "the bench's own CPU time (user + system, itself and its ngspice children), minutes")
+            return 0
         p, noise = block_parameters(corner, tab)
         # Every parameter at full precision, for model studies with this run's block figures.
         (Path(corner.folder) / "params.json").write_text(json.dumps({"p": p, "noise": noise}))
@@ -202,10 +253,7 @@ def main():
     say("sndr_db", min(f["sndr_db"] for f in got["sndr"]),
         "model: the least SNDR of a -3 dBFS tone at two bins, thermal noise included")
     say("peak_v2k", peak, "model: largest |V2/k| of the -3 dBFS records")
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60
-    say("cpu_min", cpu, "the bench's own CPU time (user + system, itself and its ngspice and vvp children), minutes")
+    say("cpu_min", cpu_minutes(), "the bench's own CPU time (user + system, itself and its ngspice and vvp children), minutes")
     return 0
 
 

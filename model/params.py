@@ -66,21 +66,39 @@ def weights(fig, name):
     return c
 
 
+def quantizer(corner, tab):
+    """OTA2's figures (benches/ota2.sp), V2's common mode where OTA2 holds it in PHI1, and
+    the quantizer's threshold errors (V, differential V2) from the bisection at that common
+    mode (benches/quant_mc.sp, the sample's mismatch, NSRCH decisions a slice)."""
+    sim = blocks.simulate
+    o2, _ = sim("benches/ota2.sp", corner, "ota2", need=("gain_db", "ugb_mhz", "out_cm_phi1_v"))
+    v2cm = o2["out_cm_phi1_v"]
+    _, qdir = sim("benches/quant_mc.sp", corner, "quant",
+                  params={"v2cm_mc": f"{v2cm:.6g}", "nsrch": NSRCH})
+    qf = thresholds.analyse(qdir, tab["t"])
+    return o2, v2cm, np.array([qf[f"thr{j}_err_mv"] for j in range(15)]) * 1e-3
+
+
+def threshold_parameters(err_v):
+    """thr_err_max_mv and thr0..thr14_err_mv (mV) with their source."""
+    p = {"thr_err_max_mv": (float(np.max(np.abs(err_v))) * 1e3,
+                            f"extracted ladder, schematic slices: benches/quant_mc.sp bisection, {NSRCH} "
+                            "decisions a slice, V2 common mode v2_cm_v")}
+    for j in range(15):
+        p[f"thr{j}_err_mv"] = (err_v[j] * 1e3, "as thr_err_max_mv")
+    return p
+
+
 def block_parameters(corner, tab):
     """Every parameter of the model at this corner and sample, from the block simulations."""
     sim = blocks.simulate
     o1, _ = sim("benches/ota1.sp", corner, "ota1",
                 need=("gain_db", "ugb_mhz", "noise_uvrms", "noise_white_nv"))
-    o2, _ = sim("benches/ota2.sp", corner, "ota2", need=("gain_db", "ugb_mhz", "out_cm_phi1_v"))
+    o2, v2cm, err_v = quantizer(corner, tab)
     cel = [f"cel{i}_ff" for i in range(15)]
     d1, _ = sim("benches/dac1.sp", corner, "dac1", need=cel + ["ctot_p_pf", "ctot_n_pf", "ci1_pf"])
     d2, _ = sim("benches/dac2.sp", corner, "dac2", need=cel + ["ctot_p_pf", "ctot_n_pf"])
     uc, _ = sim("benches/unitcap.sp", corner, "unitcap", need=("cu1_ff", "cu2_ff"))
-    v2cm = o2["out_cm_phi1_v"]
-    _, qdir = sim("benches/quant_mc.sp", corner, "quant",
-                  params={"v2cm_mc": f"{v2cm:.6g}", "nsrch": NSRCH})
-    qf = thresholds.analyse(qdir, tab["t"])
-    err_v = np.array([qf[f"thr{j}_err_mv"] for j in range(15)]) * 1e-3
     c1 = weights(d1, "dac1")
     c2 = weights(d2, "dac2")
     ci1 = d1["ci1_pf"] * 1e3     # fF: Ci1 drawn in the first DAC's array, extracted
@@ -124,11 +142,8 @@ def block_parameters(corner, tab):
         "c1": (k1, "model: INT1's coefficient factor from ratio1, ota1_gain_db, ota1_ugb_mhz"),
         "g2": (g2, "model: leak of INT2 from ota2_gain_db"),
         "c2": (k2, "model: INT2's coefficient factor from ratio2, ota2_gain_db, ota2_ugb_mhz"),
-        "thr_err_max_mv": (float(np.max(np.abs(err_v))) * 1e3,
-                           f"extracted ladder, schematic slices: benches/quant_mc.sp bisection, {NSRCH} decisions a slice, V2 common mode v2_cm_v"),
     }
-    for j in range(15):
-        p[f"thr{j}_err_mv"] = (err_v[j] * 1e3, "as thr_err_max_mv")
+    p.update(threshold_parameters(err_v))
     for j in range(15):
         p[f"w1_{j}"] = (c1[j] / c1.sum(), "extracted: benches/dac1.sp cel_ff (AC)")
     for j in range(15):
