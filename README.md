@@ -188,7 +188,10 @@ mismatch sample; model_agreement compares it with the transistors.
   at two bins; sndr_db the least SNDR at -3 dBFS, both with the sample's DAC weights and
   thermal noise. thr_err_max_mv, the bisection's largest threshold error, is the figure of
   quant_thr_mismatch (30 samples at tt): the sign-off runs one bisection a corner and
-  sample, in this bench, and no separate quant_mc bench. The nominal run at each corner
+  sample, in this bench, and no separate quant_mc bench. The rows on the loop's figures read
+  10 samples, so samples 11-30 at tt run the bisection alone (with OTA2's bench for V2's
+  common mode) and print only the threshold figures: 2.2 CPU-minutes in place of about 5
+  (a run outside the sign-off on the same netlist, 2026-12-24). The nominal run at each corner
   also writes the datasheet's curves (curves.json; docs/gen_plots.py). cpu_min is the
   bench's own CPU time (itself and its ngspice and vvp children): 5.26 minutes for the
   nominal run at tt (2.5 of them the bisection, which starts its search after one clock
