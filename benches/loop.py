@@ -61,8 +61,15 @@ def deck_params(env):
 # WINDOW_BEFORE before to WINDOW_AFTER after that instant (the latches' outputs settle
 # within 2.5 ns of it), and a few points ahead of each edge of CLK, EDGE_LEAD before it,
 # so that no long step ends on a CLK breakpoint (design review S6; docs/failures.md).
+# CLKC rises up to about 5 ns earlier in the run's later cycles than in the probe's (tt:
+# 150.6 ns in the probe, 146 to 146.6 ns by cycle 16), so the window opens WINDOW_BEFORE =
+# 8 ns ahead: a window of 4 ns before and 10 ns after let CLKC rise before its first point
+# in most cycles, and 127 of 180 decisions came out of the solver (docs/failures.md).  After
+# the run every judged cycle's CLKC rise must lie at least RISE_GUARD inside the window, and
+# LATCH_SETTLE before its end, or the run is an error (window_check).
 PROBE_CYCLES = 4
-WINDOW_BEFORE, WINDOW_AFTER = 4e-9, 10e-9
+WINDOW_BEFORE, WINDOW_AFTER = 8e-9, 22e-9
+RISE_GUARD, LATCH_SETTLE = 1e-9, 3e-9
 EDGE_LEAD = (3e-9, 1e-9)
 
 
@@ -134,6 +141,33 @@ def window_points(delay, tclk):
     return sorted(points)
 
 
+def window_check(offsets, delay, tclk):
+    """CLKC's rise in each judged cycle (offsets: s after that cycle's CLK rise) against the
+    forced window of window_points: (earliest, latest) in s, or BlockError when a rise lies
+    less than RISE_GUARD inside the window's start or LATCH_SETTLE before its end."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size == 0 or not np.all(np.isfinite(offsets)):
+        raise blocks.BlockError("window check: no CLKC rise to check")
+    first = round((delay - WINDOW_BEFORE) * 1e9) * 1e-9
+    last = round((delay + WINDOW_AFTER) * 1e9) * 1e-9
+    early, late = float(offsets.min()), float(offsets.max())
+    if early < first + RISE_GUARD or late > last - LATCH_SETTLE:
+        raise blocks.BlockError(
+            f"CLKC rose {early * 1e9:.2f} to {late * 1e9:.2f} ns after CLK, outside the forced points' "
+            f"window {first * 1e9:.0f}-{last * 1e9:.0f} ns less its guards: the decisions are the solver's")
+    return early, late
+
+
+def clkc_offsets(folder):
+    """CLKC's rise in each judged cycle of a finished run, s after that cycle's CLK rise."""
+    run = run_values((folder / "run.log").read_text(errors="replace"), inloop.RUN_NAMES, inloop.InLoopError)
+    time, data = read_columns(folder / "loop_v2.txt", 2 + inloop.SLICES, inloop.InLoopError)
+    rises, _ = inloop.instants(time, data[:, 0], run)
+    first = int(round(run["loop_first"]))
+    starts = run["loop_t0"] + (np.arange(first, first + len(rises)) - 1) * run["loop_tclk"]
+    return rises - starts
+
+
 def window_source(delay, tclk):
     """The VBRK line: a corner of a bench-only PWL at each of window_points, repeated every
     cycle from t0 as the deck's own."""
@@ -175,6 +209,8 @@ def run_transistors(corner, params):
     tab = table.load()
     error, mean_fs, count = loopdc.err_pct(folder, tab["N"])
     got.update({"err_pct": error, "mean_fs": mean_fs, "cycles_used": count, "clkc_delay_ns": delay * 1e9})
+    early, late = window_check(clkc_offsets(folder), delay, tclk)
+    got.update({"clkc_rise_early_ns": early * 1e9, "clkc_rise_late_ns": late * 1e9})
     got.update(inloop.analyse(folder, tab["t"]))
     got.update(loopstep.analyse(folder, tab["n"]))
     return got

@@ -47,9 +47,9 @@ def test_window_source_points():
     assert pairs[0] == ("0", "0") and pairs[-1] == ("781.25n", "0")
     inner = pairs[1:-1]
     times = [w for w, _ in inner]
-    # every nanosecond from 4 ns before to 10 ns after CLKC's rise, then 3 and 1 ns ahead
+    # every nanosecond from 8 ns before to 22 ns after CLKC's rise, then 3 and 1 ns ahead
     # of CLK's fall (390.625 ns) and of the next cycle's rise (781.25 ns)
-    assert times == [f"{n}n" for n in range(146, 161)] + ["387.625n", "389.625n", "778.25n", "780.25n"]
+    assert times == [f"{n}n" for n in range(142, 173)] + ["387.625n", "389.625n", "778.25n", "780.25n"]
     assert [v for _, v in inner] == [str((i + 1) % 2) for i in range(len(inner))]
     assert line.endswith("r=0 td={t0}")
     with pytest.raises(loop.blocks.BlockError):
@@ -62,3 +62,25 @@ def test_replace_vbrk_takes_the_continuations():
     assert out == "R1 a b 1\nVBRK new\nRBRK brk_s 0 1k\n"
     with pytest.raises(loop.blocks.BlockError):
         loop.replace_vbrk("R1 a b 1\n", "VBRK new")
+
+
+def test_window_check_known_answer_and_both_ends():
+    # window 142-172 ns for a probe delay of 150 ns; guards 1 ns at the start, 3 ns at the end
+    early, late = loop.window_check([146.4e-9, 150.2e-9, 147.0e-9], 150e-9, 781.25e-9)
+    assert early == pytest.approx(146.4e-9) and late == pytest.approx(150.2e-9)
+    assert loop.window_check([150.2e-9, 146.4e-9], 150e-9, 781.25e-9) == (early, late)
+    with pytest.raises(loop.blocks.BlockError):
+        loop.window_check([146e-9, 142.5e-9], 150e-9, 781.25e-9)      # before the start's guard
+    with pytest.raises(loop.blocks.BlockError):
+        loop.window_check([169.5e-9, 150e-9], 150e-9, 781.25e-9)      # too late to settle inside
+    with pytest.raises(loop.blocks.BlockError):
+        loop.window_check([], 150e-9, 781.25e-9)
+    with pytest.raises(loop.blocks.BlockError):
+        loop.window_check([float("nan")], 150e-9, 781.25e-9)
+
+
+def test_clkc_offsets_known_answer(tmp_path):
+    shutil.copytree(CASE, tmp_path / "run")
+    offsets = loop.clkc_offsets(tmp_path / "run")
+    assert offsets.size >= 1
+    assert offsets == pytest.approx(150e-9, abs=1e-12)
