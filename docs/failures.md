@@ -456,3 +456,19 @@ Each entry names what was seen, in which run, the cause found and the fix made.
   at tt, ss_cold and ff_hot; int1_step's coefficient 0.49989 / 0.49995 / 0.49981, and a
   row, int1_coef, holds it within 0.5 % (`signoff sim signoff/adamod.toml int1_step
   --corner tt,ss_cold,ff_hot -j 2`, 2026-12-24, commit 8906ba7, extracted array).
+
+## A narrower comparator window let the decisions come out of the solver again
+- Seen: the loop bench at tt, +0.4 FS (`signoff sim signoff/adamod.toml loop --corner tt
+  --at vin=0.4 --samples 0`, 2026-12-24, commit e1795a2) with the forced 1 ns points cut from
+  8 ns before / 22 ns after the probe's CLKC rise to 4 ns before / 10 ns after: err_pct
+  1.14 %FS, 127 of 180 decisions on the wrong side (up to 925 mV; slice 0 read 0 at V2 =
+  +0.21 V), 14 codes used. In 30-cycle copies the same window had given no wrong decision.
+- Cause: the probe (4 cycles) measured CLKC's rise at 150.6 ns after CLK's; in the run's
+  later cycles CLKC rose at 146 to 146.6 ns, before the window's first point at 147 ns, so
+  the step that held CLKC's edge was 2.2 ns long and the latches regenerated inside it (the
+  failure of design review Q2 above).
+- Fix: the window is 8 ns before / 22 ns after again (benches/loop.py, the figures of the
+  sign-off runs and of the crossings), and after each run the bench checks every judged
+  cycle's CLKC rise against the window (at least 1 ns after its first point, 3 ns before its
+  last) and fails the run otherwise (window_check; clkc_rise_early_ns and clkc_rise_late_ns
+  are printed). The other changes of docs/loop_speed.md stay.
