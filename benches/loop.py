@@ -6,7 +6,8 @@ same input and cycles at the same corner.
    ngspice thread, its input from signoff's parameters (SIGNOFF_VIN, and SIGNOFF_VOVER,
    SIGNOFF_NOVER, SIGNOFF_NFIRST for the overload run of `make crossings`).  Its figures:
    the deck's own (power_uw, ota1_cm_c20, ota2_cm_c20), measure.loopdc's (err_pct, mean_fs,
-   cycles_used), measure.inloop's (wrong_side_mv, wrong_side_count, decisions, codes_used)
+   cycles_used), measure.inloop's (wrong_side_mv, wrong_side_count, decisions, codes_used,
+   t_hold_breaks)
    and measure.loopstep's (v2_step_err_mv, v2_step_cycle, v2_step_mean_mv, v2_steps: each
    cycle's V2 step against the loop's equations, design review S6).  The netlist is the
    corner's without the drawn cells' couplings below COUPLING_BELOW (couplings_dropped,

@@ -13,6 +13,10 @@ FS = 1.0 V, t from design/levels).  Prints
                     (0 when there is none)
   wrong_side_count  how many comparator decisions were on the wrong side
   decisions         how many cycles were read;  codes_used  distinct numbers of ones in T
+  t_hold_breaks     judged cycles n in which T changed between its decision in cycle n - 1
+                    (just before CLKC fell) and just before CLKC rose in cycle n, while every
+                    comparator was in reset and the SR latches hold T: a change there is no
+                    decision (design review S6: the whole code flipped across CLK's rise)
 A missing, short or garbled input, or a cycle without a full CLKC pulse, is an error (exit 1).
 """
 
@@ -65,6 +69,18 @@ def decisions(time, clkc, v2d, tout, run):
     return v2, bits.reshape(len(falls), SLICES)
 
 
+def hold_breaks(time, clkc, tout, run):
+    """Judged cycles (after the first, whose predecessor is not read) in which T just before
+    CLKC's rise differs from T as decided in the cycle before: (count, cycle numbers)."""
+    half = run["loop_vdd"] / 2
+    rises, falls = instants(time, clkc, run)
+    first = int(round(run["loop_first"]))
+    held = np.array([[np.interp(fall - 2e-9, time, tout[:, i]) > half for i in range(SLICES)] for fall in falls])
+    before = np.array([[np.interp(rise - 0.5e-9, time, tout[:, i]) > half for i in range(SLICES)] for rise in rises])
+    broke = [first + n for n in range(1, len(rises)) if (held[n - 1] != before[n]).any()]
+    return len(broke), broke
+
+
 def wrong_side(v2, bits, thresholds_v):
     """(largest distance in V, count) of decisions on the wrong side of their thresholds."""
     above = v2[:, None] > thresholds_v[None, :]
@@ -85,8 +101,10 @@ def analyse(folder, t_table):
         raise InLoopError(f"the table has {thresholds_v.size} thresholds, not {SLICES}")
     v2, bits = decisions(time, data[:, 0], data[:, 1], data[:, 2:], run)
     largest, count = wrong_side(v2, bits, thresholds_v)
+    breaks, _ = hold_breaks(time, data[:, 0], data[:, 2:], run)
     return {"wrong_side_mv": largest * 1e3, "wrong_side_count": count,
-            "decisions": len(v2), "codes_used": len(set(bits.sum(axis=1).tolist()))}
+            "decisions": len(v2), "codes_used": len(set(bits.sum(axis=1).tolist())),
+            "t_hold_breaks": breaks}
 
 
 def main(argv):

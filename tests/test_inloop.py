@@ -12,7 +12,7 @@ THR = 0.5 * np.array(T_TABLE)
 T0, TCLK, VDD = 2e-6, 781.25e-9, 1.8
 
 
-def write_run(folder, v2_of_cycle, bits_of_cycle, ncyc=25, drop_pulse=None):
+def write_run(folder, v2_of_cycle, bits_of_cycle, ncyc=25, drop_pulse=None, flip=None):
     """A run folder as benches/loop.sp leaves it: V2 constant in a cycle, CLKC high from 0.15
     to 0.45 of the cycle, T changing 0.2 into the cycle and held."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -25,6 +25,10 @@ def write_run(folder, v2_of_cycle, bits_of_cycle, ncyc=25, drop_pulse=None):
         for phase in (0.0, 0.1, 0.15, 0.16, 0.2, 0.21, 0.3, 0.44, 0.45, 0.6, 0.99):
             clkc = VDD if 0.155 < phase < 0.445 and n != drop_pulse else 0.0
             bits = bits_of_cycle(n if phase >= 0.2 else n - 1)
+            for cycle, bit in (flip or ()):
+                if cycle == n and phase <= 0.15:     # T changed before CLKC's rise
+                    bits = list(bits)
+                    bits[bit] = 1 - bits[bit]
             row = [clkc, v2_of_cycle(n)] + [VDD * b for b in bits]
             lines.append(f"{start + phase * TCLK:.9e} " + " ".join(f"{v:.9e}" for v in row))
     (folder / "loop_v2.txt").write_text("\n".join(lines) + "\n")
@@ -40,7 +44,8 @@ def test_all_right_gives_zero(tmp_path):
     folder = write_run(tmp_path / "ok", v2, lambda n: right_bits(v2(n)))
     figures = inloop.analyse(folder, T_TABLE)
     assert figures == {"wrong_side_mv": 0.0, "wrong_side_count": 0, "decisions": 5,
-                       "codes_used": len({sum(right_bits(v2(n))) for n in range(21, 26)})}
+                       "codes_used": len({sum(right_bits(v2(n))) for n in range(21, 26)}),
+                       "t_hold_breaks": 0}
 
 
 @pytest.mark.parametrize("order", [(8, +3e-3, 5, -1e-3), (5, -1e-3, 8, +3e-3)])
@@ -86,3 +91,22 @@ def test_missing_pulse_missing_file_and_garbled_input_fail(tmp_path):
     with pytest.raises(inloop.InLoopError):
         inloop.analyse(folder, T_TABLE)
     assert inloop.main(["x", str(folder)]) == 1
+
+
+@pytest.mark.parametrize("flips", [((23, 3), (25, 11)), ((25, 11), (23, 3))])
+def test_hold_breaks_found_in_both_orders(tmp_path, flips):
+    # T flips one bit from the cycle's start until CLKC rises, in cycles 23 and 25; the
+    # decisions themselves stay right, so wrong_side sees nothing.
+    v2 = lambda n: 0.05 * np.sin(n)
+    folder = write_run(tmp_path / "f", v2, lambda n: right_bits(v2(n)), flip=flips)
+    got = inloop.analyse(folder, T_TABLE)
+    assert got["t_hold_breaks"] == 2 and got["wrong_side_count"] == 0
+    run = inloop.run_values((folder / "run.log").read_text(), inloop.RUN_NAMES, inloop.InLoopError)
+    time, data = inloop.read_columns(folder / "loop_v2.txt", 17, inloop.InLoopError)
+    assert inloop.hold_breaks(time, data[:, 0], data[:, 2:], run) == (2, [23, 25])
+
+
+def test_hold_break_in_the_first_judged_cycle_is_not_read(tmp_path):
+    v2 = lambda n: 0.0
+    folder = write_run(tmp_path / "g", v2, lambda n: right_bits(v2(n)), flip=[(21, 0)])
+    assert inloop.analyse(folder, T_TABLE)["t_hold_breaks"] == 0
