@@ -472,3 +472,29 @@ Each entry names what was seen, in which run, the cause found and the fix made.
   cycle's CLKC rise against the window (at least 1 ns after its first point, 3 ns before its
   last) and fails the run otherwise (window_check; clkc_rise_early_ns and clkc_rise_late_ns
   are printed). The other changes of docs/loop_speed.md stay.
+
+## The loop's stray cycle: the code inverted at CLK's rise (design review S6)
+- Seen: in the sign-off run of 272d60e at tt, +0.4 FS, V2 stepped +247 mV between the
+  decisions of cycles 172 and 173 where the loop's equations give about -0.04 V; the loop
+  answered with code 15 and then 5. No row saw it. The same deck rerun with V1, V2, both
+  integrators' summing nodes and top plates, three of the first DAC's bottom-plate pairs,
+  the phases and T saved (`signoff sim signoff/adamod.toml loop --corner tt --at vin=0.4
+  --samples 0` on a copy of 272d60e with those saves added, 2026-12-24) repeated it to the
+  digit: departure +288 mV at cycle 172, and four more of 13 to 190 mV at cycles 96, 134,
+  152 and 170 (every other step within 0.7 mV of the equations; median 0.2 mV).
+- Cause: the solver, not the circuit. At the first time point after CLK's rise in cycle
+  173 (0.29 ns after it, following a step of 18.4 ns that ended on CLK's breakpoint), all
+  15 SR latches flipped: T went from 111111111111100 to 000000000000011 while every
+  comparator was in reset (CLKC low) and PHI2 and PHI2D were still high. The DAC switch
+  drivers followed the inverted code for the last nanosecond of PHI2, which kicked V1 by
+  -0.21 V and V2 by -0.23 V and left the wrong charge on both integrators; the decision of
+  cycle 173 was right for the V2 it saw. T changed across CLK's rise in exactly the cycles
+  with a departure (3, 97, 135, 153, 171, 173), each after a step of 17.9 to 18.5 ns ending
+  on the breakpoint: a long step into a fast edge, where Newton found the bistable latches'
+  other solution.
+- Fix (benches/loop.py): the forced time points now include two 3 ns and 1 ns ahead of each
+  CLK edge, so that no step longer than 1 ns ends on one. The loop bench prints
+  t_hold_breaks (measure.inloop: cycles in which T changed between its decision and the next
+  CLKC rise) and v2_step_err_mv (measure.loopstep: the largest departure of a cycle's V2 step
+  from the equations with the loop's own V1 and codes), with rows loop_t_hold and
+  loop_v2_step at every corner and input.
