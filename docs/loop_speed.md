@@ -31,9 +31,12 @@ each breakpoint, so each forced point costs about four time points.
 
 ## Changes
 
-1. The window of forced 1 ns points around CLKC's rise narrowed from 8 ns before / 22 ns after
-   to 4 ns before / 10 ns after the instant the probe measures: in the 30-cycle copy the
-   latches' outputs had all settled within 2.5 ns of CLKC's rise in every cycle (cycles 3-30).
+1. Tried and taken back: the window of forced 1 ns points around CLKC's rise narrowed from
+   8 ns before / 22 ns after to 4 ns before / 10 ns after the instant the probe measures (in
+   the 30-cycle copy the latches' outputs had all settled within 2.5 ns of CLKC's rise in
+   every cycle, cycles 3-30). The full run below shows why not: CLKC rises up to 5 ns earlier
+   in later cycles than in the probe, and the window missed it. The window is 8 / 22 ns
+   again, and the bench checks every judged cycle's CLKC rise against it.
 2. Two forced points, 3 ns and 1 ns ahead of each CLK edge, so that no 25 ns step ends on a
    CLK breakpoint (the stray cycle of design review S6; docs/failures.md). This costs points.
 3. The drawn cells' coupling capacitors below 0.5 fF left out of the netlist (benches/loop.py
@@ -41,9 +44,11 @@ each breakpoint, so each forced point costs about four time points.
    thin_couplings): 1911 of 2214 couplings of the ladder and the first DAC's array, 0.43 pF in
    all; couplings to VSS and the 303 larger ones stay. The matrix's non-zeros fell from 95560
    to 84752 and KLU's factor time by a third.
-4. Device bypass (`.options bypass=1`): ngspice skips re-evaluating a transistor whose
-   terminal voltages moved less than the tolerances since its last evaluation; most of the
-   switch drivers and comparators sit still for most of a cycle.
+4. Tried and left out: device bypass (`.options bypass=1`), by which ngspice skips
+   re-evaluating a transistor whose terminal voltages moved less than the tolerances since
+   its last evaluation. It saved 23 % in the 30-cycle copy, but it changes what the Newton
+   iteration sees in the latches, whose decisions near a threshold are the figure's subject,
+   and no staircase was run with it; the deck keeps every device evaluated.
 
 Saved nodes were already only those that the figures need (the supplies' currents, V1, V2,
 CLKC, T and the decoder's bits); the maximum step stays at 25 ns.
