@@ -78,3 +78,19 @@ levels', in 2^16-sample records; the uniform quantizer gets the same threshold e
   extracted array's rows, the ladder and quant rows, int1_step, int2_step, the loop, the
   layouts' DRC and LVS) were not run; the design keeps a = 0.96 until a whole sign-off run
   with a = 0.95 stands.
+
+## The row's measurement mended (design review S1, S2): met with the design as built
+
+Not a fourth attempt at the circuit: the levels stay a = 0.96, N = 139, and no circuit
+changed. The third review found the figure was not its row's words (the drawn side had the
+sample's mismatched DAC weights, the uniform side ideal ones) and that it moved with the
+seventh digit of a parameter (one deterministic record a cell). The figure now gives both
+sides the DACs as drawn and averages three start phases a cell, with its spread printed
+(measure/qgain.py; README, the loop model).
+- Run: `signoff sim signoff/adamod.toml model --samples 10 -j 3` (2026-12-24, commit e1795a2;
+  model, extracted arrays, schematic blocks), the 33 runs that the row reads.
+- Result: met in all 33. Least 3.52 dB at ff_hot sample 9 (spread 0.24 dB), 3.60 dB at tt
+  (sample 5, spread 0.29), 3.77 dB at ss_cold (nominal, spread 0.37); the least less its
+  spread is 3.18 dB at its smallest (tt sample 10: 3.66 - 0.49). The old figure, printed as
+  qnoise_gain_asbuilt_db, read as before. The row left the pending list on this run; the
+  sign-off run's figure is in the README's table.
