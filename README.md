@@ -211,13 +211,16 @@ mismatch sample; model_agreement compares it with the transistors.
   6.5 CPU-minutes) c1 0.99978 / 0.99959, dr 90.54 / 89.11 dB, qnoise_gain 3.96 / 4.35 dB,
   sndr 77.68 / 77.61 dB (nominal runs only; the mismatch samples not rerun).
 
-In the sign-off run of 2526cfb (2026-12-23; drawn blocks extracted, others schematic) the
-nominal runs gave dr_db 89.54 / 89.82 / 88.57 dB and qnoise_gain_db 3.97 / 3.85 / 4.14 dB at
-tt / ss_cold / ff_hot. qnoise_gain is missed in two mismatch samples (2.29 dB at tt sample 7,
-2.14 dB at ff_hot sample 7, both at -20 dBFS, bin 263): it is on the pending list, with what
-was tried in docs/attempts/qnoise_gain.md. The figure is the least of 42 deterministic
-records and its dips are tonal: in that sample the model alone moved it by 0.37 dB when its
-parameters were rounded to 6 digits, and to 3.81 dB with the nominal DAC weights.
+Until the third design review the figure was not its row's words: the drawn side had the
+sample's mismatched DAC weights and the uniform side ideal ones, and one deterministic
+record a cell made the least of 42 cells move by 0.4 dB when the parameters were rounded to
+six digits; in the sign-off run of 2526cfb it read 2.14 dB at ff_hot sample 7 (that figure
+is qnoise_gain_asbuilt_db now, information only, and not the row). With the row's figure
+above, `signoff sim signoff/adamod.toml model --samples 10 -j 3` (2026-12-24, commit e1795a2)
+met in all 33 runs: least 3.52 dB at ff_hot sample 9 (spread 0.24 dB), and the least less
+its spread 3.18 dB at its smallest (tt sample 10); rounded to six digits (model/qgain_study.py
+--digits 6) tt sample 5 read 3.61 dB against 3.604. What was tried before is in
+docs/attempts/qnoise_gain.md; the sign-off run's figures are in the table below.
 
 ## Logic: the decoder's bench, reset test and flow
 
