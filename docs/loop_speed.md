@@ -68,4 +68,15 @@ variant (V2 at the first decision from -1.0 to +0.27 V): it is discarded by ever
 
 ## Comparison, full runs
 
-FULL_RUNS
+Each a whole loop bench run, `signoff sim signoff/adamod.toml loop --corner tt --at vin=0.4
+--samples 0` (2026-12-24, one thread each, with other runs on the machine: CPU minutes are
+user plus system of the whole bench, the model's block simulations included).
+
+| deck | CPU min | err_pct (%FS) | wrong-side decisions | t_hold_breaks | v2_step_err_mv | codes used |
+|---|---|---|---|---|---|---|
+| as signed off (272d60e), with more nodes saved | 40.4 | 0.18385 | 0 | 5 | 288 (cycle 172) | 6 |
+| changes 1-3 (e1795a2) | 34.0 | 1.143 | 127 (up to 925 mV) | 18 | 11.3 | 14 |
+| changes 2 and 3, window 8 / 22 ns (94141d6) | see below | 0.01599 | 0 | 0 | 0.63 | 3 |
+
+The second row is the failure of change 1 (docs/failures.md). The third is the deck as it
+stands: no T change across any CLK edge in 200 cycles, where the first had six.
