@@ -76,7 +76,14 @@ user plus system of the whole bench, the model's block simulations included).
 |---|---|---|---|---|---|---|
 | as signed off (272d60e), with more nodes saved | 40.4 | 0.18385 | 0 | 5 | 288 (cycle 172) | 6 |
 | changes 1-3 (e1795a2) | 34.0 | 1.143 | 127 (up to 925 mV) | 18 | 11.3 | 14 |
-| changes 2 and 3, window 8 / 22 ns (94141d6) | see below | 0.01599 | 0 | 0 | 0.63 | 3 |
+| changes 2 and 3, window 8 / 22 ns (94141d6) | 47.3 | 0.01599 | 0 | 0 | 0.63 | 3 |
 
 The second row is the failure of change 1 (docs/failures.md). The third is the deck as it
 stands: no T change across any CLK edge in 200 cycles, where the first had six.
+
+So the deck as it stands costs more than the one signed off at 272d60e (47.3 against 40.4
+CPU-minutes a run; the rows' runs at the same time shared the machine, so both figures carry
+some of that): the two forced points ahead of each CLK edge, which mend the stray cycle, cost
+more than the thinned couplings save. Of the changes tried, only the thinned couplings made
+the deck faster with its decisions kept; the window and device bypass would have, at the cost
+of decisions that the rows exist to check.
