@@ -71,6 +71,7 @@ def deck_params(env):
 PROBE_CYCLES = 4
 WINDOW_BEFORE, WINDOW_AFTER = 8e-9, 22e-9
 RISE_GUARD, LATCH_SETTLE = 1e-9, 3e-9
+PROBE_SPREAD = 3e-9
 EDGE_LEAD = (3e-9, 1e-9)
 
 
@@ -111,7 +112,11 @@ def prepare(deck_text, folder):
 
 def clkc_delay(folder):
     """(CLKC's rise through vdd/2 after CLK's rise, the clock period) in s, from the probe's last
-    two cycles; the two delays must agree within 1 ns."""
+    two cycles: the earlier of the two, since CLKC rises earlier as the bias settles (tt: 150.6
+    ns in the probe, 148.0 to 150.0 ns in the run; ss_cold: 191.3 and 192.5 ns in the probe's
+    cycles 3 and 4).  The two must agree within PROBE_SPREAD, a probe that has settled enough
+    to place the window; every judged cycle of the run is then checked against the window
+    itself (window_check)."""
     run = run_values((folder / "run.log").read_text(errors="replace"), inloop.RUN_NAMES,
                      inloop.InLoopError)
     time, data = read_columns(folder / "loop_v2.txt", 2 + inloop.SLICES, inloop.InLoopError)
@@ -123,9 +128,9 @@ def clkc_delay(folder):
         if rise is None:
             raise blocks.BlockError(f"probe: CLKC does not rise in cycle {cycle}")
         delays.append(rise - start)
-    if abs(delays[0] - delays[1]) > 1e-9:
+    if abs(delays[0] - delays[1]) > PROBE_SPREAD:
         raise blocks.BlockError(f"probe: CLKC's delay moved from {delays[0]:.4g} to {delays[1]:.4g} s")
-    return max(delays), tclk
+    return min(delays), tclk
 
 
 def window_points(delay, tclk):

@@ -84,3 +84,20 @@ def test_clkc_offsets_known_answer(tmp_path):
     offsets = loop.clkc_offsets(tmp_path / "run")
     assert offsets.size >= 1
     assert offsets == pytest.approx(150e-9, abs=1e-12)
+
+
+def test_clkc_delay_takes_the_earlier_of_two_close_rises(tmp_path):
+    # cycle 4's rise 1.5 ns later than cycle 3's: within PROBE_SPREAD, the earlier one is kept
+    shutil.copytree(CASE, tmp_path / "run")
+    path = tmp_path / "run" / "loop_v2.txt"
+    lines = path.read_text().splitlines()
+    out = [lines[0]]
+    for line in lines[1:]:
+        words = line.split()
+        t = float(words[0])
+        if 4.34375e-6 + 148e-9 < t < 4.34375e-6 + 152e-9:
+            words[0] = f"{t + 1.5e-9:.9e}"
+        out.append(" ".join(words))
+    path.write_text("\n".join(out) + "\n")
+    delay, _ = loop.clkc_delay(tmp_path / "run")
+    assert delay == pytest.approx(150e-9, abs=1e-12)

@@ -498,3 +498,16 @@ Each entry names what was seen, in which run, the cause found and the fix made.
   CLKC rise) and v2_step_err_mv (measure.loopstep: the largest departure of a cycle's V2 step
   from the equations with the loop's own V1 and codes), with rows loop_t_hold and
   loop_v2_step at every corner and input.
+
+## The loop bench's probe refused ss_cold
+- Seen: in a clean-clone `bash .ci/run` of 3f8cbbb (2026-12-24) the loop bench at ss_cold
+  stopped before its run: "probe: CLKC's delay moved from 1.913e-07 to 1.925e-07 s", so
+  every loop row at ss_cold had no value. The probe demanded that CLKC's delay in its cycles
+  3 and 4 agree within 1 ns.
+- Cause: the bias and the clock generator are still settling in the probe's 4 cycles; at
+  ss_cold CLKC's delay moved by 1.2 ns between them (at tt the run's cycles then rise 0.6 to
+  2.6 ns earlier than the probe's last).
+- Fix (benches/loop.py): the probe keeps the earlier of its two delays and refuses only a
+  spread of more than 3 ns; the forced window is 8 ns ahead of that delay, and every judged
+  cycle's CLKC rise is checked against the window after the run (window_check), which is the
+  check that the decisions need.
