@@ -492,6 +492,14 @@ Each entry names what was seen, in which run, the cause found and the fix made.
   with a departure (3, 97, 135, 153, 171, 173), each after a step of 17.9 to 18.5 ns ending
   on the breakpoint: a long step into a fast edge, where Newton found the bistable latches'
   other solution.
+- Solver or circuit: the same composed deck of 272d60e run at reltol 1e-4 (its default is
+  1e-3) for 120 cycles (`ngspice -b run.sp` by hand, one thread, 70.8 CPU-minutes,
+  2026-12-24): no T change across any CLK edge, every V2 step within 0.4 mV of the
+  equations (cycles 21-120), where the deck as run had flips at cycles 3 and 97 in the same
+  span. The trajectory is not the same one (any tolerance change moves a deterministic loop
+  onto another path), but the flips are gone with the tighter solver and stay gone with the
+  forced points below, and no circuit node moves before them: the latches' state is the
+  solver's choice at that point.
 - Fix (benches/loop.py): the forced time points now include two 3 ns and 1 ns ahead of each
   CLK edge, so that no step longer than 1 ns ends on one. The loop bench prints
   t_hold_breaks (measure.inloop: cycles in which T changed between its decision and the next

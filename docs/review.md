@@ -29,7 +29,7 @@ items are on the pending list (signoff/pending) where they gate a row.
 | S-minor (ota1 load) | the ota1 bench loaded OTA1 with single plates | benches/ota1.sp instantiates the drawn array (dac1_array, extracted: Ci1 and DAC1 with their top-plate and bottom-plate wiring) | `signoff sim signoff/adamod.toml ota1 --corner tt,ss_cold,ff_hot -j 2` (2026-12-24, commit 65d8736): ugb_mhz 15.95 / 16.52 / 15.91 (24.82 / 26.10 / 25.21 before), pm_deg 85.8 / 82.2 / 84.8 (83.1 / 76.7 / 82.7), every ota1 row met; figures in the bench's header |
 | S1 | the qnoise_gain figure was not its row (DAC1's element mismatch counted as quantization noise on the drawn side only) | benches/model.py and model/params.py: the row's figure qnoise_gain_db has both sides with the DACs as drawn (weights n_i / N on the drawn side, 1/15 on the uniform side), the sample's thresholds and comparator offsets from the bisection on both, harmonics counted alike (measure/qgain.py); the old figure is printed as qnoise_gain_asbuilt_db, information only, and the README and datasheet say that it is not the row | `signoff sim signoff/adamod.toml model --samples 10 -j 3` (2026-12-24, commit e1795a2; model, extracted arrays, schematic blocks): least 3.52 dB at ff_hot sample 9, 3.60 dB at tt sample 5, 3.77 dB at ss_cold nominal (limit 3; all 33 runs met); the sign-off run's figures in the README's table |
 | S2 | the figure moved with the seventh digit of a parameter | measure/qgain.py: at each of the 42 cells the mean in-band noise of three records that differ only in the tone's start phase, for both sides; qnoise_gain_spread_db, the jackknife standard error over the phases, printed beside it; tests/test_qgain.py (known answers, equal sides give 0 dB, a swap flips the sign, the least picked in both orders, short or garbled records fail); model/qgain_study.py reruns the estimator from a run's parameters at full precision or rounded (`--digits`) | the same run: spreads 0.02 to 0.66 dB; least minus spread 3.18 dB at its smallest (tt sample 10: 3.66 - 0.49), 3.27 dB at ff_hot sample 9 (3.52 - 0.24), so the least clears 3 dB by more than its spread in all 33 runs; `python3 model/qgain_study.py --digits 6` on tt sample 5 and tt nominal (2026-12-24): 3.61 and 4.03 dB against 3.604 and 4.033 at full precision (the old estimator had moved 0.4 dB); the levels were not chosen again (a = 0.96, N = 139) |
-| S6 | one cycle of the transistor loop left the loop's equations | the cause found on the sign-off deck of 272d60e rerun with V1, V2, the summing nodes, top and bottom plates, the phases and T saved: all 15 SR latches flipped at the first time point after an 18 ns step that ended on CLK's rise (cycle 173; one to nine bits in cycles 97, 135, 153, 171), while the comparators were in reset: the solver's, not the circuit's (docs/failures.md); the deck now forces points 3 ns and 1 ns ahead of each CLK edge (benches/loop.py); rows loop_t_hold (measure.inloop t_hold_breaks: cycles in which T changed between its decision and the next CLKC rise, max 0) and loop_v2_step (measure.loopstep: the largest departure of a cycle's V2 step from the equations with the loop's own V1 and codes, max 20 mV), each with tests (known answers, planted breaks and a planted stray step found, garbled input fails) | `signoff sim signoff/adamod.toml loop --corner tt --at vin=0.4 --samples 0` on the 272d60e copy (2026-12-24): err_pct 0.18385 (as in its sign-off run), departures 288 / 190 / 23 / 13 / 13 mV in the flip cycles, t_hold_breaks 5 (the figure run on its files); the sign-off run's figures of both rows in the README's table |
+| S6 | one cycle of the transistor loop left the loop's equations | the cause found on the sign-off deck of 272d60e rerun with V1, V2, the summing nodes, top and bottom plates, the phases and T saved: all 15 SR latches flipped at the first time point after an 18 ns step that ended on CLK's rise (cycle 173; one to nine bits in cycles 97, 135, 153, 171), while the comparators were in reset: the solver's, not the circuit's (docs/failures.md); the deck now forces points 3 ns and 1 ns ahead of each CLK edge (benches/loop.py); rows loop_t_hold (measure.inloop t_hold_breaks: cycles in which T changed between its decision and the next CLKC rise, max 0) and loop_v2_step (measure.loopstep: the largest departure of a cycle's V2 step from the equations with the loop's own V1 and codes, max 20 mV), each with tests (known answers, planted breaks and a planted stray step found, garbled input fails) | `signoff sim signoff/adamod.toml loop --corner tt --at vin=0.4 --samples 0` on the 272d60e copy (2026-12-24): err_pct 0.18385 (as in its sign-off run), departures 288 / 190 / 23 / 13 / 13 mV in the flip cycles, t_hold_breaks 5 (the figure run on its files); the same deck at reltol 1e-4, 120 cycles (by hand, 2026-12-24): no flip, every step within 0.4 mV; the deck as it stands at tt, +0.4 FS (commit 94141d6): t_hold_breaks 0, v2_step_err_mv 0.63, err_pct 0.016 %FS; the sign-off run's figures of both rows in the README's table |
 | S-minor (comparator margin) | comparator_resolve took its margin to PHI2D, though the decoder takes T at CLK's fall | benches/comparator.sp: resolve_margin_ns to CLK's fall, the first edge that reads T; resolve_margin_phi2d_ns (the DACs' margin) printed beside it | comparator_resolve in the README's table (the sign-off run) |
 | S-minor (product wiring) | the quant bench searched each slice with its own V2, never as the modulator wires them | benches/quant_product.sp: the quant cell as the modulator wires it, one V2 from OTA2 for all 15 slices, test points about 6 mV either side of every threshold; measure/thresholds.py mode 2 (product_wrong_side_mv, product_reach_mv), with tests; row quant_product_wiring (tt) | `signoff sim signoff/adamod.toml quant_product --corner tt` (2026-12-24): no decision on the wrong side, reach 8.97 mV (about 12 core-minutes); the sign-off run's figure in the README's table |
 | S-minor (preamp budget) | the 15 preamps draw about 68 uW against the architecture's comparator budget | the datasheet's power by block carries a budget column: the slices' budget raised from 15 to 75 uW for the preamps' two-input front ends that Q1 needed, the total budget 400 uW (docs/gen_results.py, with tests) | the datasheet's power table from the sign-off run |
