@@ -370,11 +370,15 @@ Time of each bench in that run (one ngspice thread a run, so the sum over its ru
     make crossings CORES=6          # outside CI: the loop at the 12 crossings that CI's corners
                                     # leave out, and an overload run; writes docs/crossings.md
 
-The crossings (`make crossings`, 8 cores, commit dc2cd24, 2026-12-23; schematic, extracted
-ladder and first-DAC array) met every loop row at all 12 corners and in the overload run
-(docs/crossings.md). Their least margins: power 425.7 uW at ss, 1.71 V, 0 C with the low
-RC corner (limit 450), loop_wrong_side 2.55 mV at ff, 1.89 V, 0 C (limit 5), loop_dc 0.080
-%FS (limit 0.5), model_agreement 0.088 %FS (limit 0.5).
+The crossings (`make crossings`): the loop at the 12 crossings and in the overload run was
+last run on commit dc2cd24 (2026-12-23; docs/crossings.md), before Ci1 was drawn, and met
+every loop row there (least margins: power 425.7 uW at ss, 1.71 V, 0 C with the low RC
+corner, limit 450; loop_wrong_side 2.55 mV at ff, 1.89 V, 0 C, limit 5). Of each block's
+shortest bench, comparator, startup and ladder ran at all 12 crossings on commit e1795a2
+(2026-12-24; docs/crossings_blocks.md) and met every row: comparator_resolve 186.6 ns at its
+least (ss, 1.71 V, 70 C), startup_bias 2.30 us at its most (ff, 1.71 V, 70 C; limit 20),
+ladder_thr_err 0.47 mV at its most (ss, 1.71 V, 70 C; limit 1). The loop on the present
+circuit and the other blocks' crossings are not run: both are on the pending list.
 
 CI is `bash .ci/run`: it installs what it uses, builds from source, runs `make test`,
 prints signoff/pending and runs `signoff run` on each configuration in signoff/.
