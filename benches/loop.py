@@ -133,12 +133,16 @@ def clkc_delay(folder):
     return min(delays), tclk
 
 
+def window_span(delay):
+    """The first and last forced 1 ns point around CLKC's rise, in whole ns from CLK's rise."""
+    return round((delay - WINDOW_BEFORE) * 1e9), round((delay + WINDOW_AFTER) * 1e9)
+
+
 def window_points(delay, tclk):
     """The forced time points of one cycle in ns from CLK's rise: every nanosecond in
     [delay - WINDOW_BEFORE, delay + WINDOW_AFTER], and EDGE_LEAD ahead of CLK's fall and of
     the next cycle's rise."""
-    first = round((delay - WINDOW_BEFORE) * 1e9)
-    last = round((delay + WINDOW_AFTER) * 1e9)
+    first, last = window_span(delay)
     if first < 5 or last * 1e-9 > tclk / 2 - 5e-9 - max(EDGE_LEAD):
         raise blocks.BlockError(f"CLKC's delay {delay:.4g} s puts the window outside PHI1")
     points = [float(n) for n in range(first, last + 1)]
@@ -154,8 +158,7 @@ def window_check(offsets, delay, tclk):
     offsets = np.asarray(offsets, dtype=float)
     if offsets.ndim != 1 or offsets.size == 0 or not np.all(np.isfinite(offsets)):
         raise blocks.BlockError("window check: no CLKC rise to check")
-    first = round((delay - WINDOW_BEFORE) * 1e9) * 1e-9
-    last = round((delay + WINDOW_AFTER) * 1e9) * 1e-9
+    first, last = (n * 1e-9 for n in window_span(delay))
     early, late = float(offsets.min()), float(offsets.max())
     if early < first + RISE_GUARD or late > last - LATCH_SETTLE:
         raise blocks.BlockError(

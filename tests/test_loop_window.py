@@ -13,6 +13,22 @@ import loop  # noqa: E402
 CASE = ROOT / "tests" / "cases" / "loop_window"
 
 
+def shifted_case(tmp_path, dt):
+    """The probe case copied to tmp_path/run with cycle 4's CLKC rise (its two samples about
+    150 ns after 4.34375 us) moved dt later."""
+    shutil.copytree(CASE, tmp_path / "run")
+    path = tmp_path / "run" / "loop_v2.txt"
+    lines = path.read_text().splitlines()
+    out = [lines[0]]
+    for line in lines[1:]:
+        words = line.split()
+        t = float(words[0])
+        if 4.34375e-6 + 148e-9 < t < 4.34375e-6 + 152e-9:
+            words[0] = f"{t + dt:.9e}"
+        out.append(" ".join(words))
+    path.write_text("\n".join(out) + "\n")
+
+
 def test_clkc_delay_known_answer(tmp_path):
     shutil.copytree(CASE, tmp_path / "run")
     delay, tclk = loop.clkc_delay(tmp_path / "run")
@@ -21,18 +37,8 @@ def test_clkc_delay_known_answer(tmp_path):
 
 
 def test_clkc_delay_fails_on_a_moving_or_missing_edge(tmp_path):
-    shutil.copytree(CASE, tmp_path / "run")
-    path = tmp_path / "run" / "loop_v2.txt"
-    lines = path.read_text().splitlines()
-    # cycle 4's rise (its two samples about 150 ns after 4.34375 us) 5 ns later
-    out = [lines[0]]
-    for line in lines[1:]:
-        words = line.split()
-        t = float(words[0])
-        if 4.34375e-6 + 148e-9 < t < 4.34375e-6 + 152e-9:
-            words[0] = f"{t + 5e-9:.9e}"
-        out.append(" ".join(words))
-    path.write_text("\n".join(out) + "\n")
+    # cycle 4's rise 5 ns later
+    shifted_case(tmp_path, 5e-9)
     with pytest.raises(loop.blocks.BlockError):
         loop.clkc_delay(tmp_path / "run")
     (tmp_path / "run" / "loop_v2.txt").unlink()
@@ -88,16 +94,6 @@ def test_clkc_offsets_known_answer(tmp_path):
 
 def test_clkc_delay_takes_the_earlier_of_two_close_rises(tmp_path):
     # cycle 4's rise 1.5 ns later than cycle 3's: within PROBE_SPREAD, the earlier one is kept
-    shutil.copytree(CASE, tmp_path / "run")
-    path = tmp_path / "run" / "loop_v2.txt"
-    lines = path.read_text().splitlines()
-    out = [lines[0]]
-    for line in lines[1:]:
-        words = line.split()
-        t = float(words[0])
-        if 4.34375e-6 + 148e-9 < t < 4.34375e-6 + 152e-9:
-            words[0] = f"{t + 1.5e-9:.9e}"
-        out.append(" ".join(words))
-    path.write_text("\n".join(out) + "\n")
+    shifted_case(tmp_path, 1.5e-9)
     delay, _ = loop.clkc_delay(tmp_path / "run")
     assert delay == pytest.approx(150e-9, abs=1e-12)
