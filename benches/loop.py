@@ -242,8 +242,8 @@ def run_model(corner, tab, vin, nfirst, ncyc):
 
 
 def cpu_minutes():
-    """CPU minutes (user plus system) of the bench's finished children so far: ngspice,
-    Icarus and the model's runs; the bench's own Python is not counted."""
+    """CPU minutes (user plus system) of the bench's finished children so far: ngspice
+    (with the decoder in Icarus) and the compiled model's runs; the bench's own Python is not counted."""
     use = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (use.ru_utime + use.ru_stime) / 60
 

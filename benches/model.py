@@ -31,7 +31,7 @@ w_m,i = c_i / sum c.  Thermal noise, input-referred in 20 Hz-20 kHz (V^2, FS = 1
   int2_ktc    4 k T 2 / (C_tot2 OSR) x (pi / OSR)^2 / 3 (INT2's two sampling capacitors, first-
               order shaped when referred to the input)
 Figures (all from the model; records of 2^16 samples, 256 warm-up samples dropped, one
-Icarus process):
+run of the model compiled by Verilator, model/run.py):
   qnoise_gain_db   the row qnoise_gain (measure/qgain.py): at each cell of the grid, 21 levels
                    of -60..-20 dBFS in 2 dB steps x two tone bins, the mean in-band noise of
                    NREP = 3 records that differ only in the tone's start phase, for each side;
@@ -50,7 +50,7 @@ Icarus process):
   dr_db            60 + the least SNR of a -60 dBFS tone at two bins, thermal noise included
   sndr_db          the least SNDR of a -3 dBFS tone at two bins, the sample's DAC weights
   thr_err_max_mv   the largest threshold error of the bisection (row quant_thr_mismatch)
-  cpu_min          the bench's own CPU minutes: itself and its ngspice and vvp children
+  cpu_min          the bench's own CPU minutes: itself, its ngspice children and the compiled model
 A mismatch sample past the most that a row on the loop's figures reads (loop_samples: 10,
 from the rows' samples in the configuration's files) runs the bisection alone, with OTA2's
 bench for V2's common mode, and prints v2_cm_v, thr_err_max_mv, thr0..thr14_err_mv and
@@ -253,7 +253,7 @@ def main():
     say("sndr_db", min(f["sndr_db"] for f in got["sndr"]),
         "model: the least SNDR of a -3 dBFS tone at two bins, thermal noise included")
     say("peak_v2k", peak, "model: largest |V2/k| of the -3 dBFS records")
-    say("cpu_min", cpu_minutes(), "the bench's own CPU time (user + system, itself and its ngspice and vvp children), minutes")
+    say("cpu_min", cpu_minutes(), "the bench's own CPU time (user + system, itself, its ngspice children and the compiled model), minutes")
     return 0
 
 

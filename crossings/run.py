@@ -16,7 +16,9 @@ overload job is benches/loop.py at tt: 1.2 FS for the first 40 cycles, then 0.3 
 the last 100 cycles (nfirst = 101): the loop must come back and meet loop_dc's 0.5 % FS there.
 
 docs/crossings.md gets one table a bench: for every row of the sign-off configuration whose
-figure that bench prints (signoff's own judgement, read from each job's spec/values.csv), the
+figure that bench prints at the job's points (a row at mode = 1, the quantizer's staircase, is
+not judged by the search at mode = 0, nor the loop's rows at -0.7 and +0.004 FS by the run at
++0.4 FS; signoff's own judgement, read from each job's spec/values.csv), the
 worst value at each corner against the row's limits, and for dac1 the drawn array's own rows
 (signoff/dac1_array.toml), whose figures are read from the run's log since the crossings
 configuration includes only signoff/adamod.toml; then every line that signoff printed about a
@@ -57,7 +59,7 @@ OVERLOAD = ("overload", "Overload at tt: 1.2 FS for 40 cycles, then 0.3 FS, judg
             ["--at", "vin=0.3", "--at", "vover=1.2", "--at", "nover=40", "--at", "nfirst=101"])
 # The overload run has no DC input throughout: the loop bench prints no model figures for it,
 # and power is judged at +0.4 FS only.
-OVERLOAD_ROWS = ("loop_dc", "loop_wrong_side")
+OVERLOAD_ROWS = ("loop_dc", "loop_wrong_side", "loop_t_hold", "loop_v2_step")
 # Rows of other configurations whose figures a bench prints here (read from its log).
 LOGGED = {"dac1": ("signoff/dac1_array.toml", ("dac1_array_level_sys", "dac1_array_nonprop"))}
 
@@ -159,10 +161,63 @@ def table(title, corners, found, ran, row_names, limits):
     return lines
 
 
-def bench_rows(bench, limits):
-    """The rows (without samples) whose figure this bench prints, in file order."""
+def job_points(extra):
+    """{parameter: value} that a job's extra arguments set (--at NAME=VALUE); a garbled one
+    is an error."""
+    points, words = {}, list(extra)
+    for i, word in enumerate(words):
+        if word == "--at":
+            if i + 1 >= len(words) or "=" not in words[i + 1]:
+                raise CrossingsError(f"garbled --at in {' '.join(words)}")
+            name, value = words[i + 1].split("=", 1)
+            try:
+                points[name.lower()] = float(value)
+            except ValueError:
+                raise CrossingsError(f"--at {words[i + 1]}: not a number") from None
+    return points
+
+
+def runs_at(row, points):
+    """True when the job's points are among the row's: every parameter that both name has the
+    job's value in the row's list (a row at mode = 1 is not judged by a job at mode = 0)."""
+    for name, values in (row.get("at") or {}).items():
+        if name.lower() not in points:
+            continue
+        values = values if isinstance(values, list) else [values]
+        if not any(abs(float(v) - points[name.lower()]) <= 1e-9 * max(1.0, abs(float(v))) for v in values):
+            return False
+    return True
+
+
+def bench_rows(bench, limits, extra=()):
+    """The rows (without samples) whose figure this bench prints and whose points include the
+    job's (extra: its --at arguments), in file order."""
+    points = job_points(extra)
     return [name for name, row in limits.items()
-            if row.get("figure", "").split(".")[0] == bench and not row.get("samples") and not row.get("stretch")]
+            if row.get("figure", "").split(".")[0] == bench and not row.get("samples") and not row.get("stretch")
+            and runs_at(row, points)]
+
+
+def head_commit():
+    """The work tree's commit (with '+changes' when it differs from it), or 'unknown'."""
+    try:
+        rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                             text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return rev + ("+changes" if dirty else "")
+
+
+def job_commits(folders):
+    """The commits that the jobs in these folders ran on (job.commit), 'not recorded' for a job
+    without one."""
+    found = set()
+    for folder in folders:
+        path = Path(folder) / "job.commit"
+        found.add(path.read_text().strip() if path.is_file() else "not recorded")
+    return sorted(found)
 
 
 def start(bench, corner, extra):
@@ -171,6 +226,7 @@ def start(bench, corner, extra):
     command = ["signoff", "sim", CONFIG, "loop" if bench == "overload" else bench, "--corner", corner,
                "--samples", "0", "-j", "1", "--out", str((folder / "run").relative_to(ROOT)), *extra]
     (folder / "job.cmd").write_text(" ".join(command) + "\n")
+    (folder / "job.commit").write_text(head_commit() + "\n")
     log = open(folder / "job.log", "w")
     return subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, text=True)
 
@@ -190,6 +246,12 @@ def run_jobs(jobs, cores):
     return done
 
 
+def row_of_line(line):
+    """The row that a line of signoff's output is about ('row NAME, ...' or 'row NAME: ...'), or None."""
+    m = re.match(r"row ([A-Za-z_]\w*)\b", line)
+    return m.group(1) if m else None
+
+
 def section(name, title, corners, ran, limits, row_names):
     found, printed, commands = {}, [], []
     for corner in ran:
@@ -206,11 +268,12 @@ def section(name, title, corners, ran, limits, row_names):
         commands.append(cmd.read_text().strip() if cmd.is_file() else f"(no record of the job at {corner})")
         log = folder / "job.log"
         text = log.read_text(errors="replace") if log.is_file() else ""
-        printed += [line for line in text.splitlines() if line.startswith(("row ", "error", "Error"))] \
+        printed += [line for line in text.splitlines()
+                    if line.startswith(("error", "Error")) or row_of_line(line) in row_names] \
             or [f"({corner}: nothing about a row: see build/crossings/{name}/{corner}/job.log)"]
     lines = table(title, corners, found, ran, row_names, limits)
     lines += ["", "Jobs: `" + commands[0] + "`" + (f", and the same at the other {len(commands) - 1} corners" if len(commands) > 1 else "")
-              + ". What signoff printed about the rows:", "", "```"] + printed + ["```", ""]
+              + ". What signoff printed about the rows of this table, and any error:", "", "```"] + printed + ["```", ""]
     return lines, all(line.endswith("| met |") or line.endswith("| not run |")
                       for line in lines if line.startswith("| ") and not line.startswith("| corner"))
 
@@ -256,14 +319,16 @@ def main(argv):
              "Every figure is from the schematic, or from the extracted layout of the drawn blocks "
              "where signoff/adamod.toml gives one (the ladder and the first DAC's array), as the sign-off's are. "
              "Outside the sign-off: CI does not run these. A failure stays in its table with its reason.", "",
-             f"Written {date}" + (" by --report from the jobs in build/crossings." if report else "."), ""]
+             f"Written {date}" + (" by --report from the jobs in build/crossings." if report else ".")
+             + " The jobs ran on commit " + ", ".join(job_commits(job_folder(n, c) for n, c, _ in jobs))
+             + " (each job's job.commit).", ""]
     status = 0
-    for name, title, _ in selected:
+    for name, title, extra in selected:
         if name == "overload":
             names = list(OVERLOAD_ROWS)
             body, ok = section("overload", title, ["tt"], ["tt"], limits, names)
         else:
-            names = bench_rows(name, limits) + list(LOGGED.get(name, ("", ()))[1])
+            names = bench_rows(name, limits, extra) + list(LOGGED.get(name, ("", ()))[1])
             if name in LOGGED:
                 limits = {**limits, **rows((LOGGED[name][0],))}
             body, ok = section(name, title, corners, ran, limits, names)

@@ -1,15 +1,25 @@
-"""Runs the real-number loop model (model/adamod_loop.sv) in Icarus.
+"""Runs the real-number loop model (model/adamod_loop.sv), compiled by Verilator.
 
 A record is one run of the loop: a DC level dc plus a sine of amplitude A (FS units) at an
 integer bin of an nsamp-point record, start phase phase (radians), white input noise sigma (FS units per sample, seeded), the ladder
 thresholds t_i and comparator offsets o_i (V2/k units), and the element weights of both
-DACs (C_i / sum C).  run(records) splits them over at most `procs` vvp processes, each
-with its own parameter file, and returns (codes, peak |V2/k|) per record, in order.
-Any failure of iverilog or vvp, or a short output, raises.
+DACs (C_i / sum C).  run(records) splits them over at most `procs` processes of the
+compiled model, each with its own parameter file, and returns (codes, peak |V2/k|) per
+record, in order.  Any failure of Verilator or of the compiled model, or a short output,
+raises.
+
+The model is compiled by Verilator (--binary, one build job, the compiler's default
+optimisation, no machine-specific flags): about 10 s of CPU a compile, against 0.7 s of
+Icarus's vvp a 2^16-sample record; a model bench runs about 300 such records, 3.5 CPU-minutes
+in vvp and about 2 s compiled.  The same source in Icarus 13 (iverilog -g2012) and in
+Verilator 5 writes the same files byte for byte (codes, peaks, thermometer words, V2/k and
+the seeded $dist_normal noise); tests/test_model_run.py compares the two where both are on
+the machine.
 
 Usage: python3 model/run.py PARAMS OUT    (one parameter file, as adamod_loop.sv reads it)
 """
 
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -59,23 +69,38 @@ class Record:
 
 
 def compile_model(dest=None):
-    """The compiled model: dest/adamod_loop.vvp, compiled there (a run folder of its own, so
-    that parallel runs never share one file), or build/model's, recompiled when older than
-    the source."""
+    """The compiled model: dest/adamod_loop, compiled there (a run folder of its own, so that
+    parallel runs never share one file), or build/model's, recompiled when older than the
+    source.  A missing Verilator or a failed compile raises, with Verilator's log."""
     folder = BUILD if dest is None else Path(dest)
     folder.mkdir(parents=True, exist_ok=True)
-    vvp = folder / "adamod_loop.vvp"
-    if not vvp.exists() or vvp.stat().st_mtime < SOURCE.stat().st_mtime:
-        subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(SOURCE)], check=True)
-    return vvp
+    exe = folder / "adamod_loop"
+    if not exe.exists() or exe.stat().st_mtime < SOURCE.stat().st_mtime:
+        if shutil.which("verilator") is None:
+            raise RuntimeError("the loop model needs Verilator (verilator is not on PATH)")
+        cmd = ["verilator", "--binary", "--build-jobs", "1", "--Mdir", str(folder / "adamod_loop.obj"),
+               "--top-module", "adamod_loop", "-o", str(exe.resolve()), str(SOURCE)]
+        proc = subprocess.run(cmd, capture_output=True, text=True)
+        if proc.returncode != 0 or not exe.exists():
+            raise RuntimeError(f"verilator failed on {SOURCE}:\n{proc.stdout[-3000:]}{proc.stderr[-3000:]}")
+    return exe
+
+
+def command(exe, *plusargs):
+    """The command line of one run of the compiled model."""
+    return [str(exe)] + list(plusargs)
+
+
+def failed(proc_rc, log):
+    """The compiled model failed: a non-zero exit or a $fatal in its log."""
+    return proc_rc != 0 or "Fatal" in log or "FATAL" in log
 
 
 def run_file(params, out):
-    """One vvp run on one parameter file; raises if vvp fails."""
-    vvp = compile_model()
-    proc = subprocess.run(["vvp", "-n", str(vvp), f"+params={params}", f"+out={out}"],
-                          capture_output=True, text=True)
-    if proc.returncode != 0 or "FATAL" in proc.stdout + proc.stderr:
+    """One run of the compiled model on one parameter file; raises if it fails."""
+    exe = compile_model()
+    proc = subprocess.run(command(exe, f"+params={params}", f"+out={out}"), capture_output=True, text=True)
+    if failed(proc.returncode, proc.stdout + proc.stderr):
         raise RuntimeError(f"model failed on {params}:\n{proc.stdout}{proc.stderr}")
 
 
@@ -97,20 +122,20 @@ def read_therm(path, counts):
 
 
 def run_therm(records, workdir, v2=False):
-    """One vvp run with +therm: (codes, peak) and the thermometer words of each record, and
+    """One run of the model with +therm: (codes, peak) and the thermometer words of each record, and
     with v2=True also V2/k at each decision (an array a record).  The files stay in workdir
     (model.txt, codes.txt, therm.txt, v2.txt)."""
     if not records:
         raise ValueError("run_therm: no records")
     workdir = Path(workdir)
-    vvp = compile_model(workdir)
+    exe = compile_model(workdir)
     params, out, therm = workdir / "model.txt", workdir / "codes.txt", workdir / "therm.txt"
     params.write_text(f"{len(records)}\n" + "\n".join(r.line() for r in records) + "\n")
-    cmd = ["vvp", "-n", str(vvp), f"+params={params}", f"+out={out}", f"+therm={therm}"]
+    cmd = command(exe, f"+params={params}", f"+out={out}", f"+therm={therm}")
     if v2:
         cmd.append(f"+v2={workdir / 'v2.txt'}")
     proc = subprocess.run(cmd, capture_output=True, text=True)
-    if proc.returncode != 0 or "FATAL" in proc.stdout + proc.stderr:
+    if failed(proc.returncode, proc.stdout + proc.stderr):
         raise RuntimeError(f"model failed on {params}:\n{proc.stdout}{proc.stderr}")
     got = read_codes(out)
     if len(got) != len(records):
@@ -128,25 +153,25 @@ def run_therm(records, workdir, v2=False):
 
 
 def run(records, procs=3, workdir=None):
-    """Codes and peak |V2/k| of each record, by at most procs parallel vvp runs (the model
-    compiled into workdir, when given)."""
+    """Codes and peak |V2/k| of each record, by at most procs parallel runs of the model
+    (compiled into workdir, when given)."""
     if not records:
         raise ValueError("run: no records")
-    vvp = compile_model(workdir)
+    exe = compile_model(workdir)
     procs = max(1, min(procs, 3, len(records)))
     chunks = [records[i::procs] for i in range(procs)]
-    with tempfile.TemporaryDirectory(dir=vvp.parent) as tmp:
+    with tempfile.TemporaryDirectory(dir=exe.parent) as tmp:
         running = []
         for c, chunk in enumerate(chunks):
             params, out = Path(tmp) / f"p{c}.txt", Path(tmp) / f"o{c}.txt"
             params.write_text(f"{len(chunk)}\n" + "\n".join(r.line() for r in chunk) + "\n")
-            cmd = ["vvp", "-n", str(vvp), f"+params={params}", f"+out={out}"]
+            cmd = command(exe, f"+params={params}", f"+out={out}")
             running.append((subprocess.Popen(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                              text=True), out, len(chunk)))
         results = []
         for proc, out, count in running:
             log = proc.communicate()[0]
-            if proc.returncode != 0 or "FATAL" in log:
+            if failed(proc.returncode, log):
                 raise RuntimeError(f"model failed:\n{log}")
             got = read_codes(out)
             if len(got) != count:

@@ -77,3 +77,51 @@ def test_logged_values(tmp_path):
     got = run.logged_values(tmp_path, "dac1")
     assert got == {"level_err_pct": [0.0025], "nonprop_max_ff": [0.06]}
     assert run.logged_values(tmp_path / "none", "dac1") == {}
+
+
+def test_rows_at_the_jobs_points_only():
+    limits = {"stair": {"name": "stair", "figure": "quant.stair_nonmono", "max": 0, "at": {"mode": 1}},
+              "search": {"name": "search", "figure": "quant.thr_err_max_mv", "max": 5,
+                         "at": {"mode": 0, "dcm": [-0.1, 0, 0.1]}},
+              "any": {"name": "any", "figure": "quant.v2_unsettled_mv", "max": 1},
+              "other": {"name": "other", "figure": "loop.err_pct", "max": 0.5, "at": {"vin": 0.4}}}
+    at = ["--at", "mode=0", "--at", "dcm=0"]
+    assert run.bench_rows("quant", limits, at) == ["search", "any"]
+    assert run.bench_rows("quant", limits, ["--at", "mode=1"]) == ["stair", "any"]
+    # dcm off the row's list: the search row is not the job's
+    assert run.bench_rows("quant", limits, ["--at", "mode=0", "--at", "dcm=0.05"]) == ["any"]
+    # no points: every row of the bench
+    assert run.bench_rows("quant", limits) == ["stair", "search", "any"]
+    assert run.job_points(["--at", "vin=-0.7", "--at", "NOVER=40"]) == {"vin": -0.7, "nover": 40.0}
+
+
+@pytest.mark.parametrize("extra", [["--at"], ["--at", "mode"], ["--at", "mode=zero"]])
+def test_garbled_points_fail(extra):
+    with pytest.raises(run.CrossingsError):
+        run.job_points(extra)
+
+
+def test_real_configuration_quant_and_loop_rows():
+    limits = run.rows()
+    quant = run.bench_rows("quant", limits, ["--at", "mode=0", "--at", "dcm=0"])
+    assert "quant_thr_err" in quant and "quant_staircase" not in quant
+    loop = run.bench_rows("loop", limits, ["--at", "vin=0.4"])
+    assert "loop_dc" in loop and "loop_dc_typical" not in loop
+
+
+def test_row_of_line():
+    assert run.row_of_line("row loop_dc, met on the schematic: 0.016 %FS") == "loop_dc"
+    assert run.row_of_line("row quant_staircase, not measured: 1 of 1 runs gave no value") == "quant_staircase"
+    assert run.row_of_line("Not a sign-off.") is None
+
+
+def test_job_commits(tmp_path):
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    (tmp_path / "c").mkdir()
+    (tmp_path / "a" / "job.commit").write_text("abc1234\n")
+    (tmp_path / "b" / "job.commit").write_text("def5678+changes\n")
+    assert run.job_commits([tmp_path / "a", tmp_path / "a"]) == ["abc1234"]
+    assert run.job_commits([tmp_path / "b", tmp_path / "a", tmp_path / "c"]) == \
+        ["abc1234", "def5678+changes", "not recorded"]
+    assert run.head_commit() != ""

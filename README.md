@@ -158,7 +158,8 @@ takes its two taps from sources through the ladder's resistance instead.
 ## The loop model and its agreement with the transistors
 
 The rows dr, qnoise_gain and sndr_peak judge the real-number loop model (model/adamod_loop.sv,
-run in Icarus), whose parameters come from block simulations of the same corner and
+compiled by Verilator; the same source in Icarus writes the same files byte for byte,
+tests/test_model_run.py), whose parameters come from block simulations of the same corner and
 mismatch sample; model_agreement compares it with the transistors.
 
 - `model` (benches/model.py, a command bench): in its run folder it simulates, each on one
@@ -190,12 +191,17 @@ mismatch sample; model_agreement compares it with the transistors.
   quant_thr_mismatch (30 samples at tt): the sign-off runs one bisection a corner and
   sample, in this bench, and no separate quant_mc bench. The rows on the loop's figures read
   10 samples, so samples 11-30 at tt run the bisection alone (with OTA2's bench for V2's
-  common mode) and print only the threshold figures: 2.2 CPU-minutes in place of about 5
-  (a run outside the sign-off on the same netlist, 2026-12-24). The nominal run at each corner
+  common mode) and print only the threshold figures: 2.2 CPU-minutes in place of about 3.4
+  (runs outside the sign-off on the same netlist, 2026-12-24). The nominal run at each corner
   also writes the datasheet's curves (curves.json; docs/gen_plots.py). cpu_min is the
-  bench's own CPU time (itself and its ngspice and vvp children): 5.26 minutes for the
-  nominal run at tt (2.5 of them the bisection, which starts its search after one clock
-  cycle in place of three: benches/quant_mc.sp), about 1.8 the model's 300 records.
+  bench's own CPU time (itself, its ngspice children and the compiled model): 3.40 minutes
+  for the nominal run at tt (`signoff sim signoff/adamod.toml model --corner tt --samples 0`,
+  2026-12-24, alone on one core), 2.5 of them the bisection, which starts its search after
+  one clock cycle in place of three (benches/quant_mc.sp). The model's 300 records take
+  about 10 s there, Verilator's compile included; Icarus's vvp took 0.7 s a record (six
+  records of the tt run's parameters timed by hand, 2026-12-24), about 3.5 minutes for the
+  300. Every figure of the tt run came out the same to the printed digit as in the sign-off
+  run of a236bb6 with Icarus.
 - `loop` (benches/loop.py, a command bench): the whole modulator (benches/loop.sp), then the
   same block simulations and the model on the same DC input and cycles: model_gap_pct
   (row model_agreement) is the difference of the two mean decoded outputs in % of FS, and
@@ -354,7 +360,7 @@ Time of each bench in that run: the sum of its runs' wall times (one ngspice thr
   project's sign-off: its last line is the verdict, and only **SIGNOFF PASS** is signed
   off. SIGNOFF OPEN means that everything that failed is on the pending list
   (signoff/pending), which CI prints.
-- ngspice 45 (with XSPICE d_cosim), Icarus Verilog 13, Python 3 with numpy and pytest, GNU
+- ngspice 45 (with XSPICE d_cosim), Icarus Verilog 13, Verilator 5 (the loop model), Python 3 with numpy and pytest, GNU
   make, and the sky130A kit under $PDK_ROOT.
 - For the drawn blocks (the ladder and the first DAC's array): Magic 8.3 (with the kit's
   sky130A device generators) draws and extracts, Netgen matches, KLayout runs the kit's DRC
@@ -377,28 +383,38 @@ Time of each bench in that run: the sum of its runs' wall times (one ngspice thr
     make crossings CORES=6          # outside CI: the loop at the 12 crossings that CI's corners
                                     # leave out, and an overload run; writes docs/crossings.md
 
-The crossings (`make crossings`): the loop at the 12 crossings and in the overload run was
-last run on commit dc2cd24 (2026-12-23; docs/crossings.md), before Ci1 was drawn, and met
-every loop row there (least margins: power 425.7 uW at ss, 1.71 V, 0 C with the low RC
-corner, limit 450; loop_wrong_side 2.55 mV at ff, 1.89 V, 0 C, limit 5). Of each block's
-shortest bench, comparator, startup and ladder ran at all 12 crossings on commit e1795a2
-(2026-12-24; docs/crossings_blocks.md) and met every row: comparator_resolve 186.6 ns at its
-least (ss, 1.71 V, 70 C), startup_bias 2.30 us at its most (ff, 1.71 V, 70 C; limit 20),
-ladder_thr_err 0.47 mV at its most (ss, 1.71 V, 70 C; limit 1). The loop on the present
-circuit and the other blocks' crossings are not run: both are on the pending list.
+The crossings (`make crossings`; docs/crossings.md, written by crossings/run.py from the jobs
+of commit 361ad3e, 2026-12-24, one ngspice thread a job, outside CI): each block's shortest
+bench and the loop at the 12 crossings, and the overload run. Every row met at every crossing
+but one: int2_coef_v1 reads +0.5024 % at ff, 1.71 V, 70 C against +/-0.5 % (about half of it
+a per-pair offset that the bench's figure counts in; docs/failures.md, on the pending list).
+Least margins elsewhere: power 437.2 uW at ss, 1.71 V, 0 C with the low RC corner (limit 450);
+loop_wrong_side 2.52 mV at ff, 1.89 V, 0 C (limit 5); loop_dc at most 0.064 % FS,
+model_agreement at most 0.088 % FS, loop_v2_step at most 0.97 mV, loop_t_hold 0 at every
+crossing; quant_thr_err 2.01 mV at its most (ss, 1.71 V, 70 C; limit 5); ota1_ugb 8.89 MHz at
+ff, 1.89 V, 70 C with the high RC corner (limit 8); comparator_resolve 186.6 ns at its least;
+startup_bias 2.30 us at its most (limit 20). The overload run (tt, 1.2 FS for 40 cycles,
+then 0.3 FS) came back: loop_dc 0.000 % FS on cycles 101-200, no decision on the wrong side,
+loop_t_hold 0, loop_v2_step 0.53 mV. The loop and overload runs took 33.8 to 42.9
+CPU-minutes each (their cpu_min), seven jobs at a time. These jobs ran in a clean clone of
+361ad3e; their job.commit files, which crossings/run.py now writes at each job's start, were
+written after them, from that clone's commit.
 
 CI is `bash .ci/run`: it installs what it uses, builds from source, runs `make test`,
 prints signoff/pending and runs `signoff run` on each configuration in signoff/.
 
-The time of each bench in the sign-off run is under the results table. `bash .ci/run` on a
-clean clone of a236bb6 (2026-12-24, this machine, 8 cores) took 129 minutes of wall
-time, the whole script included (install checks, `make build`, `make test`), and the three
-sign-off runs used 837 CPU-minutes (user plus system, /usr/bin/time): signoff/adamod.toml: 129 min wall, 835 CPU-minutes; signoff/dac1_array.toml: 1 min wall, 1 CPU-minutes; signoff/ladder.toml: 3 min wall, 2 CPU-minutes.
-Beside it ran, for its first 83 minutes, one hand-run ngspice deck (the tight-tolerance run of
-the stray-cycle study, one core) and, at the lowest priority, the crossings of the quantizer and
-int1_step; so the wall time is a little above what CI alone would take; even so, 129 minutes is over
-CI's 120. Its verdicts:
-SIGNOFF PASS adamod: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals; SIGNOFF PASS dac1_array: 5 passed; not applicable: lock, lef, rebuilt, goals; SIGNOFF PASS ladder: 5 passed; not applicable: lock, lef, rebuilt, goals.
+The time of each bench in the sign-off run of a236bb6 is under the results table (the tables
+and plots are still that run's). `bash .ci/run` on a clean clone of commit 95e9717 (2026-12-24, this
+machine, 8 cores; a commit that is not in this history; the loop model compiled by Verilator, the quantizer's long runs ordered
+first) took 82 minutes of wall time (4926 s), the whole script included, and the three
+sign-off runs used 584 CPU-minutes (user plus system, /usr/bin/time): signoff/adamod.toml
+81 min wall, 582 CPU-minutes (its 53 model runs 188 of them); signoff/dac1_array.toml 1 min,
+0.6; signoff/ladder.toml 2 min, 1.4. One crossings job (the overload run, one ngspice thread)
+ran beside it for its first 26 minutes. Its verdicts: SIGNOFF PASS for adamod, dac1_array
+and ladder. The clean clone of a236bb6 had taken 129 minutes and 837 CPU-minutes (with a
+hand-run deck beside it). The 45 minutes aimed at are not reached: the five loop runs are the
+floor (41.9 to 43.0 CPU-minutes each in this run, one thread each, and the loop rows start
+after the model's), and a 2-core machine would need about 584 / 2 = 292 minutes, over CI's 120.
 
 CI is over the 30 minutes aimed at and over the 45 asked of it. What sets it: the five loop
 runs (about 45 CPU-minutes each, 200 cycles of some 2000 transistors; docs/loop_speed.md

@@ -519,3 +519,27 @@ Each entry names what was seen, in which run, the cause found and the fix made.
   spread of more than 3 ns; the forced window is 8 ns ahead of that delay, and every judged
   cycle's CLKC rise is checked against the window after the run (window_check), which is the
   check that the decisions need.
+
+## The crossings report judged the staircase row by the search
+- Seen: the first report of the quantizer's crossings (crossings/run.py --report on the jobs
+  of commit 361ad3e, 2026-12-24) marked all 12 crossings FAILED, with quant_staircase "no
+  value", although every quant_thr_err figure there was met.
+- Cause: the report took every row whose figure the quant bench prints; the crossings run
+  the search alone (mode = 0), and the staircase row is at mode = 1, so no job could give it
+  a value. The same rule put the loop's rows at -0.7 and +0.004 FS beside the +0.4 FS run.
+- Fix (crossings/run.py): a row is judged only by a job whose --at points are among its own
+  (job_points, runs_at; tests/test_crossings.py), and the report lists only signoff's lines
+  about the table's rows.
+
+## int2_coef_v1 at 0.5024 % at one crossing
+- Seen: int2_step at the crossing ff, 1.71 V, 70 C (`make crossings` on commit 361ad3e,
+  2026-12-24, schematic): coef_v1_err_pct +0.5024 against the row's +/-0.5 %; +0.14 to
+  +0.48 % at the other 11 crossings, and met at the sign-off's corners. DAC2's coefficient
+  in the same run: -0.2466 %.
+- Cause, in part: the figure is the V2 change over cycles 10-13 (codes 8, 7, 8, 7 with
+  V1 = -0.1 V) over 4 x (-0.1 V), which leaves each pair's offset in it: the V1 = 0 pair of
+  the same codes (cycles 14-15) sums to -0.51 mV, which is +0.26 % of the figure. What is
+  left, about +0.25 %, is the V1 path's own coefficient error; its cause is not found yet
+  (it grows towards ff, the lower supply and the higher temperature).
+- Not mended yet: the row stays as it is, the case is on the pending list
+  (crossings_int2_coef_v1), and neither the estimator nor the circuit has changed.
