@@ -89,7 +89,8 @@ Y = L(Q(V2/k)), k = 0.5; a = 0.96, N = 139 unit capacitors per DAC side
   (rows loop_wrong_side).
 - Integrator coefficients (Q4, S3). Ci1 is 278 and Ci2 139 of their DAC's unit cells, so the
   coefficients are count ratios at every cap corner; INT2's one-transfer bench
-  (benches/int2_step.sp) reads coef_dac 0.9987 and coef_v1 1.0025 at tt (schematic). Ci1 is
+  (benches/int2_step.sp) reads coef_dac 0.9987 and coef_v1 0.9988 at tt (schematic; `signoff sim` on commit 9b06035,
+  V1's steps taken about V2 = 0 as DAC2's are, docs/attempts/int2_coef_v1.md). Ci1 is
   drawn in the first DAC's array with the elements' stub (Layout), so the extracted wiring
   (about 1.8 fF a unit) adds to C_tot1 and Ci1 alike: int1_step reads INT1's coefficient
   0.49989 / 0.49995 / 0.49981 at tt / ss_cold / ff_hot on the extracted array (row
@@ -384,10 +385,12 @@ Time of each bench in that run: the sum of its runs' wall times (one ngspice thr
                                     # leave out, and an overload run; writes docs/crossings.md
 
 The crossings (`make crossings`; docs/crossings.md, written by crossings/run.py from the jobs
-of commit 361ad3e, 2026-12-24, one ngspice thread a job, outside CI): each block's shortest
-bench and the loop at the 12 crossings, and the overload run. Every row met at every crossing
-but one: int2_coef_v1 reads +0.5024 % at ff, 1.71 V, 70 C against +/-0.5 % (about half of it
-a per-pair offset that the bench's figure counts in; docs/failures.md, on the pending list).
+of commit 361ad3e, and int2_step's of commit 9b06035, 2026-12-24, one ngspice thread a job,
+outside CI): each block's shortest bench and the loop at the 12 crossings, and the overload
+run. Every row met at every crossing. int2_coef_v1 had read +0.5024 % at ff, 1.71 V, 70 C
+against +/-0.5 % on 361ad3e: INT2's leak at V2 = +0.54 to +0.20 V, where its steps were
+taken, added to Cs2's coefficient; taken about V2 = 0 as DAC2's is, it reads -0.08 to
+-0.23 % at the 12 crossings (docs/attempts/int2_coef_v1.md, docs/failures.md).
 Least margins elsewhere: power 437.2 uW at ss, 1.71 V, 0 C with the low RC corner (limit 450);
 loop_wrong_side 2.52 mV at ff, 1.89 V, 0 C (limit 5); loop_dc at most 0.064 % FS,
 model_agreement at most 0.088 % FS, loop_v2_step at most 0.97 mV, loop_t_hold 0 at every

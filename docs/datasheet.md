@@ -75,9 +75,9 @@ From the sign-off run inside bash .ci/run on a clean clone of a236bb6 (2026-12-2
 The sign-off judges three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, resistors and
 capacitors high) and ff_hot (ff, 1.89 V, 70 C, resistors and capacitors low). The other
 crossings of the range are run outside CI: docs/crossings.md (`make crossings` on commit
-361ad3e, 2026-12-24, schematic with the drawn blocks extracted): every row met at all 12
-crossings but int2_coef_v1, +0.5024 % against +/-0.5 % at ff, 1.71 V, 70 C (listed as open);
-the least other margin, power 437.2 uW against 450 at ss, 1.71 V, 0 C with the low RC corner. The overload run (tt, 1.2 FS for 40 cycles, then 0.3 FS) came back: loop_dc 0.000 % FS on cycles 101-200, no decision on the wrong side, loop_t_hold 0, loop_v2_step 0.53 mV.
+361ad3e, int2_step on commit 9b06035, 2026-12-24, schematic with the drawn blocks
+extracted): every row met at all 12 crossings (int2_coef_v1 from -0.08 to -0.23 %, taken
+about V2 = 0); the least margin, power 437.2 uW against 450 at ss, 1.71 V, 0 C with the low RC corner. The overload run (tt, 1.2 FS for 40 cycles, then 0.3 FS) came back: loop_dc 0.000 % FS on cycles 101-200, no decision on the wrong side, loop_t_hold 0, loop_v2_step 0.53 mV.
 
 ## Performance
 

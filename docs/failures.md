@@ -536,10 +536,18 @@ Each entry names what was seen, in which run, the cause found and the fix made.
   2026-12-24, schematic): coef_v1_err_pct +0.5024 against the row's +/-0.5 %; +0.14 to
   +0.48 % at the other 11 crossings, and met at the sign-off's corners. DAC2's coefficient
   in the same run: -0.2466 %.
-- Cause, in part: the figure is the V2 change over cycles 10-13 (codes 8, 7, 8, 7 with
-  V1 = -0.1 V) over 4 x (-0.1 V), which leaves each pair's offset in it: the V1 = 0 pair of
-  the same codes (cycles 14-15) sums to -0.51 mV, which is +0.26 % of the figure. What is
-  left, about +0.25 %, is the V1 path's own coefficient error; its cause is not found yet
-  (it grows towards ff, the lower supply and the higher temperature).
-- Not mended yet: the row stays as it is, the case is on the pending list
-  (crossings_int2_coef_v1), and neither the estimator nor the circuit has changed.
+- Cause: the figure was the V2 change over cycles 10-13 (codes 8, 7, 8, 7 with V1 = -0.1 V)
+  over 4 x (-0.1 V), and those transfers start at V2 = +0.54 down to +0.20 V. INT2 leaks
+  (OTA2's finite gain; 0.24 % of V2 a transfer at the peaks there), and the leak pulls V2
+  towards 0, the way V1 moved it: about 2 mV of the 2.0 mV excess over 0.4 V was the leak,
+  read off every V2 step of the run (docs/attempts/int2_coef_v1.md). The leak is a term of
+  its own in the loop's equations (the model's g2); DAC2's coefficient was already taken
+  from steps about V2 = 0, where it cancels. (The first reading, that half of it was a
+  per-pair offset, took the V1 = 0 pair of cycles 14-15 at V2 = +0.13 V, where the leak is
+  in it too.)
+- Fix (benches/int2_step.sp, commit 9b06035): Cs2's coefficient is taken as DAC2's is, from
+  V1 = +0.1 V steps about V2 = 0 (cycles 31-34), with the V1 = 0 pair of cycles 4-5 taken
+  out; the old figure is printed as coef_v1_hi_err_pct for information, with the leak at the
+  peaks. The limit and the circuit are unchanged. Now -0.19 % at that crossing, -0.08 to
+  -0.23 % at all 12 and -0.09 to -0.19 % at the sign-off's corners, within 0.06 % of DAC2's
+  coefficient everywhere.
