@@ -414,7 +414,7 @@ time (4974 s), the whole script included, and 602 CPU-minutes (user 595.6 plus s
 signoff/adamod.toml 82 min wall, 599.4 CPU-minutes; signoff/dac1_array.toml 49 s, 0.7;
 signoff/ladder.toml 111 s, 1.5. Its verdicts: SIGNOFF PASS for adamod, dac1_array and
 ladder. In that run the five loop runs took 39.0 to 43.4 CPU-minutes each (their cpu_min)
-and the 53 model runs 201.1 in all; the loop runs started 15 to 19 minutes into the sign-off
+and the 53 model runs 201.1 in all; the loop runs started 16 to 20 minutes into the sign-off
 and ended 18 minutes before it, while the model's and the quantizer's shorter runs filled the
 cores. The clean clone of a236bb6 (Icarus for the model, the earlier row order) had taken 129
 minutes and 837 CPU-minutes.
