@@ -33,10 +33,11 @@ w_m,i = c_i / sum c.  Thermal noise, input-referred in 20 Hz-20 kHz (V^2, FS = 1
 Figures (all from the model; records of 2^16 samples, 256 warm-up samples dropped, one
 run of the model compiled by Verilator, model/run.py):
   qnoise_gain_db   the row qnoise_gain (measure/qgain.py): at each cell of the grid, 21 levels
-                   of -60..-20 dBFS in 2 dB steps x two tone bins, the mean in-band noise of
+                   of -60..-20 dBFS in 2 dB steps x three tone bins (61, 263, 503: 1.19,
+                   5.14, 9.82 kHz; the last puts its second harmonic near the band's top), the mean in-band noise of
                    NREP = 3 records that differ only in the tone's start phase, for each side;
                    the gain per cell is the uniform side's mean over the drawn side's, the
-                   figure the least over the 42 cells.  Both sides without thermal noise, with
+                   figure the least over the 63 cells.  Both sides without thermal noise, with
                    the sample's thresholds from the bisection (extracted ladder, mismatch
                    offsets) and the same DAC treatment, the levels as drawn: the drawn side's
                    DACs weigh n_i / N (the table's unit counts), the uniform side's 1/15, so
@@ -78,7 +79,7 @@ sys.path.insert(0, str(ROOT / "design" / "levels"))
 import table  # noqa: E402
 import run as loopmodel  # noqa: E402
 import blocks  # noqa: E402
-from params import (AMPS_DB, BINS, BUDGET, FS, K, NREP, NSAMP, NWARM, OSR, block_parameters,  # noqa: E402
+from params import (AMPS_DB, BINS, BUDGET, FS, K, NREP, NSAMP, NWARM, OSR, QBINS, block_parameters,  # noqa: E402
                     drawn_record, loop_record, quantizer, threshold_parameters, uniform_record)
 from measure import qgain, thresholds  # noqa: E402
 from measure.spectrum import analyse, decode, psd  # noqa: E402
@@ -99,17 +100,17 @@ CURVE_DB = list(range(-90, 1, 6))      # the datasheet's SNDR and SNR against in
 
 def records(p, tab, sigma, seed, curves):
     """The model's records by group: (name, levels that decode it, records).  qnoise_gain's
-    groups run the grid (AMPS_DB x BINS) once per start phase, phase outermost."""
+    groups run the grid (QBINS x AMPS_DB) once per start phase, phase outermost."""
     base = dict(nsamp=NSAMP, nwarm=NWARM)
     uni_levels = [(2 * j - 15) / 15 for j in range(16)]
-    grid = [(ph, b, db) for ph in qgain.phases(NREP) for b in BINS for db in AMPS_DB]
+    grid = [(ph, b, db) for ph in qgain.phases(NREP) for b in QBINS for db in AMPS_DB]
     groups = [
         ("drawn", tab["L"], [drawn_record(p, tab, amp=amp(db), bin=b, phase=ph, seed=1, **base)
                              for ph, b, db in grid]),
         ("uniform", uni_levels, [uniform_record(p, amp=amp(db), bin=b, phase=ph, seed=1, **base)
                                  for ph, b, db in grid]),
         ("asbuilt", tab["L"], [loop_record(p, tab, amp=amp(db), bin=b, seed=1, **base)
-                               for b in BINS for db in AMPS_DB]),
+                               for b in QBINS for db in AMPS_DB]),
         ("dr", tab["L"], [loop_record(p, tab, amp=amp(-60), bin=b, seed=100 + seed, sigma=sigma, **base)
                           for b in BINS]),
         ("sndr", tab["L"], [loop_record(p, tab, amp=amp(-3), bin=b, seed=200 + seed, sigma=sigma, **base)
@@ -126,8 +127,8 @@ def records(p, tab, sigma, seed, curves):
 
 def cells(values):
     """A group's per-record figures in the grid's order as a (cells x NREP) array, cell =
-    bin-major, level-minor (the order of AMPS_DB x BINS)."""
-    return np.array(values, dtype=float).reshape(NREP, len(BINS) * len(AMPS_DB)).T
+    bin-major, level-minor (the order of QBINS x AMPS_DB)."""
+    return np.array(values, dtype=float).reshape(NREP, len(QBINS) * len(AMPS_DB)).T
 
 
 def write_curves(folder, got, codes):
@@ -221,7 +222,7 @@ def main():
     # uniform side, one record a cell at phase 0 (the uniform side's first replicate).
     asbuilt = np.array([10 * math.log10(u / d["noise"]) for u, d in zip(uniform[:, 0], got["asbuilt"])])
     worst_ab = int(np.argmin(asbuilt))
-    where = lambda c: f"{AMPS_DB[c % len(AMPS_DB)]} dBFS, bin {BINS[c // len(AMPS_DB)]}"  # noqa: E731
+    where = lambda c: f"{AMPS_DB[c % len(AMPS_DB)]} dBFS, bin {QBINS[c // len(AMPS_DB)]}"  # noqa: E731
     print(f"# model bench at {corner.name}, seed {corner.seed or 'none (nominal)'}")
     for name, (value, source) in p.items():
         say(name, value, source)
@@ -234,9 +235,9 @@ def main():
     say("noise_sigma_fs", sigma, "model: white input noise per sample with the thermal terms' in-band power")
     print("# qnoise_gain per cell (dB, mean of the start phases): level dBFS: " + "; ".join(
         f"bin {b}: " + " ".join(f"{fig['gain_db'][j * len(AMPS_DB) + a]:.2f}" for a in range(len(AMPS_DB)))
-        for j, b in enumerate(BINS)))
+        for j, b in enumerate(QBINS)))
     say("qnoise_gain_db", fig["least_db"],
-        f"model: least over {drawn.shape[0]} cells ({len(AMPS_DB)} levels x {len(BINS)} bins) of the uniform "
+        f"model: least over {drawn.shape[0]} cells ({len(AMPS_DB)} levels x {len(QBINS)} bins) of the uniform "
         f"levels' in-band noise less the drawn levels', each the mean of {NREP} start phases; both sides the "
         f"sample's thresholds, DACs as drawn (n_i/N, uniform 1/15), harmonics counted; at {where(fig['cell'])}")
     say("qnoise_gain_spread_db", fig["spread_db"],

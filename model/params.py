@@ -29,6 +29,9 @@ T_SETTLE = 0.45 * TCLK           # PHI2 less the gaps and the delayed phases' ed
 KB = 1.380649e-23
 INT1, INT2 = ROOT / "ip" / "int1.sp", ROOT / "ip" / "int2.sp"
 BINS = [61, 263]                 # 1.19 kHz and 5.14 kHz in a 2^16 record at 1.28 MHz
+# qnoise_gain's tones: bin 503 (9.82 kHz) puts its second harmonic near the band's top, where
+# the NTF suppresses least, so an even-order error of the thresholds shows there
+QBINS = BINS + [503]
 AMPS_DB = list(range(-60, -19, 2))
 NSAMP, NWARM = 1 << 16, 256
 NREP = 3                         # start phases a cell of the qnoise_gain grid (measure/qgain.py)

@@ -34,20 +34,20 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "design" / "levels"))
 import table  # noqa: E402
 import run as loopmodel  # noqa: E402
-from params import AMPS_DB, BINS, NREP, NSAMP, NWARM, drawn_record, uniform_record  # noqa: E402
+from params import AMPS_DB, NREP, NSAMP, NWARM, QBINS, drawn_record, uniform_record  # noqa: E402
 from measure import qgain  # noqa: E402
 
 UNI = [(2 * j - 15) / 15 for j in range(16)]
 
 
 def grid():
-    return [(ph, b, db) for ph in qgain.phases(NREP) for b in BINS for db in AMPS_DB]
+    return [(ph, b, db) for ph in qgain.phases(NREP) for b in QBINS for db in AMPS_DB]
 
 
 def noise(recs, levels, procs, workdir):
     got = loopmodel.run(recs, procs=procs, workdir=workdir)
     vals = [qgain.inband_noise(c, levels, r.bin, r.nsamp) for r, (c, _) in zip(recs, got)]
-    return np.array(vals).reshape(NREP, len(BINS) * len(AMPS_DB)).T
+    return np.array(vals).reshape(NREP, len(QBINS) * len(AMPS_DB)).T
 
 
 def rounded(v, digits):
@@ -71,7 +71,7 @@ def study(folders, cands, procs=2, digits=0, workdir=None):
             f = qgain.estimate(drw, uni)
             c = f["cell"]
             rows.append((Path(folder).name, a, tab["N"], tab["n"][:8], f["least_db"], f["spread_db"],
-                         f"{AMPS_DB[c % len(AMPS_DB)]} dBFS, bin {BINS[c // len(AMPS_DB)]}"))
+                         f"{AMPS_DB[c % len(AMPS_DB)]} dBFS, bin {QBINS[c // len(AMPS_DB)]}"))
             r = rows[-1]
             print(f"| {r[0]} | {r[1]} | {r[2]} | {' '.join(map(str, r[3]))} | {r[4]:.2f} | {r[5]:.2f} | "
                   f"{r[4] - r[5]:.2f} | {r[6]} |", flush=True)

@@ -176,7 +176,8 @@ mismatch sample; model_agreement compares it with the transistors.
   temperature and extracted capacitance, OTA1's in-band noise and its folded white floor),
   each printed with its source (and written at full precision to params.json in the run
   folder). The model then runs 2^16-sample records. qnoise_gain_db (measure/qgain.py) is the
-  row's figure: at each of 42 cells (-60..-20 dBFS in 2 dB steps, two tone bins) the mean
+  row's figure: at each of 63 cells (-60..-20 dBFS in 2 dB steps, tone bins 61, 263 and 503,
+  that is 1.19, 5.14 and 9.82 kHz, the last with its second harmonic near the band's top) the mean
   in-band noise of three records that differ only in the tone's start phase, for the drawn
   levels and for uniform 4-bit levels; the gain of a cell is the ratio of those means, the
   figure the least over the cells. Both sides run without thermal noise, with the sample's

@@ -551,3 +551,17 @@ Each entry names what was seen, in which run, the cause found and the fix made.
   peaks. The limit and the circuit are unchanged. Now -0.19 % at that crossing, -0.08 to
   -0.23 % at all 12 and -0.09 to -0.19 % at the sign-off's corners, within 0.06 % of DAC2's
   coefficient everywhere.
+
+## qnoise_gain missed for a tone near 10 kHz
+- Seen: with a third tone in qnoise_gain's grid, bin 503 (9.82 kHz), `signoff sim
+  signoff/adamod.toml model --samples 10 -j 8` on the design of f256218 read 1.527 dB at
+  ff_hot sample 7 and 2.584 dB at tt sample 7, both at -20 dBFS on that tone, against 3 dB.
+  The grid's first two tones (bins 61 and 263) gave the same figures as before.
+- Cause: the comparators' offsets are not odd-symmetric about mid-code (ff_hot sample 7:
+  -2.13 to +3.33 mV at V2 over the 15 slices, against the 36 mV central threshold step of
+  the atanh levels). Their even part gives the quantization error a second harmonic of the
+  signal, which enters at the quantizer and is shaped by the NTF: about 41 dB of
+  suppression at 19.6 kHz against 52 dB at 10.3 kHz and 77 dB at 2.4 kHz. The two tones of
+  the old grid put their second harmonics low in the band, where the NTF hid it. The uniform
+  levels' 67 mV step makes the same offsets count for less.
+- Fix: not yet. The row is on the pending list.
