@@ -5,8 +5,7 @@ ADAMOD comparator: resolution of a 10 uV input about its own decision threshold,
 * StrongARM latch, whose own reference pair is held at VSS, and the latch fires on CLKC.
 * The references come at the table's tap values through the ladder's mid-string Thevenin
 * resistance and its tap decoupling; V2 comes through a source resistance with OTA2's
-* estimated load; the preamp's tail bias comes from the bias block, its gate reset level
-* from VCM.
+* estimated load; the preamp's tail bias comes from the bias block.
 * The threshold is found first, in the same run (the slice's own threshold, which its
 * charge injection and kickback set some way from the table's tap difference).  A
 * bench-only bisection moves the differential input after each decision of cycles 1..10 by
@@ -52,9 +51,6 @@ VDDK vddk 0 {vdd}
 VDDP vddp 0 {vdd}
 VDDB vddb 0 {vdd}
 XB vddb 0 VBN VBP VBNC VBPC bias
-* VCM (the slice's gate reset level), through 5 Ohm.
-VCMS vcms 0 {vcm}
-RCMS vcms vcm 5
 * Clock: 1.28 MHz, 50 % duty, 1 ns edges, through 1 kohm.
 VCLK clks 0 pulse(0 {vdd} {tc0} 1n 1n {tper/2-1n} {tper})
 RCLK clks CLK 1k
@@ -101,7 +97,7 @@ RIN v2ns V2N 2k
 CIP V2P 0 1p
 CIN V2N 0 1p
 * ---- The quantizer's slice: preamp, then the latch with its reference pair at VSS --------
-XPRE V2P V2N REFP REFN AP AN PHI1D PHI1DB PHI2 PHI2D PHI2DB vcm VBN vddp vddc 0 preamp
+XPRE V2P V2N REFP REFN AP AN PHI1D PHI1DB PHI2 PHI2B PHI2D PHI2DB VBN vddp vddc 0 preamp
 XDUT AP AN 0 0 CLKC Q QB vddc 0 comparator
 * Load on Q: the DAC switch drivers, about 4 sky130_fd_sc_hd gate inputs plus wire (estimate);
 * QB: wire only (estimate).

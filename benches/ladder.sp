@@ -70,9 +70,6 @@ RDDD vddd_s vddd 0.5
 VDDA vdda_s 0 {vdd}
 RDDA vdda_s vdda 0.5
 XB vdda 0 vbn vbp vbnc vbpc bias
-* VCM (the slices' gate reset level), through 5 Ohm.
-VCMS vcm_s 0 {vcm}
-RCM vcm_s vcm 5
 * Clock: 1.28 MHz, 1 ns edges, through 50 Ohm, into clkgen (the quantizer's phases and
 * CLKC, as in the modulator), with the two integrators' estimated phase loads (as in
 * int1_step and quant).  Cycle c starts at 20 ns + c tper.
@@ -116,7 +113,7 @@ CV2P v2p 0 1p
 CV2N v2n 0 1p
 
 * The quantizer holds the ladder (XDUT.XL) and its 15 comparators.
-XDUT v2p v2n vrefp vrefn vcm phi1d phi1db phi2 phi2d phi2db clkc t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vbn vdda vddd 0
+XDUT v2p v2n vrefp vrefn phi1d phi1db phi2 phi2b phi2d phi2db clkc t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vbn vdda vddd 0
 + quant
 * T outputs: the DAC switch drivers, about 4 sky130_fd_sc_hd gate inputs and wire (estimate).
 CT0 t0 0 15f

@@ -7,8 +7,8 @@ ADAMOD ota2 bench: OTA2 closed as in INT2 and loaded by the quantizer, loop gain
 *        (feedback ~1).
 * The quantizer's load is that of the quant cell: the 15 slice inputs (ip/preamp.sp, one
 * instance with m = 15, taps at VCM, fed from the bias pin so that ota_ua stays OTA2's).
-* In PHI1 their sampling capacitors sit on V2, in series with the preamps' gates (held from
-* VCM in PHI2); in PHI2 they sit on the taps, and V2 sees only their switches.
+* In PHI1 their sampling capacitors sit on V2, in series with the preamps' gates (each held
+* on its own drain in PHI2); in PHI2 they sit on the taps, and V2 sees only their switches.
 * Loop gains are read with Tian's probe (voltage and current injection at one break,
 * combined as T = (Tv Ti - 1) / (Tv + Ti + 2)): the differential loop is broken between
 * each summing node and OTA2's input pin (driven with opposite signs on the two sides),
@@ -142,7 +142,7 @@ CWVN v2n 0 80f
 * ---- The quantizer's load: the 15 slice inputs (ip/preamp.sp), m = 15 ---------------
 * Their taps here sit at VCM, and they draw from the bias pin so that ota_ua stays OTA2's;
 * their switches follow the bench's phase levels.
-XPQ v2p v2n vcm vcm qap qan PHI1D PHI1DB PHI2 PHI2D PHI2DB vcm VBN vddb vddd 0 preamp m=15
+XPQ v2p v2n vcm vcm qap qan PHI1D PHI1DB PHI2 PHI2B PHI2D PHI2DB VBN vddb vddd 0 preamp m=15
 
 * ---- Bench-only DC paths (R4) -------------------------------------------------------
 RDSP sump vsump 1G

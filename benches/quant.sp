@@ -93,9 +93,9 @@ RDC CM VBN 100G
 CWP V2P VSS 80f
 CWN V2N VSS 80f
 * The slice under test, and the other 14 slices' switched load on V2.
-XP V2P V2N REFP REFN AP AN PHI1D PHI1DB PHI2 PHI2D PHI2DB VCM VBN VDDA VDDD VSS preamp
+XP V2P V2N REFP REFN AP AN PHI1D PHI1DB PHI2 BP2B PHI2D PHI2DB VBN VDDA VDDD VSS preamp
 XC AP AN VSS VSS CLKC T TB VDDD VSS comparator
-XPD V2P V2N VCM VCM DAP DAN PHI1D PHI1DB PHI2 PHI2D PHI2DB VCM VBN VDDX VDDX VSS preamp m=14
+XPD V2P V2N VCM VCM DAP DAN PHI1D PHI1DB PHI2 BP2B PHI2D PHI2DB VBN VDDX VDDX VSS preamp m=14
 * Load on T: the DAC switch drivers, about 4 sky130_fd_sc_hd gate inputs and wire (estimate).
 CT T VSS 15f
 .ends qfix

@@ -56,7 +56,7 @@ RS S 0 1T
 CWP V2P VSS 80f
 CWN V2N VSS 80f
 * The slice under test.
-XP V2P V2N REFP REFN AP AN PHI1D PHI1DB PHI2 PHI2D PHI2DB VCM VBN VDDA VDDD VSS preamp
+XP V2P V2N REFP REFN AP AN PHI1D PHI1DB PHI2 BP2B PHI2D PHI2DB VBN VDDA VDDD VSS preamp
 XC AP AN VSS VSS CLKC T TB VDDD VSS comparator
 * Load on T: the DAC switch drivers, about 4 sky130_fd_sc_hd gate inputs and wire (estimate).
 CT T VSS 15f

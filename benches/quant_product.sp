@@ -66,7 +66,7 @@ CLP2 phi2 0 0.4p
 CLP2B phi2b 0 0.4p
 
 * ---- The quantizer, as in the modulator -------------------------------------------------
-XQ v2p v2n vrefp vrefn vcm phi1d phi1db phi2 phi2d phi2db clkc t0 t1 t2 t3 t4 t5 t6 t7 t8 t9
+XQ v2p v2n vrefp vrefn phi1d phi1db phi2 phi2b phi2d phi2db clkc t0 t1 t2 t3 t4 t5 t6 t7 t8 t9
 + t10 t11 t12 t13 t14 vbn vdda vddd 0 quant
 * Load on each T: the DAC switch drivers, about 4 sky130_fd_sc_hd gate inputs and wire (estimate).
 CT0 t0 0 15f

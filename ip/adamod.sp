@@ -18,7 +18,7 @@ XINT1 VINP VINN VCM VREFP VREFN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T1
 + PHI1 PHI1B PHI1D PHI1DB PHI2 PHI2B PHI2D PHI2DB V1P V1N VBN VBP VBNC VBPC VDDA VDDD VSS int1
 XINT2 V1P V1N VINP VINN VCM VREFP VREFN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
 + PHI1 PHI1B PHI1D PHI1DB PHI2 PHI2B PHI2D PHI2DB V2P V2N VBN VBP VBNC VBPC VDDA VDDD VSS int2
-XQ V2P V2N VREFP VREFN VCM PHI1D PHI1DB PHI2 PHI2D PHI2DB CLKC T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 VBN VDDA VDDD VSS quant
+XQ V2P V2N VREFP VREFN PHI1D PHI1DB PHI2 PHI2B PHI2D PHI2DB CLKC T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 VBN VDDA VDDD VSS quant
 * Estimated wire loads (not extracted): each phase net runs across both integrators,
 * about 1 mm of metal 2 each.
 CWP1 PHI1 VSS 100f

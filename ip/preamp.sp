@@ -6,28 +6,32 @@
 * tail) decides (V2P - V2N) - (REFP - REFN) exactly only while V2's common mode equals the
 * taps' (VCM); the loop holds V2's common mode where OTA2's switched-capacitor CMFB puts it
 * (0.88 to 0.94 V over the corners), and a 10 mV difference moved the large thresholds by
-* 15 to 18 mV.  Here each side's capacitor CSP (CSN) samples its tap in PHI2 with the gate
-* node GP (GN) held at VCM, and takes V2P (V2N) in PHI1D, so that
-*     GP = VCM + alpha (V2P - REFP),   GN = VCM + alpha (V2N - REFN),
-*     GP - GN = alpha ((V2P - V2N) - (REFP - REFN)),
-* alpha = CS / (CS + gate and wire capacitance of G).  At the threshold both gate nodes sit
-* at VCM + alpha (CM(V2) - VCM), so the zero crossing is exact whatever V2's common mode and
-* whatever the law of the pair or the nonlinearity of its gate capacitance; the common mode
-* reaches only a two-input pair, which rejects it.
+* 15 to 18 mV.  Here each side's capacitor CSP (CSN) samples its tap in PHI2 while its input
+* device is closed on its own drain, and takes V2P (V2N) in PHI1D, so that
+*     GP - GN = alpha ((V2P - V2N) - (REFP - REFN)) - VOS / (1 + A),
+* alpha = CS / (CS + gate and wire capacitance of G), VOS the offset of the pair and its
+* loads, A = gm R.  At the threshold both gate nodes move by alpha (CM(V2) - CM(taps)) from
+* where PHI2 left them, so the zero crossing holds whatever V2's common mode and whatever
+* the law of the pair; the common mode reaches only a two-input pair, which rejects it.
+* Why offset storage: the slices' offsets are random, so their part that is even about
+* mid-code bends the quantizer like a second harmonic of the signal, which the NTF shapes
+* least near the band's top; against the 36 mV central step that cost the atanh levels
+* their gain over uniform ones (docs/failures.md).  What is left is the latch's offset over
+* alpha A and the pair's over alpha (1 + A).
 * The preamp is always on, so V2 sees no switched channel charge from it, and the latch
 * kicks only this stage's outputs.  V2 sees the capacitors only in PHI1 (the comparators
 * fire on CLKC, which clkgen raises well after PHI1D, once OTA2 has recovered from this
 * load's step); in PHI2, when OTA2 integrates, they sit on the taps.
 * Timing (bottom-plate sampling): G is released at PHI2's fall, before the capacitors leave
-* the taps at PHI2D's fall, so the charge trapped on G is set by the G switch alone, at VCM
-* on both sides (common mode); the switches on the capacitors' tap side then open onto a
-* node that G no longer fixes.
-* Ports: INP INN REFP REFN OUTP OUTN PHI1D PHI1DB PHI2 PHI2D PHI2DB VCM VBN VDDA VDDD VSS
+* the taps at PHI2D's fall, so the charge trapped on G is set by the G switch alone, the
+* same on both sides (common mode); the switches on the capacitors' tap side then open onto
+* a node that G no longer fixes.
+* Ports: INP INN REFP REFN OUTP OUTN PHI1D PHI1DB PHI2 PHI2B PHI2D PHI2DB VBN VDDA VDDD VSS
 *   INP, INN    V2P, V2N;  REFP, REFN  the slice's taps TAP(i), TAP(14-i)
 *   OUTP, OUTN  to the latch: OUTP - OUTN rises with (INP - INN) - (REFP - REFN)
-*   VCM         the gate nodes' reset level (0.9 V, from outside)
+*   PHI2B       PHI2's complement, for the offset-storage switches
 *   VBN         from bias (the NMOS unit 1/1 carries I0 = 2.5 uA)
-.subckt preamp INP INN REFP REFN OUTP OUTN PHI1D PHI1DB PHI2 PHI2D PHI2DB VCM VBN VDDA VDDD VSS
+.subckt preamp INP INN REFP REFN OUTP OUTN PHI1D PHI1DB PHI2 PHI2B PHI2D PHI2DB VBN VDDA VDDD VSS
 * ---- Sampling capacitors ------------------------------------------------------------------
 * 10 x 10 um MIM, 206 fF: alpha near 0.8 against the pair's gate (about 40 fF in weak
 * inversion) and the switches; top plate (capm, the lighter parasitic) on the gate node,
@@ -47,26 +51,25 @@ XS3N REFP PHI2D SP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as
 XS3P REFP PHI2DB SP VDDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XS4N REFN PHI2D SN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS4P REFN PHI2DB SN VDDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* Gate nodes to VCM in PHI2: one low-VT NMOS each (0.81 V of drive at ss_cold at 0.9 V), the
-* least size, so that the charge it leaves on G at PHI2's fall is small (about 0.1 fC, a
-* millivolt of common mode) and the same on both sides.
-XR1 GP PHI2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XR2 GN PHI2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Offset storage in PHI2: each input device closed on its own drain.  G then sits at
+* VDDA - R I0/2 (about 1.3 to 1.55 V), too high for an NMOS driven from VDDD, so PMOS at the
+* least size: about 0.3 fC each, a millivolt of common mode on G.
+XR1 GP PHI2B OUTN VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XR2 GN PHI2B OUTP VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- Preamp -----------------------------------------------------------------------------
-* Input pair: W L = 16 um2, sigma_VT near 0.9 mV a device (about 3.5 mV um on tt_mm), 1.2 mV
-* for the pair, 1.6 mV at V2 after alpha: the largest share of the slice's offset budget
-* (3 sigma of the whole within 9 mV, architecture section Quantizer thresholds).  1.25 uA
-* each: weak inversion, gm near 35 uS.  L = 2 for matching and a small overlap share.
+* Input pair: W L = 16 um2, about 40 fF of gate in weak inversion, so alpha near 0.8; its
+* offset (about 1.6 mV sigma at V2) is stored in PHI2, and a larger pair would only lower
+* alpha.  1.25 uA each: weak inversion, gm near 35 uS.  L = 2 for a small overlap share.
 XM1 OUTN GP TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2 OUTP GN TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Tail: one NMOS unit at VBN, I0 = 2.5 uA (15 stages: 37.5 uA, 68 uW at 1.8 V).
 XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Loads: 486 squares of 0.35 um high_po, about 158 kOhm: 0.2 V drop at balance, gain
-* gm R near 5, so the latch's own offset counts a fifth; with about 50 fF on each output
-* (the latch's input gates and wire) the pole is near 8 ns, far inside the time from the
-* capacitors' step to CLKC.
-XRA VDDA OUTN VSS sky130_fd_pr__res_high_po w=0.35 l=170
-XRB VDDA OUTP VSS sky130_fd_pr__res_high_po w=0.35 l=170
+* Loads: 971 squares of 0.35 um high_po, about 316 kOhm: 0.4 V drop at balance, gain gm R
+* near 10, so the latch's own offset counts a tenth and the pair's an eleventh; with about
+* 50 fF on each output (the latch's input gates and wire) the pole is near 16 ns, far inside
+* the time from the capacitors' step to CLKC.
+XRA VDDA OUTN VSS sky130_fd_pr__res_high_po w=0.35 l=340
+XRB VDDA OUTP VSS sky130_fd_pr__res_high_po w=0.35 l=340
 * Estimated wire loads (not extracted).
 CWGP GP VSS 2f
 CWGN GN VSS 2f

@@ -14,9 +14,14 @@ ladder's share would (an approximation, model only).  The uniform side does not 
 
 With --digits D every parameter is first rounded to D significant digits (as a run's
 printout gives them): the figure's change under it, against its printed spread, shows how
-far the estimator hangs on digits far below any circuit tolerance.
+far the estimator hangs on digits far below any circuit tolerance.  With --scale S every
+threshold error is multiplied by S on both sides (a quantizer of smaller offsets; the
+ladder's share scales too), and with --part odd or --part even only that part of the errors
+is kept, (e_j - e_(14-j)) / 2 or (e_j + e_(14-j)) / 2: an odd part moves the thresholds
+symmetrically about mid-code, an even part shifts them all one way on one side of it.
 
-Usage: python3 model/qgain_study.py [--procs P] [--digits D] RUN_FOLDER [...] -- A:N [...]
+Usage: python3 model/qgain_study.py [--procs P] [--digits D] [--scale S] [--part odd|even]
+       RUN_FOLDER [...] -- A:N [...]
        (A:N as table.py's arguments: 0.96:140 is the design's a = 0.96, N = 139)
 Prints a markdown table: run, a, N, n_i, qnoise_gain_db, spread, least less spread, cell.
 """
@@ -54,13 +59,28 @@ def rounded(v, digits):
     return float(f"{v:.{digits}g}") if digits else v
 
 
-def study(folders, cands, procs=2, digits=0, workdir=None):
+def errors(p, scale=1.0, part=None):
+    """The run's threshold errors scaled, or their odd or even part about mid-code."""
+    e = np.array([p[f"thr{j}_err_mv"][0] for j in range(15)])
+    if part == "odd":
+        e = (e - e[::-1]) / 2
+    elif part == "even":
+        e = (e + e[::-1]) / 2
+    elif part is not None:
+        raise ValueError(f"part {part!r}: odd or even")
+    q = dict(p)
+    for j in range(15):
+        q[f"thr{j}_err_mv"] = (float(e[j] * scale), p[f"thr{j}_err_mv"][1])
+    return q
+
+
+def study(folders, cands, procs=2, digits=0, workdir=None, scale=1.0, part=None):
     # a folder of its own for each study process: the compiled model is never shared
     workdir = ROOT / "build" / "qgain_study" / str(os.getpid()) if workdir is None else workdir
     rows = []
     for folder in folders:
         data = json.loads((Path(folder) / "params.json").read_text())
-        p = {k: (rounded(v[0], digits), v[1]) for k, v in data["p"].items()}
+        p = errors({k: (rounded(v[0], digits), v[1]) for k, v in data["p"].items()}, scale, part)
         base = dict(nsamp=NSAMP, nwarm=NWARM, seed=1)
         uni = noise([uniform_record(p, amp=10 ** (db / 20), bin=b, phase=ph, **base) for ph, b, db in grid()],
                     UNI, procs, workdir)
@@ -79,12 +99,10 @@ def study(folders, cands, procs=2, digits=0, workdir=None):
 
 
 def main(argv):
-    procs, digits = 2, 0
-    while argv[:1] in (["--procs"], ["--digits"]):
-        if argv[0] == "--procs":
-            procs = int(argv[1])
-        else:
-            digits = int(argv[1])
+    opts = {"--procs": 2, "--digits": 0, "--scale": 1.0, "--part": None}
+    while argv[:1] and argv[0] in opts:
+        kind = type(opts[argv[0]]) if opts[argv[0]] is not None else str
+        opts[argv[0]] = kind(argv[1])
         argv = argv[2:]
     if "--" not in argv:
         sys.exit(__doc__)
@@ -94,7 +112,7 @@ def main(argv):
         sys.exit(__doc__)
     print("| run | a | N | n_i (i = 0..7) | qnoise_gain dB | spread dB | least - spread | at |")
     print("|---|---|---|---|---|---|---|---|")
-    study(folders, cands, procs, digits)
+    study(folders, cands, opts["--procs"], opts["--digits"], scale=opts["--scale"], part=opts["--part"])
 
 
 if __name__ == "__main__":

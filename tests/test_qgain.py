@@ -129,3 +129,20 @@ def test_study_rounding_and_missing_run(tmp_path):
     (tmp_path / "params.json").write_text("{\"p\": {\"g1\": [1.0, \"x\"]")  # garbled
     with pytest.raises(ValueError):
         qgain_study.study([tmp_path], [(0.96, 140)], procs=1, workdir=tmp_path / "w")
+
+
+def test_study_error_parts():
+    import qgain_study
+    e = [float(j + 1) for j in range(15)]                  # 1..15 mV, unequal at every slice
+    p = {f"thr{j}_err_mv": (e[j], "s") for j in range(15)}
+    odd = [qgain_study.errors(p, part="odd")[f"thr{j}_err_mv"][0] for j in range(15)]
+    even = [qgain_study.errors(p, part="even")[f"thr{j}_err_mv"][0] for j in range(15)]
+    assert odd[0] == -7.0 and odd[14] == 7.0 and odd[7] == 0.0    # (1 - 15) / 2, (15 - 1) / 2
+    assert even == [8.0] * 15                                      # (1 + 15) / 2 everywhere
+    assert [o + v for o, v in zip(odd, even)] == e
+    half = qgain_study.errors(p, scale=0.5)
+    assert half["thr3_err_mv"] == (2.0, "s") and p["thr3_err_mv"] == (4.0, "s")
+    with pytest.raises(ValueError):
+        qgain_study.errors(p, part="both")
+    with pytest.raises(KeyError):
+        qgain_study.errors({"thr0_err_mv": (1.0, "s")})

@@ -59,9 +59,11 @@ Y = L(Q(V2/k)), k = 0.5; a = 0.96, N = 139 unit capacitors per DAC side
 ## Design notes
 
 - Quantizer thresholds at V2's real common mode (design review Q1). Each slice samples its
-  two taps on its own 206 fF capacitors in PHI2, gate nodes held at VCM, and takes V2 in
-  PHI1D, so a two-input preamp sees alpha ((V2P - V2N) - (TAP(i) - TAP(14-i))) and only a
-  common mode, which it rejects (ip/preamp.sp). The quant bench (benches/quant.sp) finds all
+  two taps on its own 206 fF capacitors in PHI2 and takes V2 in PHI1D, so a two-input
+  preamp sees alpha ((V2P - V2N) - (TAP(i) - TAP(14-i))) and only a common mode, which it
+  rejects (ip/preamp.sp). In PHI2 each input device is closed on its own drain, so the
+  capacitors also store the preamp's offset, and only the latch's offset over the preamp's
+  gain (about 10) and an eleventh of the pair's reach the threshold. The quant bench (benches/quant.sp) finds all
   15 thresholds by bisection (7 decisions a slice, a 0.5 mV final bracket: 12 decisions moved
   no threshold by more than 0.16 mV at tt, at 1.5 times the cost; starting 0.1 mV
   above each table threshold so that no first decision is a tie) with each V2 driven by
@@ -219,16 +221,14 @@ mismatch sample; model_agreement compares it with the transistors.
   6.5 CPU-minutes) c1 0.99978 / 0.99959, dr 90.54 / 89.11 dB, qnoise_gain 3.96 / 4.35 dB,
   sndr 77.68 / 77.61 dB (nominal runs only; the mismatch samples not rerun).
 
-Until the third design review the figure was not its row's words: the drawn side had the
-sample's mismatched DAC weights and the uniform side ideal ones, and one deterministic
-record a cell made the least of 42 cells move by 0.4 dB when the parameters were rounded to
-six digits; in the sign-off run of 2526cfb it read 2.14 dB at ff_hot sample 7 (that figure
-is qnoise_gain_asbuilt_db now, information only, and not the row). With the row's figure
-above, `signoff sim signoff/adamod.toml model --samples 10 -j 3` (2026-12-24, commit e1795a2)
-met in all 33 runs: least 3.52 dB at ff_hot sample 9 (spread 0.24 dB), and the least less
-its spread 3.18 dB at its smallest (tt sample 10); rounded to six digits (model/qgain_study.py
---digits 6) tt sample 5 read 3.61 dB against 3.604. What was tried before is in
-docs/attempts/qnoise_gain.md; the sign-off run's figures are in the table below.
+On the three-tone grid with the slices' offset storage, `signoff sim signoff/adamod.toml
+model --samples 10 -j 4` (2026-12-25, the netlists of this design on a copy of the project)
+met in all 33 runs: least 3.297 dB at ss_cold sample 6 (-50 dBFS, bin 263, spread 0.04 dB);
+at bin 503 ff_hot sample 7 read 3.62 dB. The least is set by small signals on bin 263,
+where the nominal runs read 3.8 to 4.3 dB with no offsets, and where the start phases
+spread most: the least less its spread is 2.51 dB at its smallest (ff_hot sample 4, 3.71 dB
+at -48 dBFS with a spread of 1.20 dB). What was tried is in docs/attempts/qnoise_gain.md;
+the sign-off run's figures are in the table below.
 
 ## Logic: the decoder's bench, reset test and flow
 
@@ -388,7 +388,9 @@ Time of each bench in that run: the sum of its runs' wall times (one ngspice thr
 The crossings (`make crossings`; docs/crossings.md, written by crossings/run.py from the jobs
 of commit 361ad3e, and int2_step's of commit 9b06035, 2026-12-24, one ngspice thread a job,
 outside CI): each block's shortest bench and the loop at the 12 crossings, and the overload
-run. Every row met at every crossing. int2_coef_v1 had read +0.5024 % at ff, 1.71 V, 70 C
+run. Every row met at every crossing. Those runs predate the slices' offset storage: the
+benches that hold a slice (comparator, quant, ladder, ota2, int2_step) and the loop have not
+been run again at the crossings since (signoff/pending). int2_coef_v1 had read +0.5024 % at ff, 1.71 V, 70 C
 against +/-0.5 % on 361ad3e: INT2's leak at V2 = +0.54 to +0.20 V, where its steps were
 taken, added to Cs2's coefficient; taken about V2 = 0 as DAC2's is, it reads -0.08 to
 -0.23 % at the 12 crossings (docs/attempts/int2_coef_v1.md, docs/failures.md).

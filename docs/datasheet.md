@@ -76,7 +76,7 @@ The sign-off judges three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, r
 capacitors high) and ff_hot (ff, 1.89 V, 70 C, resistors and capacitors low). The other
 crossings of the range are run outside CI: docs/crossings.md (`make crossings` on commit
 361ad3e, int2_step on commit 9b06035, 2026-12-24, schematic with the drawn blocks
-extracted): every row met at all 12 crossings (int2_coef_v1 from -0.08 to -0.23 %, taken
+extracted): every row met at all 12 crossings. Those runs predate the quantizer slices' offset storage, and the benches that hold a slice and the loop have not been run again at the crossings since (int2_coef_v1 from -0.08 to -0.23 %, taken
 about V2 = 0); the least margin, power 437.2 uW against 450 at ss, 1.71 V, 0 C with the low RC corner. The overload run (tt, 1.2 FS for 40 cycles, then 0.3 FS) came back: loop_dc 0.000 % FS on cycles 101-200, no decision on the wrong side, loop_t_hold 0, loop_v2_step 0.53 mV.
 
 ## Performance
@@ -86,11 +86,13 @@ corner (for rows with samples, the row's statistic), its margin to the limit, an
 comes from.
 
 qnoise_gain is judged on its row's words: at each input level (-60 to -20 dBFS in 2 dB
-steps, two tones) the mean in-band quantization noise of three records that differ only in
-the tone's start phase, drawn levels against uniform 4-bit levels, both with the sample's
-threshold errors and comparator offsets and both DACs as drawn, harmonics counted alike; the
-least over the 42 cells is the figure, and its spread over the start phases is printed
-beside it (model bench: qnoise_gain_spread_db). The model also prints
+steps) and each of three tones (1.19, 5.14 and 9.82 kHz, bins 61, 263 and 503 of a 2^16
+record; the last puts its second harmonic near the band's top, where the NTF suppresses
+least) the mean in-band quantization noise of three records that differ only in the tone's
+start phase, drawn levels against uniform 4-bit levels, both with the sample's threshold
+errors and comparator offsets and both DACs as drawn, harmonics counted alike; the least
+over the 63 cells is the figure, and its spread over the start phases is printed beside it
+(model bench: qnoise_gain_spread_db). The model also prints
 qnoise_gain_asbuilt_db, the figure as it stood before the third design review (the drawn
 side with the sample's mismatched DAC weights, the uniform side ideal ones, one record a
 cell): it is information only and not the row, since it counts the first DAC's element

@@ -564,4 +564,9 @@ Each entry names what was seen, in which run, the cause found and the fix made.
   suppression at 19.6 kHz against 52 dB at 10.3 kHz and 77 dB at 2.4 kHz. The two tones of
   the old grid put their second harmonics low in the band, where the NTF hid it. The uniform
   levels' 67 mV step makes the same offsets count for less.
-- Fix: not yet. The row is on the pending list.
+- Fix: offset storage in the slices (ip/preamp.sp). In PHI2 each input device of the preamp
+  is closed on its own drain, so the sampling capacitors store the pair's offset and its
+  loads', and the loads are twice as long (gain near 10), so the latch's offset counts a
+  tenth. Storage alone left ff_hot, where the preamp's gain is least, at 2.82 dB
+  (docs/attempts/qnoise_gain.md). With both, the model bench met the row in all 33 runs,
+  least 3.297 dB at ss_cold sample 6 (-50 dBFS, bin 263), and ff_hot sample 7 read 3.62 dB.

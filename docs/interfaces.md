@@ -27,7 +27,7 @@ Scalar node names are used for buses: T0..T14, TAP0..TAP14, BP0..BP14, BN0..BN14
 | CLKC | comparator clock: rises about 145 ns after PHI1D (tt; an RC delay), once V2 has settled, falls with PHI1D, low through PHI2 |
 
 Integrators sample in PHI1 and transfer in PHI2. Each quantizer slice samples its two taps
-on capacitors in PHI2 (gate nodes held at VCM) and takes V2 in PHI1D; comparators fire on
+on capacitors in PHI2 (its preamp's offset stored on them) and takes V2 in PHI1D; comparators fire on
 CLKC while V2 is held, and their SR latches hold T through PHI2, when the DACs use it. The
 logic samples T on CLK's fall.
 

@@ -38,3 +38,4 @@ items are on the pending list (signoff/pending) where they gate a row.
 | S-minor (SNDR title) | the SNDR plot's title was cut off | docs/gen_plots.py wraps its titles; docs/sndr.png written again from the sign-off run | the datasheet's plots |
 | S4 | CI at its time limit | quant_mc folded into the model bench: one bisection a corner and sample serves quant_thr_mismatch and the model rows, and samples 11-30 at tt, which only quant_thr_mismatch reads, run the bisection alone (tests/test_model_samples.py); the quant bench's search at 7 decisions (12 moved no threshold by more than 0.16 mV at tt, at 1.5 times the cost); the model and loop benches print their own CPU minutes; the quantizer's long rows first and the short mismatch rows last in the configuration (signoff starts runs in the order of the rows, the locked file's first); the loop deck's couplings below 0.5 fF dropped, and the window and bypass tried and taken back (docs/loop_speed.md) | open in part: the loop model now compiled by Verilator (the same files as Icarus byte for byte, tests/test_model_run.py; model bench at tt 3.40 CPU-minutes) and the quantizer's long runs ordered first: a clean-clone CI of ef5852d (2026-12-24, 8 cores, nothing beside it) took 83 minutes of wall time and 602 CPU-minutes (from 129 and 837 at a236bb6), SIGNOFF PASS for all three configurations; over the 45 minutes aimed at, since 602 CPU-minutes are 75 minutes on 8 cores with no core idle; a 2-core machine would need about 5 hours, over CI's 120 minutes (the README's CI paragraph) |
 | S5 | the crossings ran only the loop | crossings/run.py runs each block's shortest bench and the loop at the 12 crossings, one job a bench and corner (`make crossings`), with a table per bench; a row is judged only by jobs at its own points | fixed: run on commit 361ad3e (2026-12-24, docs/crossings.md): every row met at every crossing and in the overload run but int2_coef_v1, +0.5024 % against +/-0.5 % at ff, 1.71 V, 70 C; its cause, INT2's leak in V1's steps taken at V2 = +0.54 to +0.20 V, and the figure taken about V2 = 0 as DAC2's is (benches/int2_step.sp, docs/attempts/int2_coef_v1.md, docs/failures.md); int2_step again at the 12 crossings on commit 9b06035: -0.08 to -0.23 %, met at all 12 |
+| qnoise_gain near 10 kHz | the offsets' even part gave a second harmonic near the band's top: 1.53 dB at ff_hot sample 7 | tone bin 503 in the grid; slice offset storage, preamp load doubled (ip/preamp.sp) | qnoise_gain, README's table |

@@ -4,8 +4,10 @@ The row: in-band quantization noise at least 3 dB below that of uniform 4-bit le
 the same full-scale reference, for inputs from -60 to -20 dBFS (model without thermal noise,
 with extracted ladder thresholds and mismatch comparator offsets). The figure is
 model.qnoise_gain_db (benches/model.py): the least, over 21 levels of -60..-20 dBFS in 2 dB
-steps and two tone bins (61, 263), of the uniform levels' in-band noise less the drawn
-levels', in 2^16-sample records; the uniform quantizer gets the same threshold errors.
+steps and the tone bins, of the uniform levels' in-band noise less the drawn levels', in
+2^16-sample records; the uniform quantizer gets the same threshold errors. The attempts
+below the first heading were judged on two tones (bins 61 and 263); those under "The
+three-tone grid" on three (61, 263 and 503).
 
 ## Attempt 1: the levels chosen on the row's statistic (the design as built)
 
@@ -94,3 +96,51 @@ sides the DACs as drawn and averages three start phases a cell, with its spread 
   spread is 3.18 dB at its smallest (tt sample 10: 3.66 - 0.49). The old figure, printed as
   qnoise_gain_asbuilt_db, read as before. The row left the pending list on this run; the
   sign-off run's figure is in the README's table.
+
+# The three-tone grid
+
+A tone at bin 503 (9.82 kHz) puts its second harmonic near the band's top, where the NTF
+suppresses least. There the design of f256218 missed: 1.527 dB at ff_hot sample 7 and
+2.584 dB at tt sample 7, both at -20 dBFS (`signoff sim signoff/adamod.toml model
+--samples 10 -j 8` on a550c30, 2026-12-25; model, schematic blocks with the ladder and the
+first DAC's array extracted). The cause is the even part of the comparators' offsets about
+mid-code (docs/failures.md). `python3 model/qgain_study.py --part odd` (or `--part even`)
+on that run's ff_hot and tt sample 7 folders keeps only the odd (even) part of each
+threshold error on both sides: 4.11 and 3.72 dB with the odd part alone, 2.35 and 3.43 dB
+with the even part alone. With every error scaled by 0.5 (`--scale 0.5`, all 33 runs) the
+least was 3.21 dB (ff_hot sample 6) and ff_hot sample 7 read 3.92 dB; with 0.7, ff_hot
+sample 7 still read 2.84 dB. So the offsets had to come down about twofold.
+
+Each attempt below was run as `signoff sim signoff/adamod.toml model --samples 10` (the 33
+runs that the row reads) on a copy of the project with the change, after `make build`.
+
+## Attempt 1: offset storage on the slices' sampling capacitors
+
+- What: in ip/preamp.sp, in place of the NMOS switches that held each gate node at VCM in
+  PHI2, a PMOS switch (0.42/0.15, gate PHI2B) closes each input device on its own drain,
+  so the capacitors store the pair's offset and its loads'. The preamp's port VCM became
+  PHI2B (ip/quant.sp, ip/adamod.sp and the benches that hold a slice). Loads unchanged
+  (170 um, gain gm R near 5).
+- Result: missed. Least 2.82 dB at ff_hot sample 10 (-20 dBFS, bin 503, spread 0.69 dB),
+  next 3.29 dB (ss_cold sample 9); quant_thr_mismatch's 3 sigma over tt's ten samples
+  4.63 mV against 8.84 mV before. The threshold errors' sigma over the ten samples (rms
+  over the slices) fell from 1.86 to 1.00 mV at ss_cold but only from 2.32 to 1.75 mV at
+  ff_hot, where the preamp's gain is least: what is left is mostly the StrongARM latch's
+  own offset over that gain.
+
+## Attempt 2: offset storage and twice the preamp's load (the design)
+
+- What: attempt 1 with both loads at 340 um (about 316 kOhm, 0.4 V drop, gain near 10), so
+  the latch's offset counts a tenth and the pair's an eleventh at the preamp's input.
+- Result: met in all 33 runs. Least 3.297 dB at ss_cold sample 6 (-50 dBFS, bin 263, spread
+  0.04 dB); at bin 503 no run is the least, and ff_hot sample 7 reads 3.62 dB. The
+  least less its spread is 2.51 dB at its smallest (ff_hot sample 4: 3.71 - 1.20, at
+  -48 dBFS, bin 263). quant_thr_mismatch's 3 sigma over tt's ten samples is 2.20 mV; the
+  errors' sigma (rms over the slices) is 0.57 / 0.44 / 0.79 mV at tt / ss_cold / ff_hot,
+  against 2.01 / 1.86 / 2.32 mV before.
+  dr_db 89.13 dB at ff_hot (88.79 before), sndr_db at least 76.51 dB.
+- The same with the loads at 510 um (gain near 15, not adopted): least 3.299 dB, at the same
+  run and cell, and 1.43 mV for quant_thr_mismatch. The least is now set by the levels at
+  small signals, where the nominal runs read 3.8 to 4.3 dB, not by the offsets, so the
+  larger load, which lowers the latch's input common mode to about 1.1 V at ss_cold, buys
+  no margin on this row.
