@@ -34,10 +34,10 @@ Figures (all from the model; records of 2^16 samples, 256 warm-up samples droppe
 run of the model compiled by Verilator, model/run.py):
   qnoise_gain_db   the row qnoise_gain (measure/qgain.py): at each cell of the grid, 21 levels
                    of -60..-20 dBFS in 2 dB steps x three tone bins (61, 263, 503: 1.19,
-                   5.14, 9.82 kHz; the last puts its second harmonic near the band's top), the mean in-band noise of
-                   NREP = 3 records that differ only in the tone's start phase, for each side;
-                   the gain per cell is the uniform side's mean over the drawn side's, the
-                   figure the least over the 63 cells.  Both sides without thermal noise, with
+                   5.14, 9.82 kHz; the last puts its second harmonic near the band's top),
+                   the mean in-band noise of NREP = 3 records that differ only in the tone's
+                   start phase, for each side; the gain per cell is the uniform side's
+                   mean over the drawn side's, the figure the least over the 63 cells.  Both sides without thermal noise, with
                    the sample's thresholds from the bisection (extracted ladder, mismatch
                    offsets) and the same DAC treatment, the levels as drawn: the drawn side's
                    DACs weigh n_i / N (the table's unit counts), the uniform side's 1/15, so
