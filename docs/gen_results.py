@@ -202,8 +202,8 @@ def power_by_block(folder, total_uw, vdd=1.8, slices=15):
     # The budget column: the architecture's plan (section Budgets, Power), with the project's
     # update for the slices (the third review's minor items): the switched-capacitor slice
     # inputs that hold the thresholds at V2's real common mode (design review Q1) each need a
-    # static preamp of gain about 5, so that the latch's own offset counts a fifth at V2,
-    # about 4 uW a slice; the architecture's 15 uW for the comparators rose to 75 uW, and the
+    # static preamp of gain about 10, which also stores its own offset, so that the latch's
+    # offset counts a tenth at V2, about 4 uW a slice; the architecture's 15 uW for the comparators rose to 75 uW, and the
     # whole budget to 400 uW, inside the 450 uW limit.
     rows = [("OTA1 (with its CMFB)", o1 * vdd, "ota1 bench: ota_ua x VDDA", "150"),
             ("OTA2 (with its CMFB)", o2 * vdd, "ota2 bench: ota_ua x VDDA", "75"),
