@@ -2,7 +2,7 @@
 
 Written by crossings/run.py (`make crossings`) from the jobs below; do not edit by hand. Every figure is from the schematic, or from the extracted layout of the drawn blocks where signoff/adamod.toml gives one (the ladder and the first DAC's array), as the sign-off's are. Outside the sign-off: CI does not run these. A failure stays in its table with its reason.
 
-Written 2026-12-24 by --report from the jobs in build/crossings. The jobs ran on commit 361ad3e (each job's job.commit), but for int2_step's: its section was written by --report from the 12 int2_step jobs of commit 9b06035 (`crossings/run.py -j 6 --only int2_step` in a clean clone, 2026-12-24; the bench's V1 coefficient taken about V2 = 0) and put in place of that bench's earlier section by hand, since the other benches' job folders were not kept; the other sections are as --report wrote them.
+Written by hand from two reports of crossings/run.py. The sections on the quantizer, the comparator, the ladder, the second integrator and OTA2 come from `python3 crossings/run.py -j 3 --only quant,comparator,ladder,int2_step,ota2` in a clean clone of e152250 (2026-12-26, the jobs' job.commit), after the quantizer's slices began to store their preamp's offset; the quant jobs exit non-zero because their search (mode 0) prints no staircase figure, which this page does not judge. The other sections (the loop, the overload run, start-up, the first integrator, OTA1 and the first DAC's array) are as --report wrote them on 2026-12-24 from the jobs of commit 361ad3e, before the offset storage; the loop and the overload run hold the slices and have not been run again since.
 
 ### The loop, +0.4 FS DC
 
@@ -102,68 +102,68 @@ row loop_v2_step, met on the schematic: 0.731558 mV (at most 20) at ff_1v89_70c_
 
 | corner | quant_thr_err (<= 5 mV) | stands |
 |---|---|---|
-| tt_1v71_0c | 1.47 | met |
-| tt_1v71_70c | 1.072 | met |
-| tt_1v89_0c | 1.848 | met |
-| tt_1v89_70c | 1.201 | met |
-| ss_1v71_70c | 2.01 | met |
-| ss_1v89_0c | 1.51 | met |
-| ss_1v89_70c | 1.903 | met |
-| ff_1v71_0c | 0.6678 | met |
-| ff_1v71_70c | 0.6304 | met |
-| ff_1v89_0c | 0.3824 | met |
-| ss_1v71_0c_rclow | 0.7069 | met |
-| ff_1v89_70c_rchigh | 1.903 | met |
+| tt_1v71_0c | 1.115 | met |
+| tt_1v71_70c | 1.071 | met |
+| tt_1v89_0c | 1.259 | met |
+| tt_1v89_70c | 0.9287 | met |
+| ss_1v71_70c | 2.241 | met |
+| ss_1v89_0c | 1.474 | met |
+| ss_1v89_70c | 1.922 | met |
+| ff_1v71_0c | 1.004 | met |
+| ff_1v71_70c | 1.027 | met |
+| ff_1v89_0c | 0.3847 | met |
+| ss_1v71_0c_rclow | 0.553 | met |
+| ff_1v89_70c_rchigh | 1.459 | met |
 
 Jobs: `signoff sim crossings/crossings.toml quant --corner tt_1v71_0c --samples 0 -j 1 --out build/crossings/quant/tt_1v71_0c/run --at mode=0 --at dcm=0`, and the same at the other 11 corners. What signoff printed about the rows of this table, and any error:
 
 ```
-row quant_thr_err, met on the schematic: 1.46975 mV (at most 5) at tt_1v71_0c dcm=0.0 mode=0.0
-row quant_thr_err, met on the schematic: 1.07209 mV (at most 5) at tt_1v71_70c dcm=0.0 mode=0.0
-row quant_thr_err, met on the schematic: 1.84759 mV (at most 5) at tt_1v89_0c dcm=0.0 mode=0.0
-row quant_thr_err, met on the schematic: 1.20108 mV (at most 5) at tt_1v89_70c dcm=0.0 mode=0.0
-row quant_thr_err, met on the schematic: 2.01005 mV (at most 5) at ss_1v71_70c dcm=0.0 mode=0.0
-row quant_thr_err, met on the schematic: 1.5104 mV (at most 5) at ss_1v89_0c dcm=0.0 mode=0.0
-row quant_thr_err, met on the schematic: 1.90345 mV (at most 5) at ss_1v89_70c dcm=0.0 mode=0.0
-row quant_thr_err, met on the schematic: 0.667795 mV (at most 5) at ff_1v71_0c dcm=0.0 mode=0.0
-row quant_thr_err, met on the schematic: 0.630391 mV (at most 5) at ff_1v71_70c dcm=0.0 mode=0.0
-row quant_thr_err, met on the schematic: 0.38239 mV (at most 5) at ff_1v89_0c dcm=0.0 mode=0.0
-row quant_thr_err, met on the schematic: 0.706927 mV (at most 5) at ss_1v71_0c_rclow dcm=0.0 mode=0.0
-row quant_thr_err, met on the schematic: 1.90316 mV (at most 5) at ff_1v89_70c_rchigh dcm=0.0 mode=0.0
+row quant_thr_err, met on the schematic: 1.11451 mV (at most 5) at tt_1v71_0c dcm=0.0 mode=0.0
+row quant_thr_err, met on the schematic: 1.07141 mV (at most 5) at tt_1v71_70c dcm=0.0 mode=0.0
+row quant_thr_err, met on the schematic: 1.25866 mV (at most 5) at tt_1v89_0c dcm=0.0 mode=0.0
+row quant_thr_err, met on the schematic: 0.928657 mV (at most 5) at tt_1v89_70c dcm=0.0 mode=0.0
+row quant_thr_err, met on the schematic: 2.24149 mV (at most 5) at ss_1v71_70c dcm=0.0 mode=0.0
+row quant_thr_err, met on the schematic: 1.47385 mV (at most 5) at ss_1v89_0c dcm=0.0 mode=0.0
+row quant_thr_err, met on the schematic: 1.9219 mV (at most 5) at ss_1v89_70c dcm=0.0 mode=0.0
+row quant_thr_err, met on the schematic: 1.00436 mV (at most 5) at ff_1v71_0c dcm=0.0 mode=0.0
+row quant_thr_err, met on the schematic: 1.02717 mV (at most 5) at ff_1v71_70c dcm=0.0 mode=0.0
+row quant_thr_err, met on the schematic: 0.384699 mV (at most 5) at ff_1v89_0c dcm=0.0 mode=0.0
+row quant_thr_err, met on the schematic: 0.553024 mV (at most 5) at ss_1v71_0c_rclow dcm=0.0 mode=0.0
+row quant_thr_err, met on the schematic: 1.45875 mV (at most 5) at ff_1v89_70c_rchigh dcm=0.0 mode=0.0
 ```
 
 ### One quantizer slice on the clock: resolution of a 10 uV input
 
 | corner | comparator_resolve (>= 0 ns) | stands |
 |---|---|---|
-| tt_1v71_0c | 231.3 | met |
-| tt_1v71_70c | 227.4 | met |
-| tt_1v89_0c | 239.8 | met |
-| tt_1v89_70c | 234 | met |
-| ss_1v71_70c | 186.6 | met |
-| ss_1v89_0c | 201.9 | met |
-| ss_1v89_70c | 195.1 | met |
-| ff_1v71_0c | 268.3 | met |
-| ff_1v71_70c | 264.5 | met |
-| ff_1v89_0c | 274.3 | met |
-| ss_1v71_0c_rclow | 263.2 | met |
-| ff_1v89_70c_rchigh | 194.3 | met |
+| tt_1v71_0c | 231 | met |
+| tt_1v71_70c | 227 | met |
+| tt_1v89_0c | 239.6 | met |
+| tt_1v89_70c | 233.7 | met |
+| ss_1v71_70c | 186.1 | met |
+| ss_1v89_0c | 201.7 | met |
+| ss_1v89_70c | 194.8 | met |
+| ff_1v71_0c | 268 | met |
+| ff_1v71_70c | 264.1 | met |
+| ff_1v89_0c | 274.1 | met |
+| ss_1v71_0c_rclow | 262.6 | met |
+| ff_1v89_70c_rchigh | 194.1 | met |
 
 Jobs: `signoff sim crossings/crossings.toml comparator --corner tt_1v71_0c --samples 0 -j 1 --out build/crossings/comparator/tt_1v71_0c/run`, and the same at the other 11 corners. What signoff printed about the rows of this table, and any error:
 
 ```
-row comparator_resolve, met on the schematic: 231.331 ns (at least 0) at tt_1v71_0c
-row comparator_resolve, met on the schematic: 227.414 ns (at least 0) at tt_1v71_70c
-row comparator_resolve, met on the schematic: 239.764 ns (at least 0) at tt_1v89_0c
-row comparator_resolve, met on the schematic: 233.967 ns (at least 0) at tt_1v89_70c
-row comparator_resolve, met on the schematic: 186.562 ns (at least 0) at ss_1v71_70c
-row comparator_resolve, met on the schematic: 201.872 ns (at least 0) at ss_1v89_0c
-row comparator_resolve, met on the schematic: 195.07 ns (at least 0) at ss_1v89_70c
-row comparator_resolve, met on the schematic: 268.257 ns (at least 0) at ff_1v71_0c
-row comparator_resolve, met on the schematic: 264.473 ns (at least 0) at ff_1v71_70c
-row comparator_resolve, met on the schematic: 274.293 ns (at least 0) at ff_1v89_0c
-row comparator_resolve, met on the schematic: 263.211 ns (at least 0) at ss_1v71_0c_rclow
-row comparator_resolve, met on the schematic: 194.268 ns (at least 0) at ff_1v89_70c_rchigh
+row comparator_resolve, met on the schematic: 230.96 ns (at least 0) at tt_1v71_0c
+row comparator_resolve, met on the schematic: 226.98 ns (at least 0) at tt_1v71_70c
+row comparator_resolve, met on the schematic: 239.613 ns (at least 0) at tt_1v89_0c
+row comparator_resolve, met on the schematic: 233.721 ns (at least 0) at tt_1v89_70c
+row comparator_resolve, met on the schematic: 186.092 ns (at least 0) at ss_1v71_70c
+row comparator_resolve, met on the schematic: 201.714 ns (at least 0) at ss_1v89_0c
+row comparator_resolve, met on the schematic: 194.823 ns (at least 0) at ss_1v89_70c
+row comparator_resolve, met on the schematic: 267.951 ns (at least 0) at ff_1v71_0c
+row comparator_resolve, met on the schematic: 264.074 ns (at least 0) at ff_1v71_70c
+row comparator_resolve, met on the schematic: 274.146 ns (at least 0) at ff_1v89_0c
+row comparator_resolve, met on the schematic: 262.64 ns (at least 0) at ss_1v71_0c_rclow
+row comparator_resolve, met on the schematic: 194.134 ns (at least 0) at ff_1v89_70c_rchigh
 ```
 
 ### Bias start-up from a supply ramp
@@ -204,34 +204,34 @@ row startup_bias, met on the schematic: 1.34283 us (at most 20) at ff_1v89_70c_r
 
 | corner | ladder_thr_err (<= 1 mV) | stands |
 |---|---|---|
-| tt_1v71_0c | 0.1906 | met |
-| tt_1v71_70c | 0.2071 | met |
-| tt_1v89_0c | 0.1735 | met |
-| tt_1v89_70c | 0.2035 | met |
-| ss_1v71_70c | 0.4711 | met |
-| ss_1v89_0c | 0.4076 | met |
-| ss_1v89_70c | 0.4291 | met |
-| ff_1v71_0c | 0.05687 | met |
-| ff_1v71_70c | 0.06784 | met |
-| ff_1v89_0c | 0.08738 | met |
-| ss_1v71_0c_rclow | 0.09366 | met |
-| ff_1v89_70c_rchigh | 0.4474 | met |
+| tt_1v71_0c | 0.3476 | met |
+| tt_1v71_70c | 0.3725 | met |
+| tt_1v89_0c | 0.332 | met |
+| tt_1v89_70c | 0.3566 | met |
+| ss_1v71_70c | 0.7547 | met |
+| ss_1v89_0c | 0.7005 | met |
+| ss_1v89_70c | 0.7275 | met |
+| ff_1v71_0c | 0.1649 | met |
+| ff_1v71_70c | 0.1726 | met |
+| ff_1v89_0c | 0.1346 | met |
+| ss_1v71_0c_rclow | 0.1449 | met |
+| ff_1v89_70c_rchigh | 0.6515 | met |
 
 Jobs: `signoff sim crossings/crossings.toml ladder --corner tt_1v71_0c --samples 0 -j 1 --out build/crossings/ladder/tt_1v71_0c/run`, and the same at the other 11 corners. What signoff printed about the rows of this table, and any error:
 
 ```
-row ladder_thr_err, met on the schematic: 0.1906023 mV (at most 1) at tt_1v71_0c
-row ladder_thr_err, met on the schematic: 0.2070801 mV (at most 1) at tt_1v71_70c
-row ladder_thr_err, met on the schematic: 0.1734806 mV (at most 1) at tt_1v89_0c
-row ladder_thr_err, met on the schematic: 0.2035454 mV (at most 1) at tt_1v89_70c
-row ladder_thr_err, met on the schematic: 0.4711321 mV (at most 1) at ss_1v71_70c
-row ladder_thr_err, met on the schematic: 0.4076187 mV (at most 1) at ss_1v89_0c
-row ladder_thr_err, met on the schematic: 0.4291498 mV (at most 1) at ss_1v89_70c
-row ladder_thr_err, met on the schematic: 0.05686674 mV (at most 1) at ff_1v71_0c
-row ladder_thr_err, met on the schematic: 0.06784266 mV (at most 1) at ff_1v71_70c
-row ladder_thr_err, met on the schematic: 0.08738358 mV (at most 1) at ff_1v89_0c
-row ladder_thr_err, met on the schematic: 0.09365647 mV (at most 1) at ss_1v71_0c_rclow
-row ladder_thr_err, met on the schematic: 0.4473547 mV (at most 1) at ff_1v89_70c_rchigh
+row ladder_thr_err, met on the schematic: 0.3476164 mV (at most 1) at tt_1v71_0c
+row ladder_thr_err, met on the schematic: 0.3724614 mV (at most 1) at tt_1v71_70c
+row ladder_thr_err, met on the schematic: 0.3320166 mV (at most 1) at tt_1v89_0c
+row ladder_thr_err, met on the schematic: 0.3566433 mV (at most 1) at tt_1v89_70c
+row ladder_thr_err, met on the schematic: 0.7547248 mV (at most 1) at ss_1v71_70c
+row ladder_thr_err, met on the schematic: 0.7004844 mV (at most 1) at ss_1v89_0c
+row ladder_thr_err, met on the schematic: 0.7275061 mV (at most 1) at ss_1v89_70c
+row ladder_thr_err, met on the schematic: 0.1649169 mV (at most 1) at ff_1v71_0c
+row ladder_thr_err, met on the schematic: 0.17263 mV (at most 1) at ff_1v71_70c
+row ladder_thr_err, met on the schematic: 0.1345639 mV (at most 1) at ff_1v89_0c
+row ladder_thr_err, met on the schematic: 0.1448624 mV (at most 1) at ss_1v71_0c_rclow
+row ladder_thr_err, met on the schematic: 0.6515322 mV (at most 1) at ff_1v89_70c_rchigh
 ```
 
 ### One transfer of the first integrator
@@ -284,58 +284,58 @@ row int1_coef, met on the schematic: -0.03965 % (at least -0.5, at most 0.5) at 
 
 | corner | int2_coef_dac (>= -0.5 and <= 0.5 %) | int2_coef_v1 (>= -0.5 and <= 0.5 %) | int2_swing (>= -0.5 and <= 0.5 %) | stands |
 |---|---|---|---|---|
-| tt_1v71_0c | -0.1295 | -0.1217 | -0.02289 | met |
-| tt_1v71_70c | -0.1626 | -0.1375 | -0.04879 | met |
-| tt_1v89_0c | -0.1136 | -0.1128 | -0.01308 | met |
-| tt_1v89_70c | -0.14 | -0.1311 | -0.02443 | met |
-| ss_1v71_70c | -0.1122 | -0.1061 | -0.03173 | met |
-| ss_1v89_0c | -0.07817 | -0.08013 | -0.01899 | met |
-| ss_1v89_70c | -0.09731 | -0.0954 | -0.0176 | met |
-| ff_1v71_0c | -0.1983 | -0.1618 | -0.03956 | met |
-| ff_1v71_70c | -0.2466 | -0.1926 | -0.09261 | met |
-| ff_1v89_0c | -0.1731 | -0.1648 | -0.02239 | met |
-| ss_1v71_0c_rclow | -0.1058 | -0.1034 | -0.03305 | met |
-| ff_1v89_70c_rchigh | -0.2391 | -0.2276 | -0.02509 | met |
+| tt_1v71_0c | -0.1296 | -0.1217 | -0.02324 | met |
+| tt_1v71_70c | -0.1629 | -0.1377 | -0.04984 | met |
+| tt_1v89_0c | -0.1137 | -0.1134 | -0.01245 | met |
+| tt_1v89_70c | -0.1404 | -0.1313 | -0.02464 | met |
+| ss_1v71_70c | -0.1123 | -0.1027 | -0.03026 | met |
+| ss_1v89_0c | -0.07766 | -0.08032 | -0.0185 | met |
+| ss_1v89_70c | -0.09749 | -0.09506 | -0.0201 | met |
+| ff_1v71_0c | -0.1982 | -0.1616 | -0.03941 | met |
+| ff_1v71_70c | -0.2475 | -0.1936 | -0.09532 | met |
+| ff_1v89_0c | -0.1731 | -0.1634 | -0.02729 | met |
+| ss_1v71_0c_rclow | -0.1058 | -0.103 | -0.02637 | met |
+| ff_1v89_70c_rchigh | -0.2403 | -0.2289 | -0.03092 | met |
 
 Jobs: `signoff sim crossings/crossings.toml int2_step --corner tt_1v71_0c --samples 0 -j 1 --out build/crossings/int2_step/tt_1v71_0c/run`, and the same at the other 11 corners. What signoff printed about the rows of this table, and any error:
 
 ```
-row int2_coef_dac, met on the schematic: -0.1295 % (at least -0.5, at most 0.5) at tt_1v71_0c
-row int2_coef_v1, met on the schematic: -0.121705 % (at least -0.5, at most 0.5) at tt_1v71_0c
-row int2_swing, met on the schematic: -0.02289384 % (at least -0.5, at most 0.5) at tt_1v71_0c
-row int2_coef_dac, met on the schematic: -0.162595 % (at least -0.5, at most 0.5) at tt_1v71_70c
-row int2_coef_v1, met on the schematic: -0.137525 % (at least -0.5, at most 0.5) at tt_1v71_70c
-row int2_swing, met on the schematic: -0.04879393 % (at least -0.5, at most 0.5) at tt_1v71_70c
-row int2_coef_dac, met on the schematic: -0.113585 % (at least -0.5, at most 0.5) at tt_1v89_0c
-row int2_coef_v1, met on the schematic: -0.1128 % (at least -0.5, at most 0.5) at tt_1v89_0c
-row int2_swing, met on the schematic: -0.01308046 % (at least -0.5, at most 0.5) at tt_1v89_0c
-row int2_coef_dac, met on the schematic: -0.14003 % (at least -0.5, at most 0.5) at tt_1v89_70c
-row int2_coef_v1, met on the schematic: -0.13113 % (at least -0.5, at most 0.5) at tt_1v89_70c
-row int2_swing, met on the schematic: -0.02442721 % (at least -0.5, at most 0.5) at tt_1v89_70c
-row int2_coef_dac, met on the schematic: -0.112165 % (at least -0.5, at most 0.5) at ss_1v71_70c
-row int2_coef_v1, met on the schematic: -0.106125 % (at least -0.5, at most 0.5) at ss_1v71_70c
-row int2_swing, met on the schematic: -0.03172562 % (at least -0.5, at most 0.5) at ss_1v71_70c
-row int2_coef_dac, met on the schematic: -0.07817 % (at least -0.5, at most 0.5) at ss_1v89_0c
-row int2_coef_v1, met on the schematic: -0.08013 % (at least -0.5, at most 0.5) at ss_1v89_0c
-row int2_swing, met on the schematic: -0.01898652 % (at least -0.5, at most 0.5) at ss_1v89_0c
-row int2_coef_dac, met on the schematic: -0.09731 % (at least -0.5, at most 0.5) at ss_1v89_70c
-row int2_coef_v1, met on the schematic: -0.0954 % (at least -0.5, at most 0.5) at ss_1v89_70c
-row int2_swing, met on the schematic: -0.01759998 % (at least -0.5, at most 0.5) at ss_1v89_70c
-row int2_coef_dac, met on the schematic: -0.198265 % (at least -0.5, at most 0.5) at ff_1v71_0c
-row int2_coef_v1, met on the schematic: -0.16181 % (at least -0.5, at most 0.5) at ff_1v71_0c
-row int2_swing, met on the schematic: -0.03956491 % (at least -0.5, at most 0.5) at ff_1v71_0c
-row int2_coef_dac, met on the schematic: -0.24657 % (at least -0.5, at most 0.5) at ff_1v71_70c
-row int2_coef_v1, met on the schematic: -0.19257 % (at least -0.5, at most 0.5) at ff_1v71_70c
-row int2_swing, met on the schematic: -0.09260689 % (at least -0.5, at most 0.5) at ff_1v71_70c
-row int2_coef_dac, met on the schematic: -0.173055 % (at least -0.5, at most 0.5) at ff_1v89_0c
-row int2_coef_v1, met on the schematic: -0.164815 % (at least -0.5, at most 0.5) at ff_1v89_0c
-row int2_swing, met on the schematic: -0.0223876 % (at least -0.5, at most 0.5) at ff_1v89_0c
-row int2_coef_dac, met on the schematic: -0.10577 % (at least -0.5, at most 0.5) at ss_1v71_0c_rclow
-row int2_coef_v1, met on the schematic: -0.103385 % (at least -0.5, at most 0.5) at ss_1v71_0c_rclow
-row int2_swing, met on the schematic: -0.03304532 % (at least -0.5, at most 0.5) at ss_1v71_0c_rclow
-row int2_coef_dac, met on the schematic: -0.23912 % (at least -0.5, at most 0.5) at ff_1v89_70c_rchigh
-row int2_coef_v1, met on the schematic: -0.22764 % (at least -0.5, at most 0.5) at ff_1v89_70c_rchigh
-row int2_swing, met on the schematic: -0.02509144 % (at least -0.5, at most 0.5) at ff_1v89_70c_rchigh
+row int2_coef_dac, met on the schematic: -0.129575 % (at least -0.5, at most 0.5) at tt_1v71_0c
+row int2_coef_v1, met on the schematic: -0.121715 % (at least -0.5, at most 0.5) at tt_1v71_0c
+row int2_swing, met on the schematic: -0.02324177 % (at least -0.5, at most 0.5) at tt_1v71_0c
+row int2_coef_dac, met on the schematic: -0.162905 % (at least -0.5, at most 0.5) at tt_1v71_70c
+row int2_coef_v1, met on the schematic: -0.1377 % (at least -0.5, at most 0.5) at tt_1v71_70c
+row int2_swing, met on the schematic: -0.04983823 % (at least -0.5, at most 0.5) at tt_1v71_70c
+row int2_coef_dac, met on the schematic: -0.11368 % (at least -0.5, at most 0.5) at tt_1v89_0c
+row int2_coef_v1, met on the schematic: -0.113375 % (at least -0.5, at most 0.5) at tt_1v89_0c
+row int2_swing, met on the schematic: -0.01245429 % (at least -0.5, at most 0.5) at tt_1v89_0c
+row int2_coef_dac, met on the schematic: -0.14035 % (at least -0.5, at most 0.5) at tt_1v89_70c
+row int2_coef_v1, met on the schematic: -0.131335 % (at least -0.5, at most 0.5) at tt_1v89_70c
+row int2_swing, met on the schematic: -0.0246361 % (at least -0.5, at most 0.5) at tt_1v89_70c
+row int2_coef_dac, met on the schematic: -0.11234 % (at least -0.5, at most 0.5) at ss_1v71_70c
+row int2_coef_v1, met on the schematic: -0.102725 % (at least -0.5, at most 0.5) at ss_1v71_70c
+row int2_swing, met on the schematic: -0.03026457 % (at least -0.5, at most 0.5) at ss_1v71_70c
+row int2_coef_dac, met on the schematic: -0.07766 % (at least -0.5, at most 0.5) at ss_1v89_0c
+row int2_coef_v1, met on the schematic: -0.080325 % (at least -0.5, at most 0.5) at ss_1v89_0c
+row int2_swing, met on the schematic: -0.01849982 % (at least -0.5, at most 0.5) at ss_1v89_0c
+row int2_coef_dac, met on the schematic: -0.097495 % (at least -0.5, at most 0.5) at ss_1v89_70c
+row int2_coef_v1, met on the schematic: -0.095065 % (at least -0.5, at most 0.5) at ss_1v89_70c
+row int2_swing, met on the schematic: -0.02010429 % (at least -0.5, at most 0.5) at ss_1v89_70c
+row int2_coef_dac, met on the schematic: -0.198245 % (at least -0.5, at most 0.5) at ff_1v71_0c
+row int2_coef_v1, met on the schematic: -0.16164 % (at least -0.5, at most 0.5) at ff_1v71_0c
+row int2_swing, met on the schematic: -0.03941169 % (at least -0.5, at most 0.5) at ff_1v71_0c
+row int2_coef_dac, met on the schematic: -0.247545 % (at least -0.5, at most 0.5) at ff_1v71_70c
+row int2_coef_v1, met on the schematic: -0.193565 % (at least -0.5, at most 0.5) at ff_1v71_70c
+row int2_swing, met on the schematic: -0.09532471 % (at least -0.5, at most 0.5) at ff_1v71_70c
+row int2_coef_dac, met on the schematic: -0.173105 % (at least -0.5, at most 0.5) at ff_1v89_0c
+row int2_coef_v1, met on the schematic: -0.16339 % (at least -0.5, at most 0.5) at ff_1v89_0c
+row int2_swing, met on the schematic: -0.02728779 % (at least -0.5, at most 0.5) at ff_1v89_0c
+row int2_coef_dac, met on the schematic: -0.10583 % (at least -0.5, at most 0.5) at ss_1v71_0c_rclow
+row int2_coef_v1, met on the schematic: -0.102995 % (at least -0.5, at most 0.5) at ss_1v71_0c_rclow
+row int2_swing, met on the schematic: -0.02636668 % (at least -0.5, at most 0.5) at ss_1v71_0c_rclow
+row int2_coef_dac, met on the schematic: -0.240335 % (at least -0.5, at most 0.5) at ff_1v89_70c_rchigh
+row int2_coef_v1, met on the schematic: -0.228885 % (at least -0.5, at most 0.5) at ff_1v89_70c_rchigh
+row int2_swing, met on the schematic: -0.03091552 % (at least -0.5, at most 0.5) at ff_1v89_70c_rchigh
 ```
 
 ### OTA1 in its integrator
@@ -448,70 +448,70 @@ row ota1_noise, met on the schematic: 5.879143 uVrms (at most 7) at ff_1v89_70c_
 
 | corner | ota2_pm (>= 60 deg) | ota2_cm_pm (>= 45 deg) | ota2_out_cm_phi2 (>= 0.85 and <= 0.95 V) | ota2_out_cm_phi1 (>= 0.85 and <= 0.95 V) | stands |
 |---|---|---|---|---|---|
-| tt_1v71_0c | 90.35 | 92.95 | 0.903 | 0.8996 | met |
-| tt_1v71_70c | 88.6 | 92.13 | 0.9188 | 0.9156 | met |
-| tt_1v89_0c | 84.53 | 90.98 | 0.904 | 0.8984 | met |
-| tt_1v89_70c | 85.34 | 90.8 | 0.919 | 0.9139 | met |
-| ss_1v71_70c | 91.15 | 94.75 | 0.8992 | 0.8962 | met |
-| ss_1v89_0c | 85.59 | 92.71 | 0.8835 | 0.8788 | met |
-| ss_1v89_70c | 86.11 | 92.23 | 0.8997 | 0.8949 | met |
-| ff_1v71_0c | 87.72 | 90.71 | 0.9229 | 0.9192 | met |
-| ff_1v71_70c | 87.36 | 90.44 | 0.9381 | 0.9351 | met |
-| ff_1v89_0c | 84.28 | 89.77 | 0.9238 | 0.9175 | met |
-| ss_1v71_0c_rclow | 87.41 | 97.62 | 0.8845 | 0.8821 | met |
-| ff_1v89_70c_rchigh | 85.08 | 90.1 | 0.9377 | 0.9327 | met |
+| tt_1v71_0c | 93.73 | 92.95 | 0.903 | 0.8996 | met |
+| tt_1v71_70c | 91.17 | 92.13 | 0.9187 | 0.9156 | met |
+| tt_1v89_0c | 86.89 | 90.98 | 0.904 | 0.8984 | met |
+| tt_1v89_70c | 87.33 | 90.8 | 0.919 | 0.9139 | met |
+| ss_1v71_70c | 93.9 | 94.75 | 0.8992 | 0.8962 | met |
+| ss_1v89_0c | 88.35 | 92.71 | 0.8835 | 0.8788 | met |
+| ss_1v89_70c | 88.48 | 92.23 | 0.8997 | 0.8949 | met |
+| ff_1v71_0c | 90.46 | 90.71 | 0.9229 | 0.9192 | met |
+| ff_1v71_70c | 89.47 | 90.44 | 0.9381 | 0.9351 | met |
+| ff_1v89_0c | 86.45 | 89.77 | 0.9238 | 0.9175 | met |
+| ss_1v71_0c_rclow | 88.43 | 97.62 | 0.8845 | 0.8821 | met |
+| ff_1v89_70c_rchigh | 86.32 | 88.45 | 0.9377 | 0.9327 | met |
 
 Jobs: `signoff sim crossings/crossings.toml ota2 --corner tt_1v71_0c --samples 0 -j 1 --out build/crossings/ota2/tt_1v71_0c/run`, and the same at the other 11 corners. What signoff printed about the rows of this table, and any error:
 
 ```
-row ota2_pm, met on the schematic: 90.35283 deg (at least 60) at tt_1v71_0c
-row ota2_cm_pm, met on the schematic: 92.94658 deg (at least 45) at tt_1v71_0c
-row ota2_out_cm_phi2, met on the schematic: 0.9029515 V (at least 0.85, at most 0.95) at tt_1v71_0c
+row ota2_pm, met on the schematic: 93.73264 deg (at least 60) at tt_1v71_0c
+row ota2_cm_pm, met on the schematic: 92.9472 deg (at least 45) at tt_1v71_0c
+row ota2_out_cm_phi2, met on the schematic: 0.902951 V (at least 0.85, at most 0.95) at tt_1v71_0c
 row ota2_out_cm_phi1, met on the schematic: 0.8996351 V (at least 0.85, at most 0.95) at tt_1v71_0c
-row ota2_pm, met on the schematic: 88.6034 deg (at least 60) at tt_1v71_70c
-row ota2_cm_pm, met on the schematic: 92.13412 deg (at least 45) at tt_1v71_70c
-row ota2_out_cm_phi2, met on the schematic: 0.9187584 V (at least 0.85, at most 0.95) at tt_1v71_70c
-row ota2_out_cm_phi1, met on the schematic: 0.9156227 V (at least 0.85, at most 0.95) at tt_1v71_70c
-row ota2_pm, met on the schematic: 84.52549 deg (at least 60) at tt_1v89_0c
-row ota2_cm_pm, met on the schematic: 90.979 deg (at least 45) at tt_1v89_0c
-row ota2_out_cm_phi2, met on the schematic: 0.9040375 V (at least 0.85, at most 0.95) at tt_1v89_0c
-row ota2_out_cm_phi1, met on the schematic: 0.8984079 V (at least 0.85, at most 0.95) at tt_1v89_0c
-row ota2_pm, met on the schematic: 85.34308 deg (at least 60) at tt_1v89_70c
-row ota2_cm_pm, met on the schematic: 90.80058 deg (at least 45) at tt_1v89_70c
-row ota2_out_cm_phi2, met on the schematic: 0.9190419 V (at least 0.85, at most 0.95) at tt_1v89_70c
-row ota2_out_cm_phi1, met on the schematic: 0.9139322 V (at least 0.85, at most 0.95) at tt_1v89_70c
-row ota2_pm, met on the schematic: 91.15392 deg (at least 60) at ss_1v71_70c
-row ota2_cm_pm, met on the schematic: 94.74906 deg (at least 45) at ss_1v71_70c
-row ota2_out_cm_phi2, met on the schematic: 0.8992121 V (at least 0.85, at most 0.95) at ss_1v71_70c
-row ota2_out_cm_phi1, met on the schematic: 0.8962102 V (at least 0.85, at most 0.95) at ss_1v71_70c
-row ota2_pm, met on the schematic: 85.58884 deg (at least 60) at ss_1v89_0c
-row ota2_cm_pm, met on the schematic: 92.71103 deg (at least 45) at ss_1v89_0c
-row ota2_out_cm_phi2, met on the schematic: 0.8834827 V (at least 0.85, at most 0.95) at ss_1v89_0c
-row ota2_out_cm_phi1, met on the schematic: 0.8788033 V (at least 0.85, at most 0.95) at ss_1v89_0c
-row ota2_pm, met on the schematic: 86.1096 deg (at least 60) at ss_1v89_70c
-row ota2_cm_pm, met on the schematic: 92.23021 deg (at least 45) at ss_1v89_70c
-row ota2_out_cm_phi2, met on the schematic: 0.8997071 V (at least 0.85, at most 0.95) at ss_1v89_70c
+row ota2_pm, met on the schematic: 91.17118 deg (at least 60) at tt_1v71_70c
+row ota2_cm_pm, met on the schematic: 92.13424 deg (at least 45) at tt_1v71_70c
+row ota2_out_cm_phi2, met on the schematic: 0.9187452 V (at least 0.85, at most 0.95) at tt_1v71_70c
+row ota2_out_cm_phi1, met on the schematic: 0.9156226 V (at least 0.85, at most 0.95) at tt_1v71_70c
+row ota2_pm, met on the schematic: 86.88534 deg (at least 60) at tt_1v89_0c
+row ota2_cm_pm, met on the schematic: 90.97875 deg (at least 45) at tt_1v89_0c
+row ota2_out_cm_phi2, met on the schematic: 0.9040179 V (at least 0.85, at most 0.95) at tt_1v89_0c
+row ota2_out_cm_phi1, met on the schematic: 0.8984075 V (at least 0.85, at most 0.95) at tt_1v89_0c
+row ota2_pm, met on the schematic: 87.32558 deg (at least 60) at tt_1v89_70c
+row ota2_cm_pm, met on the schematic: 90.80059 deg (at least 45) at tt_1v89_70c
+row ota2_out_cm_phi2, met on the schematic: 0.919043 V (at least 0.85, at most 0.95) at tt_1v89_70c
+row ota2_out_cm_phi1, met on the schematic: 0.9139321 V (at least 0.85, at most 0.95) at tt_1v89_70c
+row ota2_pm, met on the schematic: 93.9037 deg (at least 60) at ss_1v71_70c
+row ota2_cm_pm, met on the schematic: 94.7486 deg (at least 45) at ss_1v71_70c
+row ota2_out_cm_phi2, met on the schematic: 0.8991898 V (at least 0.85, at most 0.95) at ss_1v71_70c
+row ota2_out_cm_phi1, met on the schematic: 0.8962101 V (at least 0.85, at most 0.95) at ss_1v71_70c
+row ota2_pm, met on the schematic: 88.34717 deg (at least 60) at ss_1v89_0c
+row ota2_cm_pm, met on the schematic: 92.71107 deg (at least 45) at ss_1v89_0c
+row ota2_out_cm_phi2, met on the schematic: 0.883499 V (at least 0.85, at most 0.95) at ss_1v89_0c
+row ota2_out_cm_phi1, met on the schematic: 0.8788034 V (at least 0.85, at most 0.95) at ss_1v89_0c
+row ota2_pm, met on the schematic: 88.48348 deg (at least 60) at ss_1v89_70c
+row ota2_cm_pm, met on the schematic: 92.23022 deg (at least 45) at ss_1v89_70c
+row ota2_out_cm_phi2, met on the schematic: 0.8996846 V (at least 0.85, at most 0.95) at ss_1v89_70c
 row ota2_out_cm_phi1, met on the schematic: 0.8948667 V (at least 0.85, at most 0.95) at ss_1v89_70c
-row ota2_pm, met on the schematic: 87.71738 deg (at least 60) at ff_1v71_0c
-row ota2_cm_pm, met on the schematic: 90.70527 deg (at least 45) at ff_1v71_0c
-row ota2_out_cm_phi2, met on the schematic: 0.9229157 V (at least 0.85, at most 0.95) at ff_1v71_0c
-row ota2_out_cm_phi1, met on the schematic: 0.9192132 V (at least 0.85, at most 0.95) at ff_1v71_0c
-row ota2_pm, met on the schematic: 87.35686 deg (at least 60) at ff_1v71_70c
-row ota2_cm_pm, met on the schematic: 90.44198 deg (at least 45) at ff_1v71_70c
+row ota2_pm, met on the schematic: 90.45664 deg (at least 60) at ff_1v71_0c
+row ota2_cm_pm, met on the schematic: 90.70529 deg (at least 45) at ff_1v71_0c
+row ota2_out_cm_phi2, met on the schematic: 0.9229161 V (at least 0.85, at most 0.95) at ff_1v71_0c
+row ota2_out_cm_phi1, met on the schematic: 0.9192131 V (at least 0.85, at most 0.95) at ff_1v71_0c
+row ota2_pm, met on the schematic: 89.47229 deg (at least 60) at ff_1v71_70c
+row ota2_cm_pm, met on the schematic: 90.44199 deg (at least 45) at ff_1v71_70c
 row ota2_out_cm_phi2, met on the schematic: 0.9381042 V (at least 0.85, at most 0.95) at ff_1v71_70c
-row ota2_out_cm_phi1, met on the schematic: 0.9351253 V (at least 0.85, at most 0.95) at ff_1v71_70c
-row ota2_pm, met on the schematic: 84.28054 deg (at least 60) at ff_1v89_0c
-row ota2_cm_pm, met on the schematic: 89.76758 deg (at least 45) at ff_1v89_0c
-row ota2_out_cm_phi2, met on the schematic: 0.923794 V (at least 0.85, at most 0.95) at ff_1v89_0c
+row ota2_out_cm_phi1, met on the schematic: 0.9351252 V (at least 0.85, at most 0.95) at ff_1v71_70c
+row ota2_pm, met on the schematic: 86.44587 deg (at least 60) at ff_1v89_0c
+row ota2_cm_pm, met on the schematic: 89.7676 deg (at least 45) at ff_1v89_0c
+row ota2_out_cm_phi2, met on the schematic: 0.9237943 V (at least 0.85, at most 0.95) at ff_1v89_0c
 row ota2_out_cm_phi1, met on the schematic: 0.9174847 V (at least 0.85, at most 0.95) at ff_1v89_0c
-row ota2_pm, met on the schematic: 87.40941 deg (at least 60) at ss_1v71_0c_rclow
-row ota2_cm_pm, met on the schematic: 97.6244 deg (at least 45) at ss_1v71_0c_rclow
-row ota2_out_cm_phi2, met on the schematic: 0.8845438 V (at least 0.85, at most 0.95) at ss_1v71_0c_rclow
+row ota2_pm, met on the schematic: 88.42513 deg (at least 60) at ss_1v71_0c_rclow
+row ota2_cm_pm, met on the schematic: 97.6245 deg (at least 45) at ss_1v71_0c_rclow
+row ota2_out_cm_phi2, met on the schematic: 0.8845469 V (at least 0.85, at most 0.95) at ss_1v71_0c_rclow
 row ota2_out_cm_phi1, met on the schematic: 0.8820566 V (at least 0.85, at most 0.95) at ss_1v71_0c_rclow
-row ota2_pm, met on the schematic: 85.07724 deg (at least 60) at ff_1v89_70c_rchigh
-row ota2_cm_pm, met on the schematic: 90.09796 deg (at least 45) at ff_1v89_70c_rchigh
-row ota2_out_cm_phi2, met on the schematic: 0.9376948 V (at least 0.85, at most 0.95) at ff_1v89_70c_rchigh
-row ota2_out_cm_phi1, met on the schematic: 0.9327356 V (at least 0.85, at most 0.95) at ff_1v89_70c_rchigh
+row ota2_pm, met on the schematic: 86.32166 deg (at least 60) at ff_1v89_70c_rchigh
+row ota2_cm_pm, met on the schematic: 88.45196 deg (at least 45) at ff_1v89_70c_rchigh
+row ota2_out_cm_phi2, met on the schematic: 0.937695 V (at least 0.85, at most 0.95) at ff_1v89_70c_rchigh
+row ota2_out_cm_phi1, met on the schematic: 0.9327358 V (at least 0.85, at most 0.95) at ff_1v89_70c_rchigh
 ```
 
 ### The first DAC's array (extracted, nominal)

@@ -144,3 +144,11 @@ runs that the row reads) on a copy of the project with the change, after `make b
   small signals, where the nominal runs read 3.8 to 4.3 dB, not by the offsets, so the
   larger load, which lowers the latch's input common mode to about 1.1 V at ss_cold, buys
   no margin on this row.
+- The sign-off run inside `bash .ci/run` on a clean clone of e152250 (2026-12-25, SIGNOFF
+  PASS) read the same least, 3.297 dB at ss_cold sample 6, and met every row. The rows that
+  the slices reach moved within their limits: quant_thr_mismatch 1.99 mV (7.99 before, limit
+  9), quant_thr_err 1.84 mV at its most (1.83), comparator_resolve 190.4 ns at its least
+  (190.8), ladder_thr_err 0.689 mV at ss_cold (0.445, limit 1; its cause was not examined,
+  and a likely one is that the gate nodes now settle through the preamp's loads in PHI2),
+  power 347.2 uW (344.5), and the loop's rows at every corner with no decision on the wrong
+  side.
