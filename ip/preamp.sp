@@ -13,11 +13,9 @@
 * loads, A = gm R.  At the threshold both gate nodes move by alpha (CM(V2) - CM(taps)) from
 * where PHI2 left them, so the zero crossing holds whatever V2's common mode and whatever
 * the law of the pair; the common mode reaches only a two-input pair, which rejects it.
-* Why offset storage: the slices' offsets are random, so their part that is even about
-* mid-code bends the quantizer like a second harmonic of the signal, which the NTF shapes
-* least near the band's top; against the 36 mV central step that cost the atanh levels
-* their gain over uniform ones (docs/failures.md).  What is left is the latch's offset over
-* alpha A and the pair's over alpha (1 + A).
+* The offsets' part that is even about mid-code acts as a second harmonic of the signal,
+* which the NTF shapes least near the band's top; with storage, what reaches V2 is the
+* latch's offset over alpha A and the pair's over alpha (1 + A).
 * The preamp is always on, so V2 sees no switched channel charge from it, and the latch
 * kicks only this stage's outputs.  V2 sees the capacitors only in PHI1 (the comparators
 * fire on CLKC, which clkgen raises well after PHI1D, once OTA2 has recovered from this
@@ -52,8 +50,8 @@ XS3P REFP PHI2DB SP VDDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 
 XS4N REFN PHI2D SN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS4P REFN PHI2DB SN VDDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * Offset storage in PHI2: each input device closed on its own drain.  G then sits at
-* VDDA - R I0/2 (about 1.3 to 1.55 V), too high for an NMOS driven from VDDD, so PMOS at the
-* least size: about 0.3 fC each, a millivolt of common mode on G.
+* VDDA - R I0/2 (1.32 / 1.40 / 1.46 V at ss_cold / tt / ff_hot), too high for an NMOS driven
+* from VDDD, so PMOS at the least size: about 0.3 fC each, a millivolt of common mode on G.
 XR1 GP PHI2B OUTN VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XR2 GN PHI2B OUTP VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- Preamp -----------------------------------------------------------------------------
