@@ -225,7 +225,7 @@ On the three-tone grid with the slices' offset storage, `signoff sim signoff/ada
 model --samples 10 -j 4` (2026-12-25, the netlists of this design on a copy of the project)
 met in all 33 runs: least 3.297 dB at ss_cold sample 6 (-50 dBFS, bin 263, spread 0.04 dB);
 at bin 503 ff_hot sample 7 read 3.62 dB. The least is set by small signals on bin 263,
-where the nominal runs read 3.8 to 4.3 dB with no offsets, and where the start phases
+where the nominal runs, without mismatch, read 3.8 to 4.3 dB, and where the start phases
 spread most: the least less its spread is 2.51 dB at its smallest (ff_hot sample 4, 3.71 dB
 at -48 dBFS with a spread of 1.20 dB). What was tried is in docs/attempts/qnoise_gain.md;
 the sign-off run's figures are in the table below.
