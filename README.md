@@ -420,18 +420,21 @@ signoff/ladder.toml 1.1. Its verdicts: SIGNOFF PASS for adamod, dac1_array and l
 simulations of the project ran on the same machine through most of that run, so its wall
 times (93 minutes for the script, and the bench table's wall minutes) are longer than the
 machine alone would give; the CPU times are not. In that run the five loop runs took 35.9 to
-39.0 CPU-minutes each (their cpu_min) and the 53 model runs 143.1 in all.
+39.0 CPU-minutes each (their cpu_min) and the 53 model runs 143.1 in all. The same script on
+a clean clone of d711407 (the same circuits and benches, the documents after that run),
+alone on the machine, took 70 minutes of wall time (4204 s) and 507 CPU-minutes (user 502.1
+plus system 5.3), with SIGNOFF PASS for all three configurations.
 
 CI is over the 30 minutes that the specification aims at and over the 45 minutes asked of it.
-What sets it is the CPU time: 494 CPU-minutes over 8 cores are 62 minutes even with no core
-idle. The parts: the five loop runs (about 38 CPU-minutes each, 200 cycles of some 2000
+What sets it is the CPU time: about 500 CPU-minutes over 8 cores are 62 minutes even with no
+core idle. The parts: the five loop runs (about 38 CPU-minutes each, 200 cycles of some 2000
 transistors on one thread; docs/loop_speed.md records what was tried to make the deck faster
 and what it cost), the model bench's 53 runs (about 2.7 CPU-minutes each, most of it the
 threshold bisection; the 20 at tt past the tenth sample, which only quant_thr_mismatch reads,
 run the bisection alone), and the quantizer's searches and staircases (12 runs). One
 bisection serves each corner and sample (quant_mc is no longer a bench of its own), the quant
 bench's search takes 7 decisions in place of 12, and the long runs start first. A 2-core
-machine would need about 494 / 2 = 247 minutes, far over CI's 120: CI cannot pass there as
+machine would need about 500 / 2 = 250 minutes, far over CI's 120: CI cannot pass there as
 the configuration stands.
 
 ## Where things are
