@@ -80,7 +80,8 @@ import table  # noqa: E402
 import run as loopmodel  # noqa: E402
 import blocks  # noqa: E402
 from params import (AMPS_DB, BINS, BUDGET, FS, K, NREP, NSAMP, NWARM, OSR, QBINS, block_parameters,  # noqa: E402
-                    drawn_record, loop_record, quantizer, threshold_parameters, uniform_record)
+                    drawn_record, loop_record, qgain_cell_name, qgain_cells, qgain_grid, quantizer,
+                    threshold_parameters, uniform_record)
 from measure import qgain, thresholds  # noqa: E402
 from measure.spectrum import analyse, decode, psd  # noqa: E402
 
@@ -103,7 +104,7 @@ def records(p, tab, sigma, seed, curves):
     groups run the grid (QBINS x AMPS_DB) once per start phase, phase outermost."""
     base = dict(nsamp=NSAMP, nwarm=NWARM)
     uni_levels = [(2 * j - 15) / 15 for j in range(16)]
-    grid = [(ph, b, db) for ph in qgain.phases(NREP) for b in QBINS for db in AMPS_DB]
+    grid = qgain_grid()
     groups = [
         ("drawn", tab["L"], [drawn_record(p, tab, amp=amp(db), bin=b, phase=ph, seed=1, **base)
                              for ph, b, db in grid]),
@@ -123,12 +124,6 @@ def records(p, tab, sigma, seed, curves):
                                                                     sigma=sigma, **base)
                                                      for i, db in enumerate(CURVE_DB)]))
     return groups
-
-
-def cells(values):
-    """A group's per-record figures in the grid's order as a (cells x NREP) array, cell =
-    bin-major, level-minor (the order of QBINS x AMPS_DB)."""
-    return np.array(values, dtype=float).reshape(NREP, len(QBINS) * len(AMPS_DB)).T
 
 
 def write_curves(folder, got, codes):
@@ -213,7 +208,7 @@ def main():
             i += len(recs)
         if not corner.seed:
             write_curves(corner.folder, got, codes)
-        drawn, uniform = cells(got["drawn"]), cells(got["uniform"])
+        drawn, uniform = qgain_cells(got["drawn"]), qgain_cells(got["uniform"])
         fig = qgain.estimate(drawn, uniform)
     except (blocks.BlockError, thresholds.QuantError, RuntimeError, ValueError, KeyError, OSError) as e:
         print(f"error: model bench: {e}", file=sys.stderr)
@@ -222,7 +217,6 @@ def main():
     # uniform side, one record a cell at phase 0 (the uniform side's first replicate).
     asbuilt = np.array([10 * math.log10(u / d["noise"]) for u, d in zip(uniform[:, 0], got["asbuilt"])])
     worst_ab = int(np.argmin(asbuilt))
-    where = lambda c: f"{AMPS_DB[c % len(AMPS_DB)]} dBFS, bin {QBINS[c // len(AMPS_DB)]}"  # noqa: E731
     print(f"# model bench at {corner.name}, seed {corner.seed or 'none (nominal)'}")
     for name, (value, source) in p.items():
         say(name, value, source)
@@ -239,7 +233,7 @@ def main():
     say("qnoise_gain_db", fig["least_db"],
         f"model: least over {drawn.shape[0]} cells ({len(AMPS_DB)} levels x {len(QBINS)} bins) of the uniform "
         f"levels' in-band noise less the drawn levels', each the mean of {NREP} start phases; both sides the "
-        f"sample's thresholds, DACs as drawn (n_i/N, uniform 1/15), harmonics counted; at {where(fig['cell'])}")
+        f"sample's thresholds, DACs as drawn (n_i/N, uniform 1/15), harmonics counted; at {qgain_cell_name(fig['cell'])}")
     say("qnoise_gain_spread_db", fig["spread_db"],
         f"model: jackknife standard error of qnoise_gain_db over the {NREP} start phases (one left out at a time, both sides)")
     say("qnoise_median_db", fig["median_db"], "model: median of the same cells")
@@ -248,7 +242,7 @@ def main():
     # on one side only (it belongs to sndr_peak), and one deterministic record a cell.
     say("qnoise_gain_asbuilt_db", float(asbuilt[worst_ab]),
         f"model, information only (not the row qnoise_gain): the drawn side with the sample's DAC weights, "
-        f"one record a cell at phase 0; least of {asbuilt.size} at {where(worst_ab)}")
+        f"one record a cell at phase 0; least of {asbuilt.size} at {qgain_cell_name(worst_ab)}")
     say("dr_db", 60 + min(f["snr_db"] for f in got["dr"]),
         "model: 60 dB + the least SNR of a -60 dBFS tone at two bins, thermal noise included (the OTA terms are .noise estimates: ngspice has no periodic noise analysis)")
     say("sndr_db", min(f["sndr_db"] for f in got["sndr"]),

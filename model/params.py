@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
 import blocks  # noqa: E402
 import run as loopmodel  # noqa: E402
-from measure import thresholds  # noqa: E402
+from measure import qgain, thresholds  # noqa: E402
 
 K = 0.5
 FS = 1.0
@@ -39,6 +39,21 @@ NSRCH = 7                        # decisions a slice, as the quant benches: a 0.
 # The architecture's noise budget (section Budgets), V^2 in band, for the printout.
 BUDGET = {"ktc_int1": 1.7e-10, "ota1_inband": 0.8e-10, "ota1_folded": 0.8e-10,
           "int2_ktc": 0.3e-10, "qnoise_m60": 2.2e-10}
+
+
+def qgain_grid():
+    """qnoise_gain's records in order, (start phase, tone bin, level dBFS): phase outermost."""
+    return [(ph, b, db) for ph in qgain.phases(NREP) for b in QBINS for db in AMPS_DB]
+
+
+def qgain_cells(values):
+    """Per-record figures in qgain_grid()'s order as a (cells x NREP) array, cell = bin-major,
+    level-minor."""
+    return np.array(values, dtype=float).reshape(NREP, len(QBINS) * len(AMPS_DB)).T
+
+
+def qgain_cell_name(c):
+    return f"{AMPS_DB[c % len(AMPS_DB)]} dBFS, bin {QBINS[c // len(AMPS_DB)]}"
 
 
 def cells(path, name):

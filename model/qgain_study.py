@@ -39,20 +39,17 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "design" / "levels"))
 import table  # noqa: E402
 import run as loopmodel  # noqa: E402
-from params import AMPS_DB, NREP, NSAMP, NWARM, QBINS, drawn_record, uniform_record  # noqa: E402
+from params import (NSAMP, NWARM, drawn_record, qgain_cell_name, qgain_cells, qgain_grid,  # noqa: E402
+                    uniform_record)
 from measure import qgain  # noqa: E402
 
 UNI = [(2 * j - 15) / 15 for j in range(16)]
 
 
-def grid():
-    return [(ph, b, db) for ph in qgain.phases(NREP) for b in QBINS for db in AMPS_DB]
-
-
 def noise(recs, levels, procs, workdir):
     got = loopmodel.run(recs, procs=procs, workdir=workdir)
     vals = [qgain.inband_noise(c, levels, r.bin, r.nsamp) for r, (c, _) in zip(recs, got)]
-    return np.array(vals).reshape(NREP, len(QBINS) * len(AMPS_DB)).T
+    return qgain_cells(vals)
 
 
 def rounded(v, digits):
@@ -82,16 +79,16 @@ def study(folders, cands, procs=2, digits=0, workdir=None, scale=1.0, part=None)
         data = json.loads((Path(folder) / "params.json").read_text())
         p = errors({k: (rounded(v[0], digits), v[1]) for k, v in data["p"].items()}, scale, part)
         base = dict(nsamp=NSAMP, nwarm=NWARM, seed=1)
-        uni = noise([uniform_record(p, amp=10 ** (db / 20), bin=b, phase=ph, **base) for ph, b, db in grid()],
+        uni = noise([uniform_record(p, amp=10 ** (db / 20), bin=b, phase=ph, **base) for ph, b, db in qgain_grid()],
                     UNI, procs, workdir)
         for a, n in cands:
             tab = table.make(a, n)
-            drw = noise([drawn_record(p, tab, amp=10 ** (db / 20), bin=b, phase=ph, **base) for ph, b, db in grid()],
+            drw = noise([drawn_record(p, tab, amp=10 ** (db / 20), bin=b, phase=ph, **base) for ph, b, db in qgain_grid()],
                         tab["L"], procs, workdir)
             f = qgain.estimate(drw, uni)
             c = f["cell"]
             rows.append((Path(folder).name, a, tab["N"], tab["n"][:8], f["least_db"], f["spread_db"],
-                         f"{AMPS_DB[c % len(AMPS_DB)]} dBFS, bin {QBINS[c // len(AMPS_DB)]}"))
+                         qgain_cell_name(c)))
             r = rows[-1]
             print(f"| {r[0]} | {r[1]} | {r[2]} | {' '.join(map(str, r[3]))} | {r[4]:.2f} | {r[5]:.2f} | "
                   f"{r[4] - r[5]:.2f} | {r[6]} |", flush=True)
